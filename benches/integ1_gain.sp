@@ -34,7 +34,7 @@ RV2B v2b_src V2B 200
 
 * DEVICE UNDER TEST AND ITS LOADS
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS clkgen
-XBIAS IBIAS VBT VBP VBPC VBNC VBN VDD VSS bias
+XBIAS IBIAS VCM VBT VBP VBPC VBNC VBN VDD VSS bias
 XDUT INP INN Y1P Y1N V1 V1B VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
 + VBT VBP VBPC VBNC VBN VDD VSS integ1
 XCMP Y1P Y1N P1D Q QB DP1 DN1 VDD VSS comp

@@ -52,8 +52,8 @@ RCKBBI ckbb_i CKBBI 50
 
 * HOLD NETWORK (P1)
 * Ci1 alone in feedback. The off top-plate switches load the virtual grounds.
-XBH IBH VBTH VBPH VBPCH VBNCH VBNH VDD 0 bias
-XAH GHP GHN OHP OHN CMCH VBTH VBPH VBPCH VBNCH VBNH VDD 0 ota_core k=3
+XBH IBH VCM VBTH VBPH VBPCH VBNCH VBNH VDD 0 bias
+XAH GHP GHN OHP OHN CMCH VBTH VBPH VBPCH VBNCH VBNH VDD 0 ota_core k=4
 XFH FHP FHN CMCH VCM VBNH CKAH CKABH CKBH CKBBH VDD 0 ota_cmfb
 XCIHP GHN FHP cap_cmim w=25.8u l=25.8u   ; Ci1, 1000 fF
 XCIHN GHP FHN cap_cmim w=25.8u l=25.8u
@@ -68,8 +68,8 @@ CWHN FHN 0 30f
 * INTEGRATING NETWORK (P2)
 * Cs1 through its top-plate switch, Ci1 in feedback, and Cs2 of integ2 through both of
 * its switches as the load.
-XBI IBI VBTI VBPI VBPCI VBNCI VBNI VDD 0 bias
-XAI GIP GIN OIP OIN CMCI VBTI VBPI VBPCI VBNCI VBNI VDD 0 ota_core k=3
+XBI IBI VCM VBTI VBPI VBPCI VBNCI VBNI VDD 0 bias
+XAI GIP GIN OIP OIN CMCI VBTI VBPI VBPCI VBNCI VBNI VDD 0 ota_core k=4
 XFI FIP FIN CMCI VCM VBNI CKAI CKABI CKBI CKBBI VDD 0 ota_cmfb
 XCIIP GIN FIP cap_cmim w=25.8u l=25.8u   ; Ci1, 1000 fF
 XCIIN GIP FIN cap_cmim w=25.8u l=25.8u

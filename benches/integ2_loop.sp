@@ -52,8 +52,8 @@ RCKBBI ckbb_i CKBBI 50
 
 * HOLD NETWORK (P2)
 * Ci2 alone in feedback. The off top-plate switches load the virtual grounds.
-XBH IBH VBTH VBPH VBPCH VBNCH VBNH VDD 0 bias
-XAH GHP GHN OHP OHN CMCH VBTH VBPH VBPCH VBNCH VBNH VDD 0 ota_core k=2
+XBH IBH VCM VBTH VBPH VBPCH VBNCH VBNH VDD 0 bias
+XAH GHP GHN OHP OHN CMCH VBTH VBPH VBPCH VBNCH VBNH VDD 0 ota_core k=3
 XFH FHP FHN CMCH VCM VBNH CKAH CKABH CKBH CKBBH VDD 0 ota_cmfb
 XCIHP GHN FHP cap_cmim w=12.85u l=12.85u   ; Ci2, 250 fF
 XCIHN GHP FHN cap_cmim w=12.85u l=12.85u
@@ -68,8 +68,8 @@ CWHN FHN 0 20f
 * INTEGRATING NETWORK (P1)
 * Cs2, Cd2 and Cf2 (450 fF a side) share one top plate and its switch, with their bottom
 * plates on the reference or VCM side. Ci2 in feedback.
-XBI IBI VBTI VBPI VBPCI VBNCI VBNI VDD 0 bias
-XAI GIP GIN OIP OIN CMCI VBTI VBPI VBPCI VBNCI VBNI VDD 0 ota_core k=2
+XBI IBI VCM VBTI VBPI VBPCI VBNCI VBNI VDD 0 bias
+XAI GIP GIN OIP OIN CMCI VBTI VBPI VBPCI VBNCI VBNI VDD 0 ota_core k=3
 XFI FIP FIN CMCI VCM VBNI CKAI CKABI CKBI CKBBI VDD 0 ota_cmfb
 XCIIP GIN FIP cap_cmim w=12.85u l=12.85u   ; Ci2, 250 fF
 XCIIN GIP FIN cap_cmim w=12.85u l=12.85u

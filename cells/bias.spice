@@ -1,4 +1,4 @@
-.subckt bias IBIAS VBT VBP VBPC VBNC VBN VDD VSS
+.subckt bias IBIAS VCM VBT VBP VBPC VBNC VBN VDD VSS
 
 * INPUT DIODE AND TAIL BIAS
 * VBT is taken through a small series device and a capacitor, so that kicks from the
@@ -9,29 +9,34 @@ XCBT VBT VSS cap_cmim w=8.11u l=8.11u   ; 100 fF
 
 * PMOS SOURCE BIAS
 XMN1 VBP VBT VSS VSS sg13_lv_nmos w=4.4u l=1u ng=2 as=1.496p ad=0.836p ps=10.16u pd=5.16u   ; 10 uA, trimmed for its higher drain voltage
-XMP1C VBP VBPC PB1 VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; OTA PMOS cascode finger
-XMP1 PB1 VBP VDD VDD sg13_lv_pmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u   ; 2/7 of the OTA folding source
+XMP1C VBP VBPC PB1 VDD sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=38.68u pd=18.76u   ; two OTA cascode fingers
+XMP1 PB1 VBP VDD VDD sg13_lv_pmos w=4.5u l=0.7u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u   ; a quarter of the OTA folding source, 40 uA
 
 * SINK REFERENCE
-* The replica takes a quarter of the folding source current less a quarter of the
-* input pair current, so VBN tracks the OTA sink whatever the mirror errors above.
-XMP2 PB2 VBP VDD VDD sg13_lv_pmos w=4.375u l=1u ng=2 as=1.488p ad=0.8313p ps=10.11u pd=5.135u   ; quarter of the OTA folding source
-XMP2C VBN VBPC PB2 VDD sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMN5 VBN VBT VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; quarter of an input device
-XMN2C VBN VBNC NB2 VSS sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; quarter of the OTA NMOS cascode
-XMN2 NB2 VBN VSS VSS sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; quarter of the OTA sink
+* Half an OTA unit at zero input: half a folding source, half an input device at VCM on a
+* quarter of the tail, half a cascode and both parts of the sink on VBN. Every node sits
+* where its OTA twin does and the finger widths are equal, so CMC settles near VBN and the
+* output common mode near VCM.
+XMP2 PB2 VBP VDD VDD sg13_lv_pmos w=9u l=0.7u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u
+XMP2C VBN VBPC PB2 VDD sg13_lv_pmos w=18u l=0.5u ng=2 as=3.42p ad=6.12p ps=18.76u pd=38.68u
+XMNI PB2 VCM NT5 VSS sg13_lv_nmos w=28u l=0.6u ng=4 as=6.46p ad=5.32p ps=36.76u pd=29.52u
+XMN5 NT5 VBT VSS VSS sg13_lv_nmos w=3.98u l=1u ng=2 as=1.353p ad=0.7562p ps=9.32u pd=4.74u
+XMN2C VBN VBNC NB2 VSS sg13_lv_nmos w=20u l=3.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMN2 NB2 VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMN2X NB2 VBN VSS VSS sg13_lv_nmos w=1.3u l=1u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * NMOS CASCODE BIAS
-* The lower device runs in triode and sets the sink drain voltage, and the upper one
-* matches the OTA cascode.
-XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 5 uA
-XMP3C VBNC VBPC PB3 VDD sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMN3B VBNC VBNC NB3 VSS sg13_lv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; one OTA NMOS cascode finger
-XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 0.2 V across
+* The lower device runs in triode and sets the sink drain voltage near 0.2 V, and the
+* upper one is one OTA cascode finger.
+XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=3u l=0.7u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 6 uA
+XMP3C VBNC VBPC PB3 VDD sg13_lv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XMN3B VBNC VBNC NB3 VSS sg13_lv_nmos w=10u l=3.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS CASCODE BIAS
-* Same arrangement, about 0.3 V across the lower device at 1.2 V.
+* Same arrangement. The folding sources get about 0.2 V at 1.08 V, which leaves the
+* cascodes the rest of the upper swing.
 XMN4 VBPC VBT VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 5 uA
-XMP4B VBPC VBPC PB4 VDD sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; half an OTA PMOS cascode finger
-XMP4A PB4 VBPC VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4B VBPC VBPC PB4 VDD sg13_lv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u   ; one OTA cascode finger
+XMP4A PB4 VBPC VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias

@@ -64,7 +64,7 @@ XCIN10 GP Y1N cap_cmim w=8.11u l=8.11u
 * OTA1, 120 UA TAIL
 * Three units, not the two of the plan: with two the largest step settled in 25.2 ns at
 * ss_cold, limited by slew.
-XOTA GP GN Y1P Y1N VCM P1 P1B P2 P2B VBT VBP VBPC VBNC VBN VDD VSS ota k=3
+XOTA GP GN Y1P Y1N VCM P1 P1B P2 P2B VBT VBP VBPC VBNC VBN VDD VSS ota k=4
 
 * ESTIMATED WIRE LOADS
 * Removed once the layout is extracted.

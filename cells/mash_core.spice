@@ -2,7 +2,7 @@
 
 * CLOCKS AND BIAS
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS clkgen
-XBIAS IBIAS VBT VBP VBPC VBNC VBN VDD VSS bias
+XBIAS IBIAS VCM VBT VBP VBPC VBNC VBN VDD VSS bias
 
 * STAGE 1
 XI1 INP INN Y1P Y1N V1 V1B VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB

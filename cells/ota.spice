@@ -8,42 +8,40 @@ XCMFB OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS ota_cmfb
 .subckt ota_core INP INN OUTP OUTN CMC VBT VBP VBPC VBNC VBN VDD VSS k=2
 
 * INPUT PAIR AND TAIL
-XM0 TAIL VBT VSS VSS sg13_lv_nmos w=21.2u l=1u ng=8 m={k} as=4.823p ad=4.028p ps=30.14u pd=24.24u   ; 40 uA, bias diode fingers widened 6% for the lower drain voltage
-XM1 FN INP TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; 1 uA/sq, moderate inversion, L = 1 um for gds
-XM2 FP INN TAIL VSS sg13_lv_nmos w=20u l=1u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM0 TAIL VBT VSS VSS sg13_lv_nmos w=15.92u l=1u ng=8 m={k} as=3.622p ad=3.025p ps=23.54u pd=18.96u   ; 30 uA, mirrors the 10 uA bias diode
+XM1 FN INP TAIL VSS sg13_lv_nmos w=56u l=0.6u ng=8 m={k} as=12.74p ad=10.64p ps=73.64u pd=59.04u   ; weak inversion, gm/Id near 20 for gain at 15 uA
+XM2 FP INN TAIL VSS sg13_lv_nmos w=56u l=0.6u ng=8 m={k} as=12.74p ad=10.64p ps=73.64u pd=59.04u
 
 * FOLDING SOURCES
-XM3 FP VBP VDD VDD sg13_lv_pmos w=17.5u l=1u ng=7 m={k} as=4.075p ad=3.325p ps=25.76u pd=20.16u   ; 35 uA at 2 uA/sq, L = 1 um keeps its drain capacitance off the folding node
-XM4 FN VBP VDD VDD sg13_lv_pmos w=17.5u l=1u ng=7 m={k} as=4.075p ad=3.325p ps=25.76u pd=20.16u
+* 38 uA against a 30 uA tail, so the far cascode keeps 8 uA when one input device takes the
+* whole tail on a full slew.
+XM3 FP VBP VDD VDD sg13_lv_pmos w=18u l=0.7u ng=6 m={k} as=4.32p ad=3.42p ps=26.88u pd=20.28u
+XM4 FN VBP VDD VDD sg13_lv_pmos w=18u l=0.7u ng=6 m={k} as=4.32p ad=3.42p ps=26.88u pd=20.28u
 
 * CASCODES
-XM5 OUTP VBPC FP VDD sg13_lv_pmos w=10u l=0.5u ng=2 m={k} as=1.9p ad=3.4p ps=10.76u pd=21.36u   ; short, sets the folding pole, with the folding node on the shared diffusion
-XM6 OUTN VBPC FN VDD sg13_lv_pmos w=10u l=0.5u ng=2 m={k} as=1.9p ad=3.4p ps=10.76u pd=21.36u
-XM7 OUTP VBNC SP VSS sg13_lv_nmos w=12u l=3u ng=2 m={k} as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; off the signal path, so long for gain
-XM8 OUTN VBNC SN VSS sg13_lv_nmos w=12u l=3u ng=2 m={k} as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XM5 OUTP VBPC FP VDD sg13_lv_pmos w=36u l=0.5u ng=4 m={k} as=6.84p ad=9.54p ps=37.52u pd=56.12u   ; 0.6 uA/sq for a low saturation voltage, folding node on the inner diffusions
+XM6 OUTN VBPC FN VDD sg13_lv_pmos w=36u l=0.5u ng=4 m={k} as=6.84p ad=9.54p ps=37.52u pd=56.12u
+XM7 OUTP VBNC SP VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; off the signal path, so long for gain and wide for headroom
+XM8 OUTN VBNC SN VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * SINKS
-* Half of each sink takes the CMFB control. A smaller share would keep the gate load on
-* CMC down but magnifies any replica error in the output common mode.
-XM9 SP VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m={k} as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; 15 uA in all, long for output resistance
-XM10 SP CMC VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m={k} as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM11 SN VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m={k} as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM12 SN CMC VSS VSS sg13_lv_nmos w=10u l=4u ng=2 m={k} as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* FIXED LOAD
-* Lowers the hold-phase crossover, where beta is near 0.85 and the load light, and buys
-* the ss_cold hold margin about 3 degrees. It costs about 2% of the integrating-phase
-* bandwidth.
-XCLP OUTP VSS cap_cmim w={sqrt(k)*3.65e-6} l={sqrt(k)*3.65e-6}   ; 20 fF per k
-XCLN OUTN VSS cap_cmim w={sqrt(k)*3.65e-6} l={sqrt(k)*3.65e-6}
+* About a quarter of each sink is a short device on CMC, so that the CMFB sense capacitors
+* see a small gate load. The bias replica carries the same two devices, so CMC sits near VBN.
+XM9 SP VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM10 SP CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u   ; 17 fF of gate on CMC a unit
+XM11 SN VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u
 .ends ota_core
 
 .subckt ota_cmfb OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
 * Cs sits across OUT and CMC while CKA is high and takes VCM - VBN while CKB is high.
-XCCP OUTP CMC cap_cmim w=5.72u l=5.72u   ; 50 fF
-XCCN OUTN CMC cap_cmim w=5.72u l=5.72u
-XCSP CSTP CSBP cap_cmim w=5.72u l=5.72u   ; 50 fF
-XCSN CSTN CSBN cap_cmim w=5.72u l=5.72u
+* Cs at twice Cc leaves a third of a common-mode error after each clock.
+XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, three times the gate load on CMC
+XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
+XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
+XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
+XCSN1 CSTN CSBN cap_cmim w=8.11u l=8.11u
+XCSN2 CSTN CSBN cap_cmim w=8.11u l=8.11u
 XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
 XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
 XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
@@ -55,6 +53,8 @@ XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
 .ends ota_cmfb
 
 .subckt ota_tg A B EN ENB VDD VSS
-XMN A EN B VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 50 fF in well under 1 ns
-XMP A ENB B VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Near VCM at ss_cold both devices sit close to threshold, so they are wide enough to settle
+* 200 fF within a few nanoseconds.
+XMN A EN B VSS sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 6 kohm worst with the PMOS
+XMP A ENB B VDD sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends ota_tg
