@@ -62,8 +62,7 @@ XCIN9 GP Y1N cap_cmim w=8.11u l=8.11u
 XCIN10 GP Y1N cap_cmim w=8.11u l=8.11u
 
 * OTA1, 120 UA TAIL
-* Three units, not the two of the plan: with two the largest step settled in 25.2 ns at
-* ss_cold, limited by slew.
+* Four units of 30 uA, not the 80 uA of the plan: the largest step is slew-limited at ss_cold.
 XOTA GP GN Y1P Y1N VCM P1 P1B P2 P2B VBT VBP VBPC VBNC VBN VDD VSS ota k=4
 
 * ESTIMATED WIRE LOADS

@@ -72,9 +72,9 @@ XCIN3 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN4 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN5 GP Y2N cap_cmim w=5.72u l=5.72u
 
-* OTA2, 80 UA TAIL
-* Two units, not the one of the plan: with one, the stage-2 steps came out up to 1.7% short
-* at ss_cold, from settling in P1 and finite gain together.
+* OTA2, 90 UA TAIL
+* Three units of 30 uA, not the 40 uA of the plan: with less, the stage-2 steps came out
+* short at ss_cold, from settling in P1 and finite gain together.
 XOTA GP GN Y2P Y2N VCM P2 P2B P1 P1B VBT VBP VBPC VBNC VBN VDD VSS ota k=3
 
 * ESTIMATED WIRE LOADS

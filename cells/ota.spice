@@ -27,16 +27,16 @@ XM8 OUTN VBNC SN VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62
 * SINKS
 * About a quarter of each sink is a short device on CMC, so that the CMFB sense capacitors
 * see a small gate load. The bias replica carries the same two devices, so CMC sits near VBN.
-XM9 SP VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM9 SP VBN VSS VSS sg13_lv_nmos w=40u l=4u ng=8 m={k} as=9.1p ad=7.6p ps=53.64u pd=43.04u   ; wide for a low saturation voltage
 XM10 SP CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u   ; 17 fF of gate on CMC a unit
-XM11 SN VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM11 SN VBN VSS VSS sg13_lv_nmos w=40u l=4u ng=8 m={k} as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u
 .ends ota_core
 
 .subckt ota_cmfb OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
 * Cs sits across OUT and CMC while CKA is high and takes VCM - VBN while CKB is high.
 * Cs at twice Cc leaves a third of a common-mode error after each clock.
-XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, three times the gate load on CMC
+XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, about 1.5 times the gate load on CMC of four units
 XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
 XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
 XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
