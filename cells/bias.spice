@@ -22,16 +22,16 @@ XMP2C VBN VBPC PB2 VDD sg13_lv_pmos w=18u l=0.5u ng=2 as=3.42p ad=6.12p ps=18.76
 XMNI PB2 VCM NT5 VSS sg13_lv_nmos w=28u l=0.6u ng=4 as=6.46p ad=5.32p ps=36.76u pd=29.52u
 XMN5 NT5 VBT VSS VSS sg13_lv_nmos w=3.98u l=1u ng=2 as=1.353p ad=0.7562p ps=9.32u pd=4.74u
 XMN2C VBN VBNC NB2 VSS sg13_lv_nmos w=20u l=3.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMN2 NB2 VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMN2 NB2 VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMN2X NB2 VBN VSS VSS sg13_lv_nmos w=1.3u l=1u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * NMOS CASCODE BIAS
 * The lower device runs in triode and sets the sink drain voltage, and the
-* upper one is one OTA cascode unit. The sinks get about 0.17 V at ss_cold and 0.21 V at ff_hot.
+* upper one is one OTA cascode unit. The sinks get about 0.19 V at ss_cold and 0.25 V at ff_hot.
 XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=12u l=0.7u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u   ; 25 uA, so VBNC charges about 20 pF of cascode gate within the supply ramp
 XMP3C VBNC VBPC PB3 VDD sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XMN3B VBNC VBNC NB3 VSS sg13_lv_nmos w=40u l=3.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=5.2u l=2u ng=2 as=1.768p ad=0.988p ps=11.76u pd=5.96u
+XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * PMOS CASCODE BIAS
 * Same arrangement. The folding sources get about 0.2 V at 1.08 V, which leaves the

@@ -42,7 +42,8 @@ XTGN TN GP P1 P1B VDD VSS sw_tg
 
 * CAPACITORS
 * 50 fF units (5.72 um square, area plus fringe), each its own instance:
-* Cs2 = 5, Cd2 = Cf2 = 2 and Ci2 = 5 units a side.
+* Cs2 = 5, Cd2 = Cf2 = 2 and Ci2 = 8 units a side. Ci2 sets a2 = Cf2/Ci2 = 0.25, so y2 stays
+* within +/-0.25 V, where OTA2 keeps its gain at 1.08 V. Only the sign of y2 is used.
 XCSP1 TP BSP cap_cmim w=5.72u l=5.72u
 XCSP2 TP BSP cap_cmim w=5.72u l=5.72u
 XCSP3 TP BSP cap_cmim w=5.72u l=5.72u
@@ -66,11 +67,17 @@ XCIP2 GN Y2P cap_cmim w=5.72u l=5.72u
 XCIP3 GN Y2P cap_cmim w=5.72u l=5.72u
 XCIP4 GN Y2P cap_cmim w=5.72u l=5.72u
 XCIP5 GN Y2P cap_cmim w=5.72u l=5.72u
+XCIP6 GN Y2P cap_cmim w=5.72u l=5.72u
+XCIP7 GN Y2P cap_cmim w=5.72u l=5.72u
+XCIP8 GN Y2P cap_cmim w=5.72u l=5.72u
 XCIN1 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN2 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN3 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN4 GP Y2N cap_cmim w=5.72u l=5.72u
 XCIN5 GP Y2N cap_cmim w=5.72u l=5.72u
+XCIN6 GP Y2N cap_cmim w=5.72u l=5.72u
+XCIN7 GP Y2N cap_cmim w=5.72u l=5.72u
+XCIN8 GP Y2N cap_cmim w=5.72u l=5.72u
 
 * OTA2, 90 UA TAIL
 * Three units of 30 uA, not the 40 uA of the plan: with less, the stage-2 steps came out

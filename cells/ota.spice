@@ -27,14 +27,14 @@ XM8 OUTN VBNC SN VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62
 * SINKS
 * About a quarter of each sink is a short device on CMC, so that the CMFB sense capacitors
 * see a small gate load. The bias replica carries the same two devices, so CMC sits near VBN.
-XM9 SP VBN VSS VSS sg13_lv_nmos w=40u l=4u ng=8 m={k} as=9.1p ad=7.6p ps=53.64u pd=43.04u   ; wide for a low saturation voltage
+XM9 SP VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XM10 SP CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u   ; 17 fF of gate on CMC a unit
-XM11 SN VBN VSS VSS sg13_lv_nmos w=40u l=4u ng=8 m={k} as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XM11 SN VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u
 .ends ota_core
 
 .subckt ota_cmfb OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
-* Cs sits across OUT and CMC while CKA is high and takes VCM - VBN while CKB is high.
+* Cs sits across OUT and CMC while CKA is high and takes VCMO - VBN while CKB is high.
 * Cs at twice Cc leaves a third of a common-mode error after each clock.
 XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, about 1.5 times the gate load on CMC of four units
 XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
@@ -46,10 +46,18 @@ XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
 XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
 XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
 XSA4 CSBN CMC CKA CKAB VDD VSS ota_tg
-XSB1 CSTP VCM CKB CKBB VDD VSS ota_tg
+XSB1 CSTP VCMO CKB CKBB VDD VSS ota_tg
 XSB2 CSBP VBN CKB CKBB VDD VSS ota_tg
-XSB3 CSTN VCM CKB CKBB VDD VSS ota_tg
+XSB3 CSTN VCMO CKB CKBB VDD VSS ota_tg
 XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
+
+* OUTPUT COMMON-MODE REFERENCE
+* VCMO is VCM at 1.08 V and rises by a sixth of the supply above that, 40 mV at 1.32 V.
+* Hot NMOS devices need the extra room below the low output, and at 1.32 V the PMOS side
+* has it to spare. The three resistors are one material, so only their ratio matters.
+XRD1 VDD VCMO VSS rhigh w=1u l=53u   ; 79 kohm
+XRD2 VCM VCMO VSS rhigh w=1u l=13u   ; 19 kohm, 13 kohm seen from VCMO recharges both Cs within 5 ns
+XRD3 VCMO VSS VSS rhigh w=1u l=56u   ; 83 kohm
 .ends ota_cmfb
 
 .subckt ota_tg A B EN ENB VDD VSS

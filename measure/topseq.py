@@ -8,7 +8,7 @@ from measure import CLOCK_PERIOD, RecordError, check_clock_span, check_reset_rel
 CS2 = 250e-15
 CD2 = 100e-15
 CF2 = 100e-15
-CI2 = 250e-15
+CI2 = 400e-15
 VREF = 0.5
 DECISION_MARGIN = 5e-3  # |y| below this is not judged
 # The held outputs are read 10 ns into the phase, once the comparator's kickback has died

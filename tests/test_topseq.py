@@ -20,7 +20,7 @@ def sign(value):
     return 1 if value > 0 else -1
 
 
-def mash(clocks=CLOCKS, a1=0.4, cs2=250e-15, cd2=100e-15, cf2=100e-15, ci2=250e-15, clip=0.45):
+def mash(clocks=CLOCKS, a1=0.4, cs2=250e-15, cd2=100e-15, cf2=100e-15, ci2=400e-15, clip=0.45):
     """Behavioural 1-1 MASH with the circuit's clocking. Index n = 0 is the clock before clock 1."""
     count = clocks + 2
     u = np.linspace(-0.4, 0.4, count)
@@ -174,8 +174,8 @@ def test_decision_errors_counted_above_margin_only(tmp_path):
 @pytest.mark.parametrize("first, second", [(3.0, 1.0), (1.0, 3.0)])
 def test_worst_stage2_step(tmp_path, first, second):
     sequence = mash()
-    sequence["y2"][10] += first / 100 * 0.2
-    sequence["y2"][30] += second / 100 * 0.2
+    sequence["y2"][10] += first / 100 * 0.125
+    sequence["y2"][30] += second / 100 * 0.125
     assert measure(tmp_path, sequence)["stage2_error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 

@@ -1,0 +1,76 @@
+# Design notes
+
+These notes record the design decisions that changed after the first cut. The plan that
+the project started from stands where nothing here replaces it.
+
+## OTA, second cut
+
+The first OTA lost its gain at the edges of the swing at 1.08 V, because its PMOS cascode
+was left with 0.13 V when an output sat at 0.70 V. Its folding sources also carried less
+than the tail, so on a full slew one cascode branch cut off. The topology is unchanged: a
+fully differential folded cascode with NMOS inputs, PMOS folding sources and cascodes,
+NMOS cascodes and sinks, and switched-capacitor CMFB on part of the sinks. Every device is
+one unit repeated k times.
+
+| Device | Size (one unit) | Current | Why |
+|---|---|---|---|
+| tail M0 | 15.92/1 um, 8 fingers | 30 uA | mirrors the 10 uA bias diode |
+| input M1, M2 | 56/0.6 um, 8 fingers | 15 uA each | weak inversion, gm/Id near 20 |
+| folding sources M3, M4 | 18/0.7 um, 6 fingers | 38 uA | 1.27 times the tail, so the far branch keeps 8 uA on a full slew |
+| PMOS cascodes M5, M6 | 36/0.5 um, 4 fingers | 23 uA | 0.6 uA/sq for a low saturation voltage, short for the folding pole |
+| NMOS cascodes M7, M8 | 40/3.5 um, 4 fingers | 23 uA | long for gain, wide for headroom |
+| sinks M9, M11 (VBN) | 20/4 um, 4 fingers | about 19 uA | long for output resistance |
+| sinks M10, M12 (CMC) | 2.6/1 um, 2 fingers | about 4.5 uA | small gate load for the CMFB |
+
+OTA1 has four units (120 uA tail) and OTA2 three (90 uA tail). The fixed 20 fF output
+capacitors of the first cut are gone, because the larger CMFB capacitors now load the
+outputs in the hold phase.
+
+The bias sets the folding sources about 0.2 V from VDD and the sinks about 0.19 V above
+ground at ss_cold, so that at 1.08 V an output can move from about 0.40 to 0.70 V with
+every device saturated. Note that the NMOS devices of this kit have an Early voltage of
+only 2 to 3.5 V at 0.25 to 0.3 V across them, whatever their length, so long NMOS devices
+buy little gain where the headroom is short.
+
+## CMFB
+
+Each sense capacitor Cc is 100 fF and each switched capacitor Cs is 2 x 100 fF, so a
+common-mode error falls to a third every clock. The CMC node drives only the short sink
+devices, about 120 fF of gate in OTA1, so the sense divider is about 0.6. The first cut
+drove half of each long sink from 50 fF, a divider of about 4%. The switches are
+transmission gates of 2/0.3 um and 4/0.25 um, because near VCM at ss_cold the first cut's
+minimum devices were close to threshold and Cs did not recharge within a phase.
+
+A small share of the sink on CMC makes the output common mode sensitive to any error of
+the sink reference: CMC must move a long way to correct a small current error, and the
+output common mode follows CMC. The bias therefore builds its reference from half an OTA
+unit at zero input: half a folding source, half an input device with its gate at VCM on a
+quarter of the tail, half a cascode and both parts of the sink with their gates on VBN.
+Every node of the replica sits where its twin in the OTA does, and the finger widths are
+equal. The bias cell takes VCM for this.
+
+## Stage-2 scaling
+
+Ci2 is 400 fF a side (eight 50 fF units), not 250 fF, so a2 = Cf2/Ci2 = 0.25 and y2 stays
+within about +/-0.25 V differential, where the first cut let it reach +/-0.4 V. Cs2 = 250 fF
+and Cd2 = Cf2 = 100 fF are unchanged, so a1 Cs2/Cf2 = 1 still holds and the cancellation
+of E1 is untouched. Only the sign of y2 reaches the logic, so its scale is free. We made
+the change because OTA2 uses the OTA1 unit, whose gain falls steeply beyond about 0.15 V a
+side at 1.08 V, and the stage-2 steps that drove y2 towards its edge came out short
+(stage2_steps missed at ss_cold). The larger Ci2 also raises the integrating-phase
+feedback factor of OTA2 from about 0.34 to 0.45. The stage-2 step unit Cf2 Vref/Ci2 is
+now 125 mV, so the 2% step row is 2.5 mV.
+
+## Results on the schematic
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| gain over +/-0.1 V (dB) | 57.17 | 56.87 | | integ1_gain |
+| gain over +/-0.3 V (dB) | 56.00 | 56.51 | | integ1_gain |
+| settle_ns | | 18.85 | | integ1_settle |
+| DM phase margin, hold network (deg) | | 69.3 | | integ1_loop |
+| CM phase margin (deg) | | 85.5 | | integ1_loop |
+| cmfb_settle_clk | | 5 | | integ1_loop |
+
+Each figure comes from `signoff sim signoff/biome_cascade.toml BENCH --corner CORNER` on
+the schematic, on the benches as they were when this cut was committed.
