@@ -11,9 +11,11 @@ CF2 = 100e-15
 CI2 = 400e-15
 VREF = 0.5
 DECISION_MARGIN = 5e-3  # |y| below this is not judged
-# The held outputs are read 10 ns into the phase, once the comparator's kickback has died
-# out. The value is the one the comparator decided on, because the hold restores it.
-DECIDE_DELAY = 10e-9
+# The held outputs are read 20 ns into the phase. The CMFB's switched capacitors connect
+# across the outputs as the hold phase starts, and the output dips and recovers within
+# about 15 ns. The value read is the one the comparator decided on, because the hold
+# restores it.
+DECIDE_DELAY = 20e-9
 
 COLUMNS = ("inp", "inn", "y1p", "y1n", "y2p", "y2n", "v1", "v2", "dout1", "dout0")
 

@@ -49,6 +49,20 @@ quarter of the tail, half a cascode and both parts of the sink with their gates 
 Every node of the replica sits where its twin in the OTA does, and the finger widths are
 equal. The bias cell takes VCM for this.
 
+The CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh resistors
+in each OTA set to VCM at 1.08 V and raise by a sixth of the supply above that (20 mV at
+1.2 V, 40 mV at 1.32 V). At ff_hot the NMOS cascode and sink need about 0.4 V below the
+low output, which VCM leaves them only at the edge of the +/-0.3 V swing, while the PMOS
+side has 0.1 V to spare. At 1.08 V the two sides are balanced, so VCMO stays at VCM. The
+dividers draw about 8 uA an OTA.
+
+When the CMFB's Cs connects across the outputs at the start of the hold phase, the
+differential output dips and recovers through the OTA within about 15 ns, because Cs
+(200 fF a side) is large against the hold-phase load. The comparators decide on the
+dipped value, which has the right sign. The held value that the next stage samples at the
+end of the phase is the settled one, so top_seq reads the held outputs 20 ns into their
+phase.
+
 ## Stage-2 scaling
 
 Ci2 is 400 fF a side (eight 50 fF units), not 250 fF, so a2 = Cf2/Ci2 = 0.25 and y2 stays
@@ -60,6 +74,13 @@ side at 1.08 V, and the stage-2 steps that drove y2 towards its edge came out sh
 (stage2_steps missed at ss_cold). The larger Ci2 also raises the integrating-phase
 feedback factor of OTA2 from about 0.34 to 0.45. The stage-2 step unit Cf2 Vref/Ci2 is
 now 125 mV, so the 2% step row is 2.5 mV.
+
+## Bias currents
+
+The VBNC branch runs at 25 uA, because VBNC drives about 20 pF of NMOS cascode gate in the
+two OTAs and must settle within the supply ramp for the common mode to settle by clock 8.
+The folding-source mirror is 5% wide of nominal, so the folding current stays at least
+1.2 times the tail hot at 1.08 V.
 
 ## Results on the schematic
 
