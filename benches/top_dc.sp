@@ -25,17 +25,20 @@ XCORE INP INN VREFP VREFN VCM IBIAS CLK V1 V2 VDD VSS mash_core
 XLOGIC CLK RST_N TEST V1 V2 DOUT1 DOUT0 combiner_cosim
 
 * SOLVER
-* 386 clocks at the project's reltol of 1e-4 take about 90 minutes at ss_cold. At 1e-3 they
-* take about 45, and the mean over 320 clocks needs nothing finer (doc/cpu_budget.md).
-.option reltol=1e-3
+* 386 clocks at the project's reltol of 1e-4 take about 90 minutes at ss_cold. The combiner's
+* XSPICE devices make ngspice force trtol to 1, so xtrtol restores its default of 7. With reltol
+* at 2e-3 and a 2 ns maximum step the run fits in 20 CPU-minutes, and the mean over 320 clocks
+* and the supply current need nothing finer (doc/cpu_budget.md).
+.option reltol=2e-3
 
 .control
+set xtrtol=7
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(DOUT1) v(DOUT0) v(RST_N) v(XCORE.Y1P) v(XCORE.Y1N) v(XCORE.Y2P) v(XCORE.Y2N) i(VSUP)
 let tstop = tfirst + ncycles*tperiod
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 2n
 let dout1 = v(DOUT1)
 let dout0 = v(DOUT0)
 let rst_n = v(RST_N)
@@ -53,6 +56,9 @@ let cm1_error_mv = 1000*abs(cm1_32 - vcommon)
 let cm2_error_mv = 1000*abs(cm2_32 - vcommon)
 echo "cm1_error_mv = $&cm1_error_mv"
 echo "cm2_error_mv = $&cm2_error_mv"
+
+* TIME POINTS, ITERATIONS AND CPU
+rusage all
 .endc
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}

@@ -26,7 +26,11 @@ RINN inn_board INN 1k
 XCORE INP INN VREFP VREFN VCM IBIAS CLK V1 V2 VDD VSS mash_core
 XLOGIC CLK RST_N TEST V1 V2 DOUT1 DOUT0 combiner_cosim
 
+* SOLVER
+* reltol stays at the project's 1e-4 for the tight stage-2 check. xtrtol undoes the trtol of 1
+* that ngspice forces for the combiner's XSPICE devices (doc/cpu_budget.md).
 .control
+set xtrtol=7
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -46,6 +50,9 @@ let dout1 = v(DOUT1)
 let dout0 = v(DOUT0)
 let rst_n = v(RST_N)
 wrdata top_seq.dat inp inn y1p y1n y2p y2n v1 v2 dout1 dout0 rst_n
+
+* TIME POINTS, ITERATIONS AND CPU
+rusage all
 .endc
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}

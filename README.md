@@ -74,7 +74,7 @@ The plot shows y1 and y2 from top_seq at tt (schematic). It is drawn by
 On a fresh machine of this kind, from the repository root:
 
 ```
-make setup top     # the whole modulator at typical (top_dc, about 40 minutes)
+make setup top     # the whole modulator at typical (top_dc, about 15 CPU-minutes)
 make setup test    # the Python tests, then signoff run on every configuration
 ```
 
@@ -118,3 +118,4 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, simulation budget and design notes |
+| solver/ | copies of top_dc and top_seq that compare solver settings (doc/cpu_budget.md) |

@@ -2,30 +2,120 @@
 
 The whole modulator (clkgen, bias, two integrators, two comparators and the combiner in
 Icarus through d_cosim) has about 260 transistors and 80 MIM capacitors on the schematic.
-Before the long runs we timed top_dc cut to 16 clocks at ss_cold, one ngspice thread each,
-on this 8-core machine with other simulations running beside it. The deck was
-benches/top_dc.sp with `nclocks` set to 16, run by `signoff sim ... --corner ss_cold`, on
-the first cut (OTA1 at two units, OTA2 at one).
+Nearly all of its simulation time is PSP evaluation. In the top_dc runs below the matrix
+load takes about 87% of the analysis time and the factor about 7%.
 
-| Solver setting | Time points a clock | CPU for the ramp and 16 clocks |
-|---|---|---|
-| gear, reltol 1e-4 (project default) | 863 | 231 s |
-| gear, reltol 1e-3 | 404 | 122 s |
-| trap, reltol 1e-3 | 296 | 108 s |
-| gear, reltol 1e-3, maximum step 2 ns | 383 | 135 s |
+Any XSPICE device in a deck (here the combiner's d_cosim and its bridges) makes ngspice
+force trtol to 1 for the whole run, and `.option trtol` is then ignored. The log says
+"Reducing trtol to 1 for xspice 'A' devices". `set xtrtol=7` in .control restores the
+default, and the log then says "Override trtol to 7". This nearly halves the time points
+of both whole-modulator benches.
 
-The ramp alone takes about 1,000 points. A point costs about 16 ms, roughly 60 us a
-transistor, which is more than twice the 25 us that the plan assumed, because the switched
-nets need several Newton iterations a point.
+| Bench | Integration | reltol | trtol | Maximum step | Clocks |
+|---|---|---|---|---|---|
+| top_dc | gear | 2e-3 | 7 (xtrtol) | 2 ns | 386 |
+| top_seq | gear | 1e-4 | 7 (xtrtol) | 0.5 ns | 66 |
 
-At reltol 1e-4 the 386 clocks of top_dc would take about 90 minutes at ss_cold. We run
-top_dc at reltol 1e-3 with gear. The whole run then took 2,475 s of CPU at ss_cold and
-2,374 s at ff_hot (OTA1 at three units, OTA2 at one), and 54 minutes of wall time at
-ss_cold with nine simulations sharing the eight cores. The bench is given 90 minutes, not
-the 60 of the plan, so that a loaded machine cannot void the four top_dc rows. The mean of V over 320 clocks carries a 2% limit, far
-coarser than the solver error. Trap was 11% faster again but is the integration method
-that stopped with 'timestep too small' on SG13G2 switches, so it was not taken.
+top_seq keeps the project's reltol of 1e-4, because its stage-2 check is tight (below).
 
-top_seq stays at reltol 1e-4, because its stage-2 check is tight. At tt it took 720 s
-at 1e-4 and 398 s at 1e-3, and the largest stage-2 step error moved from 0.71% to 1.05%
-of Cf2 Vref/Ci2 between the two, which is too large a share of the 2% limit.
+## top_dc against the project's default settings
+
+The reference is the [spice] options of signoff/biome_cascade.toml alone (gear, reltol
+1e-4), where ngspice forces trtol to 1. The decks are copies of benches/top_dc.sp cut to 64
+clocks, which also record v1 and v2 (solver/top_dc64_*.sp, configured in
+solver/solver.toml). Every figure is from the schematic. Each run was made by
+
+```
+signoff sim solver/solver.toml BENCH --corner CORNER -j 1 --out build/solver/BENCH_CORNER
+python3 -m solver.compare build/solver/top_dc64_default_CORNER/spec/top_dc64_default/CORNER \
+    build/solver/BENCH_CORNER/spec/BENCH/CORNER --vdd VDD
+```
+
+with BENCH one of the five decks below. A clock here is 62.5 ns of simulated time, and each
+run covers 80 of them (the 1 us supply ramp and clocks 1 to 64). Iterations a point are
+ngspice's transient iterations, those of rejected points included, over its accepted points.
+CPU is ngspice's total analysis time from `rusage all`. The supply current is the mean over
+clocks 1 to 64. v1 is read in the middle of each clock and v2 2 ns before its end.
+
+| Corner | Deck | Settings | Points a clock | Iterations a point | CPU | Mean supply current | v1, v2 words that differ (of 64) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | top_dc64_default | reltol 1e-4, trtol 1, 1 ns | 706 | 4.44 | 861 s | 352.98 uA | reference |
+| ss_cold | top_dc64_default_xtrtol | reltol 1e-4, trtol 7, 1 ns | 379 | 4.94 | 440 s | 352.98 uA (0.001%) | 0, 0 |
+| ss_cold | top_dc64_xtrtol | reltol 1e-3, trtol 7, 1 ns | 177 | 4.89 | 250 s | 353.07 uA (+0.027%) | 0, 19 from clock 1 |
+| ss_cold | top_dc64_step2 | reltol 1e-3, trtol 7, 2 ns | 151 | 5.37 | 216 s | 353.04 uA (+0.016%) | 0, 2 from clock 40 |
+| ss_cold | top_dc64_reltol2m (chosen) | reltol 2e-3, trtol 7, 2 ns | 115 | 5.38 | 201 s | 353.02 uA (+0.011%) | 0, 2 from clock 40 |
+| ff_hot | top_dc64_default | reltol 1e-4, trtol 1, 1 ns | 700 | 4.34 | 807 s | 444.70 uA | reference |
+| ff_hot | top_dc64_step2 | reltol 1e-3, trtol 7, 2 ns | 161 | 5.48 | 199 s | 445.44 uA (+0.167%) | 0, 0 |
+| ff_hot | top_dc64_reltol2m (chosen) | reltol 2e-3, trtol 7, 2 ns | 117 | 5.58 | 153 s | 446.18 uA (+0.333%) | 0, 12 from clock 28 |
+
+We read these as follows:
+- xtrtol alone nearly halves the points and, at ss_cold, leaves every decision and the
+  current as they were.
+- v1 agrees in every run. Its period-4 pattern at half scale is set by the input.
+- comp2's SR latch powers up in a state that numerical noise chooses, because y2 is at 0
+  during the supply ramp. With reltol 1e-3 and a 1 ns step it came up the other way at
+  ss_cold, so every v2 word after it belongs to another, equally valid trajectory. With a
+  2 ns step it came up as in the reference at both corners.
+- From there v2 follows the reference until the loop's own chaotic divergence parts them,
+  which any change of solver setting starts somewhere: at clock 40 at ss_cold, and at
+  clock 28 at ff_hot with reltol 2e-3. With reltol 1e-3 and a 2 ns step all 64 clocks agreed
+  at ff_hot.
+- The mean supply current stays within 0.34% of the reference at both corners.
+
+No setting that is faster than xtrtol alone keeps every v2 word of the reference over 64
+clocks at both corners, and xtrtol alone would take about 37 CPU-minutes at ss_cold
+(scaled from its 64-clock run). top_dc
+judges the mean of V and the supply current, so we take reltol 2e-3 with the 2 ns step for
+the 20 CPU-minute budget. The CPU seconds above were taken on a machine running about eight
+simulations on eight cores, and they vary by about 10% with its load. The iteration counts
+do not.
+
+## Long runs
+
+The committed top_dc (386 clocks) was run at ss_cold with three settings by
+`signoff sim signoff/biome_cascade.toml top_dc --corner ss_cold -j 1 --out build/solver/RUN`,
+with the bench's reltol and maximum step as in the table:
+
+| Run | reltol, maximum step | Points a clock | Iterations | CPU | mean_error_pct | power_mw |
+|---|---|---|---|---|---|---|
+| top_dc_ss_cold | 1e-3, 1 ns | 199 | 403,698 | 1,276 s | 0.3125 | 0.3848 |
+| top_dc_step2_ss_cold | 1e-3, 2 ns | 175 | 383,320 | 1,365 s | 0 | 0.3847 |
+| top_dc_reltol2m_ss_cold (the bench) | 2e-3, 2 ns | 131 | 289,143 | 778 s | 0 | 0.3847 |
+
+The runs at 1 ns and 2 ns start from the two power-up states of comp2, and their DOUT words
+differ in 186 of 385 clocks. Their DC means are 0.3125% and 0, and the clean-clone CI run
+named in the README (reltol 1e-3, trtol forced to 1) gave 0 at ss_cold. The mean of V over
+320 clocks moves in steps of 0.3125% of full scale (one word changed by 2), and divergent
+trajectories move it by a step, far inside the 2% limit. The bench's own run at reltol 2e-3 follows the
+2 ns run at 1e-3 word for word up to clock 143, and its mean current over 386 clocks is
+0.011% lower. At 778 s it leaves room for the extracted integ1 within the 20 CPU-minute
+budget at ss_cold.
+
+## top_seq
+
+top_seq judges every stage-2 step against its charge equation within 2% of Cf2 Vref/Ci2,
+so it keeps reltol at 1e-4 and takes only xtrtol. The runs were made by
+`signoff sim signoff/biome_cascade.toml top_seq --corner CORNER -j 1`, and at ss_cold also
+with a copy of the deck without xtrtol (solver/top_seq_default.sp, by
+`signoff sim solver/solver.toml top_seq_default --corner ss_cold -j 1`). A run covers 82
+clocks (the ramp and 66 clocks).
+
+| Corner | Settings | Points a clock | Iterations a point | CPU | stage2_error_pct | stage2_gain |
+|---|---|---|---|---|---|---|
+| ss_cold | reltol 1e-4, trtol 1 | 760 | 4.29 | 783 s | 2.650 | 0.9959 |
+| ss_cold | reltol 1e-4, trtol 7 (the bench) | 433 | 4.61 | 540 s | 2.640 | 0.9959 |
+| tt | reltol 1e-4, trtol 7 (the bench) | 440 | 4.47 | 632 s | 1.050 | 0.9943 |
+| ff_hot | reltol 1e-4, trtol 7 (the bench) | 442 | 4.42 | 560 s | 1.213 | 0.9929 |
+
+xtrtol takes 39% of the Newton iterations away and moves the stage-2 figures by 0.01
+points at most, against 1.05, 2.65 and 1.206 (and gains of 0.9944, 0.9956 and 0.993) in
+the clean-clone CI run named in the README.
+
+## First cut
+
+Before xtrtol was known, top_dc cut to 16 clocks was timed at ss_cold on the first cut
+(OTA1 at two units, OTA2 at one), by `signoff sim ... --corner ss_cold` with `nclocks` set
+to 16. It gave 863 points a clock and 231 s at reltol 1e-4, 404 points and 122 s at 1e-3,
+and 296 points and 108 s with trap at 1e-3. Trap is the integration method that stopped with
+'timestep too small' on SG13G2 switches, so it was not taken. top_dc went to reltol 1e-3 on
+those runs, with 90 minutes allowed for it.
