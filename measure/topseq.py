@@ -14,6 +14,11 @@ DECISION_MARGIN = 5e-3  # |y| below this is not judged
 # The held outputs are read 10 ns into the phase, once the comparator's kickback has died
 # out. The value is the one the comparator decided on, because the hold restores it.
 DECIDE_DELAY = 10e-9
+# Output common modes are read at both phase ends, from clock 8 on. The settled value of a phase
+# end is its mean over the last 16 judged clocks.
+STARTUP_CLOCKS = 8
+SETTLED_CLOCKS = 16
+PHASE_END = 1e-9  # sampled this long before the edge that ends the phase
 
 COLUMNS = ("inp", "inn", "y1p", "y1n", "y2p", "y2n", "v1", "v2", "dout1", "dout0")
 
@@ -106,6 +111,28 @@ def stage_fits(samples):
     return {"a1_fit": float(a1), "stage2_gain": float(a1 * gs / gf), "cd2_ratio": float(gd / gf)}
 
 
+# COMMON MODE
+# The largest distance of each phase end's common mode from its settled value over clocks
+# STARTUP_CLOCKS to last, and the larger distance of the two settled values from VCM.
+def common_mode(record, t0, period, vcm, last, first=STARTUP_CLOCKS, settled=SETTLED_CLOCKS):
+    if last - first + 1 < 2 * settled:
+        raise RecordError(f"clocks {first} to {last} are too few to find a settled common mode")
+    clocks = np.arange(first, last + 1)
+    start = t0 + (clocks - 1) * period
+    check_clock_span(record, t0, period, first, last, start[0], start[-1] + period)
+    figures = {}
+    for stage in (1, 2):
+        drift = distance = 0.0
+        for end in (start + 0.5 * period - PHASE_END, start + period - PHASE_END):
+            level = 0.5 * (record.value_at(f"y{stage}p", end) + record.value_at(f"y{stage}n", end))
+            final = float(np.mean(level[-settled:]))
+            drift = max(drift, float(np.max(np.abs(level - final))))
+            distance = max(distance, abs(final - vcm))
+        figures[f"cm{stage}_settle_mv"] = drift * 1e3
+        figures[f"cm{stage}_vcm_mv"] = distance * 1e3
+    return figures
+
+
 def dout_errors(samples):
     v1 = samples["v1"][1:]
     v2 = samples["v2"][1:]
@@ -114,9 +141,11 @@ def dout_errors(samples):
     return int(np.sum(samples["dout"][1:] != expected))
 
 
-def measure(path, t0, vdd, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_DELAY):
+def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_DELAY):
     if last - first < 4:
         raise RecordError("at least five clocks are needed")
+    if not np.isfinite(vcm) or not 0 < vcm < vdd:
+        raise RecordError(f"VCM of {vcm} V is not inside the supply")
     record = read_record(path)
     check_reset_release(record, t0, period, vdd)
     samples = sample_clocks(record, t0, period, vdd, first, last, delay)
@@ -126,6 +155,7 @@ def measure(path, t0, vdd, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_D
     }
     figures.update(stage_fits(samples))
     figures["dout_errors"] = dout_errors(samples)
+    figures.update(common_mode(record, t0, period, vcm, last))
     return figures
 
 
@@ -137,6 +167,7 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata record with time, " + ", ".join(COLUMNS))
     parser.add_argument("--t0", type=float, required=True, help="first rising CLK edge after RST_N release, s")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
+    parser.add_argument("--vcm", type=float, required=True, help="common-mode reference, V")
     parser.add_argument("--period", type=float, default=CLOCK_PERIOD, help="clock period, s")
     parser.add_argument("--first", type=int, default=1, help="first clock judged")
     parser.add_argument("--last", type=int, default=48, help="last clock judged")
@@ -144,7 +175,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     return run_cli(
         "topseq",
-        lambda: measure(args.file, args.t0, args.vdd, args.period, args.first, args.last, args.delay),
+        lambda: measure(args.file, args.t0, args.vdd, args.vcm, args.period, args.first, args.last, args.delay),
     )
 
 

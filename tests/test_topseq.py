@@ -63,8 +63,11 @@ def logic(bits, change):
     return points
 
 
-def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0):
-    """Write the record that the transistor run would give for the sequence, in wrdata form."""
+def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0, cm1=(), cm2=()):
+    """Write the record that the transistor run would give for the sequence, in wrdata form.
+
+    cm1 and cm2 are (time, volts) points of each output common mode's distance from VCM.
+    """
     u, y1, y2 = sequence["u"], sequence["y1"], sequence["y2"]
     count = len(u)
     stop = start(stop_clock + 1)
@@ -93,14 +96,19 @@ def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_dela
         "dout1": logic(words >> 1, lambda n: start(n + 1) + 300e-12),
         "dout0": logic(words & 1, lambda n: start(n + 1) + 300e-12),
     }
+    common = {"y1p": cm1, "y1n": cm1, "y2p": cm2, "y2n": cm2}
     times = {0.0, stop}
-    for points in signals.values():
+    for points in list(signals.values()) + list(common.values()):
         times.update(time for time, _ in points if 0 <= time <= stop)
     times = np.array(sorted(times))
     columns = [times]
-    for points in signals.values():
+    for name, points in signals.items():
         point_times, values = zip(*sorted(points, key=lambda point: point[0]))
-        columns.append(np.interp(times, point_times, values))
+        column = np.interp(times, point_times, values)
+        if common.get(name):
+            point_times, values = zip(*sorted(common[name]))
+            column = column + np.interp(times, point_times, values)
+        columns.append(column)
     names = ["time"] + [f"v({name})" for name in signals]
     with open(path, "w") as file:
         file.write(" ".join(f"{name:<17}" for name in names) + "\n")
@@ -109,8 +117,20 @@ def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_dela
     return path
 
 
-def measure(tmp_path, sequence, **options):
-    return topseq.measure(write_record(tmp_path / "seq.dat", sequence, **options), T0, VDD)
+def measure(tmp_path, sequence, last=CLOCKS, **options):
+    return topseq.measure(write_record(tmp_path / "seq.dat", sequence, **options), T0, VDD, VCM, last=last)
+
+
+def level(base, *bumps, width=2e-9):
+    """A common-mode distance of base volts with triangular bumps of (time, height)."""
+    points = [(0.0, base)]
+    for time, height in bumps:
+        points += [(time - width, base), (time, base + height), (time + width, base)]
+    return points
+
+
+def phase_end(clock, phase):
+    return start(clock) + (0.5 if phase == 1 else 1.0) * PERIOD - 1e-9
 
 
 def run_cli(*args):
@@ -130,6 +150,8 @@ def test_ideal_mash(tmp_path):
     assert figures["stage2_gain"] == pytest.approx(1.0, rel=1e-6)
     assert figures["cd2_ratio"] == pytest.approx(1.0, rel=1e-6)
     assert figures["dout_errors"] == 0
+    assert figures["cm1_settle_mv"] < 1e-6 and figures["cm2_settle_mv"] < 1e-6
+    assert figures["cm1_vcm_mv"] < 1e-6 and figures["cm2_vcm_mv"] < 1e-6
 
 
 def test_cf2_wrong_sign(tmp_path):
@@ -190,12 +212,46 @@ def test_dout_single_wrong_word(tmp_path):
     assert measure(tmp_path, sequence)["dout_errors"] == 2
 
 
+# COMMON MODE
+
+
+def test_common_mode_known_answer(tmp_path):
+    cm1 = level(3e-3, (phase_end(5, 2), 80e-3), (phase_end(12, 2), 15e-3))
+    cm2 = level(-7e-3, (phase_end(20, 1), -4e-3))
+    figures = measure(tmp_path, mash(), cm1=cm1, cm2=cm2)
+
+    # the 80 mV bump falls before clock 8
+    assert figures["cm1_settle_mv"] == pytest.approx(15, rel=1e-6)
+    assert figures["cm1_vcm_mv"] == pytest.approx(3, rel=1e-6)
+    assert figures["cm2_settle_mv"] == pytest.approx(4, rel=1e-6)
+    assert figures["cm2_vcm_mv"] == pytest.approx(7, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(12e-3, 5e-3), (5e-3, 12e-3)])
+def test_common_mode_worst_of_two(tmp_path, first, second):
+    cm2 = level(0.0, (phase_end(10, 1), first), (phase_end(25, 2), -second))
+    figures = measure(tmp_path, mash(), cm2=cm2)
+    assert figures["cm2_settle_mv"] == pytest.approx(12, rel=1e-6)
+    assert figures["cm1_settle_mv"] < 1e-6
+
+
+def test_common_mode_settled_per_phase_end(tmp_path):
+    # p2 ends sit 6 mV above VCM and p1 ends on it
+    cm1 = level(0.0, *[(phase_end(clock, 2), 6e-3) for clock in range(1, CLOCKS + 1)], width=5e-9)
+    figures = measure(tmp_path, mash(), cm1=cm1)
+    assert figures["cm1_settle_mv"] < 1e-6
+    assert figures["cm1_vcm_mv"] == pytest.approx(6, rel=1e-6)
+
+
 def test_cli_prints_figures(tmp_path):
     path = write_record(tmp_path / "seq.dat", mash())
-    result = run_cli(path, "--t0", T0, "--vdd", VDD)
+    result = run_cli(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(lines) == {"decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio", "dout_errors"}
+    assert set(lines) == {
+        "decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio",
+        "dout_errors", "cm1_settle_mv", "cm1_vcm_mv", "cm2_settle_mv", "cm2_vcm_mv",
+    }
     assert float(lines["stage2_gain"]) == pytest.approx(1.0, rel=1e-5)
 
 
@@ -207,30 +263,30 @@ def assert_cli_fails(*args):
 
 
 def test_missing_file(tmp_path):
-    assert "no such file" in assert_cli_fails(tmp_path / "absent.dat", "--t0", T0, "--vdd", VDD)
+    assert "no such file" in assert_cli_fails(tmp_path / "absent.dat", "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_missing_column(tmp_path):
     path = write_record(tmp_path / "seq.dat", mash())
     lines = [line.split() for line in path.read_text().splitlines()]
     path.write_text("\n".join(" ".join(fields[:7] + fields[8:]) for fields in lines) + "\n")
-    assert "y2n" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD)
+    assert "y2n" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_garbled_line():
-    assert "not finite" in assert_cli_fails(CASES / "topseq_garbled.dat", "--t0", 20e-9, "--vdd", VDD)
+    assert "not finite" in assert_cli_fails(CASES / "topseq_garbled.dat", "--t0", 20e-9, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_truncated_line(tmp_path):
     path = write_record(tmp_path / "seq.dat", mash())
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
-    assert_cli_fails(path, "--t0", T0, "--vdd", VDD)
+    assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_too_few_clocks(tmp_path):
     path = write_record(tmp_path / "seq.dat", mash(), stop_clock=30)
-    assert "too few clocks" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD)
+    assert "too few clocks" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_constant_decisions_cannot_be_fitted(tmp_path):
@@ -238,4 +294,20 @@ def test_constant_decisions_cannot_be_fitted(tmp_path):
     sequence["v1"][:] = 1
     sequence["v2"][:] = 1
     path = write_record(tmp_path / "seq.dat", sequence)
-    assert "singular" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD)
+    assert "singular" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+
+
+def test_missing_vcm(tmp_path):
+    path = write_record(tmp_path / "seq.dat", mash())
+    result = run_cli(path, "--t0", T0, "--vdd", VDD)
+    assert result.returncode != 0 and "=" not in result.stdout
+
+
+def test_vcm_outside_supply(tmp_path):
+    path = write_record(tmp_path / "seq.dat", mash())
+    assert "VCM" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", 1.5)
+
+
+def test_common_mode_window_too_short(tmp_path):
+    path = write_record(tmp_path / "seq.dat", mash())
+    assert "settled common mode" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM, "--last", 30)

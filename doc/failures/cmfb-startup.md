@@ -1,0 +1,27 @@
+# Output common modes settle long after clock 8
+
+top_seq now prints the start-up of both SC CMFB loops. The output common mode of each
+integrator is read 1 ns before the end of each phase. Its settled value at that phase end is
+the mean over clocks 49 to 64, and from clock 8 on it must stay within 10 mV of that value
+(cm1_startup, cm2_startup). The settled value must lie within 20 mV of VCM (cm1_level,
+cm2_level). Runs by `signoff sim signoff/biome_cascade.toml top_seq --corner CORNER`, on the
+schematic:
+
+| Corner | cm1_settle_mv | cm2_settle_mv | cm1_vcm_mv | cm2_vcm_mv |
+|---|---|---|---|---|
+| tt | 123.9 | 277.2 | 9.1 | 8.4 |
+| ss_cold | 138.9 | 242.8 | 7.6 | 11.8 |
+| ff_hot | 139.9 | 275.3 | 31.2 | 31.5 |
+| limit | 10 | 10 | 20 | 20 |
+
+At ss_cold both common modes sit near 0.90 V for the first clocks. integ2's then falls to
+0.32 V at the end of p1 of clock 11 and integ1's to 0.50 V by clock 14, and both come
+within 3 mV of their settled values (about 0.56 V) near clock 25.
+
+Cause: the CMFB sense capacitors are small against the sink gates that they drive (Design
+review of the BIOME-CASCADE plan, Review of the first cut, F4), so each clock corrects only
+a few percent of the common-mode error. At ff_hot
+the settled common modes also sit 31 mV above VCM.
+
+Fix: not in this branch. The CMFB is being redesigned with the OTA, and the four rows stay
+on the pending list until then.
