@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -101,14 +102,26 @@ def fit(columns, target, what):
     return coefficients
 
 
+# A stage 2 that stops toggling (railed, or fed back with the wrong sign) leaves v2 constant,
+# which the offset column cannot be told from. Its fit figures then print as nan, so that
+# their rows fail while the decision and step figures still print.
 def stage_fits(samples):
     step1, drive1 = stage1_steps(samples)
     (a1,) = fit([drive1], step1, "stage-1")
     step2, y1, v1, v2 = stage2_steps(samples)
-    gs, gd, gf = fit([y1, -v1 * VREF, -v2 * VREF], step2, "stage-2")
-    if abs(gf) < 1e-12:
-        raise RecordError("the stage-2 fit found no Cf2 feedback")
-    return {"a1_fit": float(a1), "stage2_gain": float(a1 * gs / gf), "cd2_ratio": float(gd / gf)}
+    try:
+        gs, gd, gf, offset = fit([y1, -v1 * VREF, -v2 * VREF, np.ones_like(y1)], step2, "stage-2")
+        if abs(gf) < 1e-12:
+            raise RecordError("the stage-2 fit found no Cf2 feedback")
+    except RecordError as failure:
+        print(f"topseq: {failure}; the stage-2 fit figures are nan", file=sys.stderr)
+        return {"a1_fit": float(a1), "stage2_gain": math.nan, "cd2_ratio": math.nan, "stage2_offset_mv": math.nan}
+    return {
+        "a1_fit": float(a1),
+        "stage2_gain": float(a1 * gs / gf),
+        "cd2_ratio": float(gd / gf),
+        "stage2_offset_mv": float(offset) * 1e3,
+    }
 
 
 # COMMON MODE

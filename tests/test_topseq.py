@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,7 @@ def sign(value):
     return 1 if value > 0 else -1
 
 
-def mash(clocks=CLOCKS, a1=0.4, cs2=250e-15, cd2=100e-15, cf2=100e-15, ci2=250e-15, clip=0.45):
+def mash(clocks=CLOCKS, a1=0.4, cs2=250e-15, cd2=100e-15, cf2=100e-15, ci2=250e-15, clip=0.45, offset=0.0):
     """Behavioural 1-1 MASH with the circuit's clocking. Index n = 0 is the clock before clock 1."""
     count = clocks + 2
     u = np.linspace(-0.4, 0.4, count)
@@ -34,7 +35,7 @@ def mash(clocks=CLOCKS, a1=0.4, cs2=250e-15, cd2=100e-15, cf2=100e-15, ci2=250e-
     for n in range(1, count):
         v1[n] = sign(y1[n])
         y1[n + 1] = y1[n] + a1 * (u[n] - v1[n]) * VREF
-        step = (cs2 * y1[n] - cd2 * v1[n] * VREF - cf2 * v2[n - 1] * VREF) / ci2
+        step = (cs2 * y1[n] - cd2 * v1[n] * VREF - cf2 * v2[n - 1] * VREF) / ci2 + offset
         y2[n] = np.clip(y2[n - 1] + step, -clip, clip)
         v2[n] = sign(y2[n])
     dout = np.zeros(count, dtype=int)
@@ -149,14 +150,36 @@ def test_ideal_mash(tmp_path):
     assert figures["a1_fit"] == pytest.approx(0.4, rel=1e-6)
     assert figures["stage2_gain"] == pytest.approx(1.0, rel=1e-6)
     assert figures["cd2_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert abs(figures["stage2_offset_mv"]) < 1e-6
     assert figures["dout_errors"] == 0
     assert figures["cm1_settle_mv"] < 1e-6 and figures["cm2_settle_mv"] < 1e-6
     assert figures["cm1_vcm_mv"] < 1e-6 and figures["cm2_vcm_mv"] < 1e-6
 
 
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_stage2_offset(tmp_path, offset):
+    figures = measure(tmp_path, mash(offset=offset, clip=10))
+    assert figures["stage2_offset_mv"] == pytest.approx(offset * 1e3, rel=1e-6)
+    assert figures["stage2_gain"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["cd2_ratio"] == pytest.approx(1.0, rel=1e-6)
+    # 4 mV is 2% of Cf2 Vref / Ci2 on every step
+    assert figures["stage2_error_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_stage2_offset_with_cf2_doubled(tmp_path):
+    figures = measure(tmp_path, mash(cf2=200e-15, offset=-3e-3, clip=10))
+    assert figures["stage2_offset_mv"] == pytest.approx(-3.0, rel=1e-6)
+    assert figures["stage2_gain"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["cd2_ratio"] == pytest.approx(0.5, rel=1e-6)
+
+
 def test_cf2_wrong_sign(tmp_path):
-    figures = measure(tmp_path, mash(cf2=-100e-15))
+    # y2 runs to its clip and v2 stops toggling, so Cf2 cannot be told from the offset
+    sequence = mash(cf2=-100e-15)
+    assert np.ptp(sequence["v2"][10:]) == 0
+    figures = measure(tmp_path, sequence)
     assert figures["stage2_error_pct"] > 150
+    assert math.isnan(figures["stage2_gain"]) and math.isnan(figures["stage2_offset_mv"])
 
 
 def test_cf2_doubled(tmp_path):
@@ -249,7 +272,7 @@ def test_cli_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(lines) == {
-        "decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio",
+        "decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio", "stage2_offset_mv",
         "dout_errors", "cm1_settle_mv", "cm1_vcm_mv", "cm2_settle_mv", "cm2_vcm_mv",
     }
     assert float(lines["stage2_gain"]) == pytest.approx(1.0, rel=1e-5)
@@ -289,12 +312,16 @@ def test_too_few_clocks(tmp_path):
     assert "too few clocks" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
-def test_constant_decisions_cannot_be_fitted(tmp_path):
+def test_constant_decisions_print_nan_fit(tmp_path):
     sequence = mash()
     sequence["v1"][:] = 1
     sequence["v2"][:] = 1
     path = write_record(tmp_path / "seq.dat", sequence)
-    assert "singular" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+    result = run_cli(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+    assert result.returncode == 0 and "singular" in result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert lines["stage2_gain"] == lines["cd2_ratio"] == lines["stage2_offset_mv"] == "nan"
+    assert lines["decision_errors"] != "nan"
 
 
 def test_missing_vcm(tmp_path):
