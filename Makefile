@@ -1,7 +1,10 @@
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff top clean
+CROSSINGS := crossings/biome_cascade_crossings.toml
+CROSSING_JOBS ?= 2
+
+.PHONY: all setup test signoff top crossings clean
 
 all: $(BUILD)/combiner.vvp
 
@@ -23,6 +26,14 @@ signoff: all
 
 top: all
 	signoff sim signoff/biome_cascade.toml top_dc --corner tt
+
+# Outside CI: the block benches at every crossing corner, some hours of CPU. Only the spec check
+# runs, since this configuration holds no locked limits, and doc/crossings.md is written from
+# the run whether or not its rows pass.
+crossings: all
+	@signoff run $(CROSSINGS) --only spec -j $(CROSSING_JOBS); status=$$?; \
+	python3 doc/crossings_table.py --config $(CROSSINGS) --command "make crossings" || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
