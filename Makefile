@@ -21,8 +21,14 @@ test: all
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
+# The run times are printed after each configuration, pass or fail.
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config; status=$$?; \
+		python3 .ci/bench_times.py $(BUILD)/signoff/$$(basename $$config .toml); \
+		[ $$status -eq 0 ] || exit 1; \
+	done
 
 top: all
 	signoff sim signoff/biome_cascade.toml top_dc --corner tt
@@ -32,6 +38,7 @@ top: all
 # the run whether or not its rows pass.
 crossings: all
 	@signoff run $(CROSSINGS) --only spec -j $(CROSSING_JOBS); status=$$?; \
+	python3 .ci/bench_times.py $(BUILD)/signoff/$$(basename $(CROSSINGS) .toml); \
 	python3 doc/crossings_table.py --config $(CROSSINGS) --command "make crossings" || exit 1; \
 	exit $$status
 

@@ -80,7 +80,8 @@ make setup test    # the Python tests, then signoff run on every configuration
 
 `make setup` installs what the project uses (`make` and `rsync` from Debian, and the
 Python packages in requirements.txt). CI runs `bash .ci/run`, which does the same and
-then `make test`.
+then `make test`. After each `signoff run`, .ci/bench_times.py prints the wall time of every
+run under build/signoff/NAME, and the CPU time where ngspice printed it (top_dc, top_seq).
 
 The project needs these tools, which the machine provides:
 
