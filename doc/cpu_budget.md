@@ -37,7 +37,7 @@ ngspice's transient iterations, those of rejected points included, over its acce
 CPU is ngspice's total analysis time from `rusage all`. The supply current is the mean over
 clocks 1 to 64. v1 is read in the middle of each clock and v2 2 ns before its end.
 
-| Corner | Deck | Settings | Points a clock | Iterations a point | CPU | Mean supply current | v1, v2 words that differ (of 64) |
+| Corner | Deck | Settings | Points a clock | Iterations a point | CPU | Mean supply current | v1, v2 decisions that differ (of 64) |
 |---|---|---|---|---|---|---|---|
 | ss_cold | top_dc64_default | reltol 1e-4, trtol 1, 1 ns | 706 | 4.44 | 861 s | 352.98 uA | reference |
 | ss_cold | top_dc64_default_xtrtol | reltol 1e-4, trtol 7, 1 ns | 379 | 4.94 | 440 s | 352.98 uA (0.001%) | 0, 0 |
@@ -54,7 +54,7 @@ We read these as follows:
 - v1 agrees in every run. Its period-4 pattern at half scale is set by the input.
 - comp2's SR latch powers up in a state that numerical noise chooses, because y2 is at 0
   during the supply ramp. With reltol 1e-3 and a 1 ns step it came up the other way at
-  ss_cold, so every v2 word after it belongs to another, equally valid trajectory. With a
+  ss_cold, so every v2 decision after it belongs to another, equally valid trajectory. With a
   2 ns step it came up as in the reference at both corners.
 - From there v2 follows the reference until the loop's own chaotic divergence parts them,
   which any change of solver setting starts somewhere: at clock 40 at ss_cold, and at
@@ -62,11 +62,10 @@ We read these as follows:
   at ff_hot.
 - The mean supply current stays within 0.34% of the reference at both corners.
 
-No setting that is faster than xtrtol alone keeps every v2 word of the reference over 64
-clocks at both corners, and xtrtol alone would take about 37 CPU-minutes at ss_cold
-(scaled from its 64-clock run). top_dc
-judges the mean of V and the supply current, so we take reltol 2e-3 with the 2 ns step for
-the 20 CPU-minute budget. The CPU seconds above were taken on a machine running about eight
+No setting that is faster than xtrtol alone keeps every v2 decision of the reference over
+64 clocks at both corners, and xtrtol alone would take about 37 CPU-minutes at ss_cold
+(scaled from its 64-clock run). top_dc judges the mean of V and the supply current, so we
+take reltol 2e-3 with the 2 ns step for the 20 CPU-minute budget. The CPU seconds above were taken on a machine running about eight
 simulations on eight cores, and they vary by about 10% with its load. The iteration counts
 do not.
 
@@ -86,9 +85,9 @@ The runs at 1 ns and 2 ns start from the two power-up states of comp2, and their
 differ in 186 of 385 clocks. Their DC means are 0.3125% and 0, and the clean-clone CI run
 named in the README (reltol 1e-3, trtol forced to 1) gave 0 at ss_cold. The mean of V over
 320 clocks moves in steps of 0.3125% of full scale (one word changed by 2), and divergent
-trajectories move it by a step, far inside the 2% limit. The bench's own run at reltol 2e-3 follows the
-2 ns run at 1e-3 word for word up to clock 143, and its mean current over 386 clocks is
-0.011% lower. At 778 s it leaves room for the extracted integ1 within the 20 CPU-minute
+trajectories move it by a step, far inside the 2% limit. The bench's own run at reltol 2e-3
+follows the 2 ns run at 1e-3 word for word up to clock 143, and its mean current over 386
+clocks is 0.011% lower. At 778 s it leaves room for the extracted integ1 within the 20 CPU-minute
 budget at ss_cold.
 
 ## top_seq
