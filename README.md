@@ -74,13 +74,14 @@ The plot shows y1 and y2 from top_seq at tt (schematic). It is drawn by
 On a fresh machine of this kind, from the repository root:
 
 ```
-make setup top     # the whole modulator at typical (top_dc, about 40 minutes)
+make setup top     # the whole modulator at typical (top_dc, about 15 CPU-minutes)
 make setup test    # the Python tests, then signoff run on every configuration
 ```
 
 `make setup` installs what the project uses (`make` and `rsync` from Debian, and the
 Python packages in requirements.txt). CI runs `bash .ci/run`, which does the same and
-then `make test`.
+then `make test`. After each `signoff run`, .ci/bench_times.py prints the wall time of every
+run under build/signoff/NAME, and the CPU time where ngspice printed it (top_dc, top_seq).
 
 The project needs these tools, which the machine provides:
 
@@ -118,3 +119,5 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, simulation budget and design notes |
+| solver/ | copies of top_dc and top_seq that compare solver settings (doc/cpu_budget.md) |
+| crossings/ | the block benches at the corner crossings, run by `make crossings` outside CI (doc/crossings.md) |
