@@ -52,12 +52,12 @@ XSB3 CSTN VCMO CKB CKBB VDD VSS ota_tg
 XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
 
 * OUTPUT COMMON-MODE REFERENCE
-* VCMO is VCM at 1.08 V and rises by a sixth of the supply above that, 40 mV at 1.32 V.
+* VCMO is VCM at 1.08 V and rises by a sixteenth of the supply above that, 16 mV at 1.32 V.
 * Hot NMOS devices need the extra room below the low output, and at 1.32 V the PMOS side
 * has it to spare. The three resistors are one material, so only their ratio matters.
-XRD1 VDD VCMO VSS rhigh w=1u l=53u   ; 79 kohm
-XRD2 VCM VCMO VSS rhigh w=1u l=13u   ; 19 kohm, 13 kohm seen from VCMO recharges both Cs within 5 ns
-XRD3 VCMO VSS VSS rhigh w=1u l=56u   ; 83 kohm
+XRD1 VDD VCMO VSS rhigh w=0.5u l=47u   ; 140 kohm
+XRD2 VCM VCMO VSS rhigh w=0.5u l=3.4u   ; 10 kohm, 9 kohm seen from VCMO recharges both Cs within 4 ns
+XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 .ends ota_cmfb
 
 .subckt ota_tg A B EN ENB VDD VSS

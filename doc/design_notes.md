@@ -50,11 +50,12 @@ Every node of the replica sits where its twin in the OTA does, and the finger wi
 equal. The bias cell takes VCM for this.
 
 The CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh resistors
-in each OTA set to VCM at 1.08 V and raise by a sixth of the supply above that (20 mV at
-1.2 V, 40 mV at 1.32 V). At ff_hot the NMOS cascode and sink need about 0.4 V below the
+in each OTA set to VCM at 1.08 V and raise by a sixteenth of the supply above that (8 mV
+at 1.2 V, 16 mV at 1.32 V). At ff_hot the NMOS cascode and sink need about 0.4 V below the
 low output, which VCM leaves them only at the edge of the +/-0.3 V swing, while the PMOS
 side has 0.1 V to spare. At 1.08 V the two sides are balanced, so VCMO stays at VCM. The
-dividers draw about 8 uA an OTA.
+dividers draw about 4 uA an OTA. The shift stays within the 20 mV that the common-mode rows
+allow around VCM.
 
 When the CMFB's Cs connects across the outputs at the start of the hold phase, the
 differential output dips and recovers through the OTA within about 15 ns, because Cs
