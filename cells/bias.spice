@@ -10,7 +10,7 @@ XCBT VBT VSS cap_cmim w=8.11u l=8.11u   ; 100 fF
 * PMOS SOURCE BIAS
 XMN1 VBP VBT VSS VSS sg13_lv_nmos w=4.65u l=1u ng=2 as=1.581p ad=0.8835p ps=10.66u pd=5.41u   ; 10 uA, widened for its higher drain voltage and for folding-current margin hot at 1.08 V
 XMP1C VBP VBPC PB1 VDD sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=38.68u pd=18.76u   ; two OTA cascode fingers
-XMP1 PB1 VBP VDD VDD sg13_lv_pmos w=4.5u l=0.7u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u   ; a quarter of the OTA folding source, 40 uA
+XMP1 PB1 VBP VDD VDD sg13_lv_pmos w=4.5u l=0.7u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u   ; 10 uA, a quarter of one OTA folding source
 
 * SINK REFERENCE
 * Half an OTA unit at zero input: half a folding source, half an input device at VCM on a
@@ -28,7 +28,7 @@ XMN2X NB2 VBN VSS VSS sg13_lv_nmos w=1.3u l=1u as=0.442p ad=0.442p ps=3.28u pd=3
 * NMOS CASCODE BIAS
 * The lower device runs in triode and sets the sink drain voltage, and the
 * upper one is one OTA cascode unit. The sinks get about 0.19 V at ss_cold and 0.25 V at ff_hot.
-XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=12u l=0.7u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u   ; 25 uA, so VBNC charges about 20 pF of cascode gate within the supply ramp
+XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=12u l=0.7u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u   ; 25 uA, so VBNC charges about 13 pF of cascode gate within the supply ramp
 XMP3C VBNC VBPC PB3 VDD sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XMN3B VBNC VBNC NB3 VSS sg13_lv_nmos w=40u l=3.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

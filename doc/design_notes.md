@@ -60,9 +60,9 @@ allow around VCM.
 When the CMFB's Cs connects across the outputs at the start of the hold phase, the
 differential output dips and recovers through the OTA within about 15 ns, because Cs
 (200 fF a side) is large against the hold-phase load. The comparators decide on the
-dipped value, which has the right sign. The held value that the next stage samples at the
-end of the phase is the settled one, so top_seq reads the held outputs 20 ns into their
-phase.
+dipped value, about 0.8 of the held one, which has the right sign. The next stage never
+sees the dip, because Cs2 samples y1 at the end of P2, before OTA1's hold phase. top_seq
+judges the held values, so it reads them 20 ns into their phase, after the dip.
 
 ## Stage-2 scaling
 
@@ -78,7 +78,7 @@ now 125 mV, so the 2% step row is 2.5 mV.
 
 ## Bias currents
 
-The VBNC branch runs at 25 uA, because VBNC drives about 20 pF of NMOS cascode gate in the
+The VBNC branch runs at 25 uA, because VBNC drives about 13 pF of NMOS cascode gate in the
 two OTAs and must settle within the supply ramp for the common mode to settle by clock 8.
 The folding-source mirror is 5% wide of nominal, so the folding current stays at least
 1.2 times the tail hot at 1.08 V.
