@@ -46,18 +46,18 @@ XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2
 .control
 set num_threads=1
 save v(Y1P) v(Y1N) v(xdut.GP) v(xdut.GN)
-let tstop = tfirst + 56*tperiod
+let tstop = tfirst + 49*tperiod + 32n
 tran 0.1n $&tstop 0 0.5n
 let ydiff = v(Y1P) - v(Y1N)
 let ediff = v(xdut.GP) - v(xdut.GN)
 
 * HELD ERROR AT THE END OF P1
-* Clocks 50 to 55 hold y1 = -0.1, +0.1, +0.3, +0.1, -0.1, -0.3 V.
+* Clocks 44 to 49 hold y1 = -0.1, +0.1, +0.3, +0.1, -0.1, -0.3 V.
 let y = vector(6)
 let e = vector(6)
 let k = 0
 while k < 6
-  let tsample = tfirst + (49 + k)*tperiod + 30n
+  let tsample = tfirst + (43 + k)*tperiod + 30n
   let yk = 99
   let ek = 99
   meas tran yk find ydiff at=$&tsample
@@ -71,25 +71,39 @@ while k < 6
   let k = k + 1
 end
 
+* GAIN OVER +/-0.1 V AND +/-0.3 V
+* A held level far off its charge equation means the DAC or the OTA did not move y1, and the
+* gain taken from it would mean nothing.
+let y_swing01_mv = 500*(y[1] + y[3] - y[0] - y[4])
+let y_swing03_mv = 1000*(y[2] - y[5])
+echo "y_swing01_mv = $&y_swing01_mv"
+echo "y_swing03_mv = $&y_swing03_mv"
+if y_swing01_mv < 100 | y_swing03_mv < 300
+  echo "gain_db = failed: y1 did not reach its held levels"
+  quit 1
+end
 let gain_01 = (y[1] + y[3] - y[0] - y[4]) / (e[1] + e[3] - e[0] - e[4])
 let gain_03 = (y[2] - y[5]) / (e[2] - e[5])
-let gain_db = 20*log10(gain_01)
-let gain_03_db = 20*log10(gain_03)
-let y_plus_mv = 500*(y[1] + y[3])
-let y_minus_mv = 500*(y[0] + y[4])
-let y_swing03_mv = 1000*(y[2] - y[5])
-echo "y_plus_mv = $&y_plus_mv"
-echo "y_minus_mv = $&y_minus_mv"
-echo "y_swing03_mv = $&y_swing03_mv"
-if gain_01 > 0
-  echo "gain_db = $&gain_db"
-else
+if gain_01 <= 0 | gain_03 <= 0
   echo "gain_db = failed: held error has the wrong sign"
+  quit 1
 end
-if gain_03 > 0
-  echo "gain_03_db = $&gain_03_db"
-else
-  echo "gain_03_db = failed: held error has the wrong sign"
+let gain_01_db = 20*log10(gain_01)
+let gain_03_db = 20*log10(gain_03)
+let gain_db = gain_01_db
+if gain_03_db < gain_01_db
+  let gain_db = gain_03_db
 end
+
+* INPUT-REFERRED OFFSET
+* The held error is offset + y1/A, taken at y1 = 0 between the +/-0.1 V levels.
+let e_mid = (e[0] + e[1] + e[3] + e[4])/4
+let y_mid = (y[0] + y[1] + y[3] + y[4])/4
+let ota1_offset_mv = 1000*(e_mid - y_mid/gain_01)
+
+echo "gain_01_db = $&gain_01_db"
+echo "gain_03_db = $&gain_03_db"
+echo "gain_db = $&gain_db"
+echo "ota1_offset_mv = $&ota1_offset_mv"
 .endc
 .end
