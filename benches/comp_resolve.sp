@@ -1,14 +1,20 @@
 comp_resolve: comparator decision time for a 5 mV input after a decision of the other sign
 
+.include ../cells/scswitch.spice
+
 .csparam vsupply={vdd}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}                                     ; comparator's own supply, for its current
 VCM vcm 0 {vcm}
+VREFP vrefp 0 {vrefp}
+VREFN vrefn 0 {vrefn}
 
 * CLOCK THROUGH THE CLOCK GENERATOR
-VCLK clksrc 0 PULSE(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+* Three clocks at 16 MHz for the decisions, then six at 50 MHz for the trip-point search.
+VCLK clkslow 0 PULSE(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n 3)
+VCLKF clksrc clkslow PULSE(0 {vdd} 200n 0.3n 0.3n 9.7n 20n 6)
 RCLK clksrc clk 50
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 X1 p1 vcm nswitch_load
@@ -24,8 +30,23 @@ X8 p2db vcm vdd pswitch_load
 * The sign flips in the middle of every reset phase, so each decision follows one of the other sign.
 * The 5 kOhm per side stands for the first integrator's closed-loop output resistance, about
 * 1/(beta gm) = 3 kOhm, rounded up. Only wire load sits on the node, so kickback is not damped.
-VINP srcp 0 PULSE({vcm-2.5m} {vcm+2.5m} 57n 1n 1n 61.5n 125n)
-VINN srcn 0 PULSE({vcm+2.5m} {vcm-2.5m} 57n 1n 1n 61.5n 125n)
+VINP srcp0 0 PWL(0 {vcm-2.5m} 57n {vcm-2.5m} 58n {vcm+2.5m} 119.5n {vcm+2.5m} 120.5n {vcm-2.5m}
++ 170n {vcm-2.5m} 171n {vcm})
+VINN srcn0 0 PWL(0 {vcm+2.5m} 57n {vcm+2.5m} 58n {vcm-2.5m} 119.5n {vcm-2.5m} 120.5n {vcm+2.5m}
++ 170n {vcm+2.5m} 171n {vcm})
+ESARP srcp srcp0 search 0 0.5
+ESARN srcn srcn0 search 0 -0.5
+
+* TRIP-POINT SEARCH
+* After each fast-clock decision the differential input moves against it by 8, 4, 2, 1, 0.5
+* and 0.25 mV, so it ends within 0.25 mV of the trip point. The step is charge from a
+* window source into CSEARCH while the latch holds the decision.
+VSTEP step 0 PWL(0 0 212n 0 212.2n 8m 217n 8m 217.2n 0 232n 0 232.2n 4m 237n 4m 237.2n 0
++ 252n 0 252.2n 2m 257n 2m 257.2n 0 272n 0 272.2n 1m 277n 1m 277.2n 0
++ 292n 0 292.2n 0.5m 297n 0.5m 297.2n 0 312n 0 312.2n 0.25m 317n 0.25m 317.2n 0)
+BSEARCH search 0 I = v(step)*0.2m*(v(q) - v(qb))/{vdd}
+CSEARCH search 0 1p
+RSEARCH search 0 1t
 RSP srcp inp 5k
 RSN srcn inn 5k
 CWP inp 0 20f                                         ; estimated wire load
@@ -36,8 +57,8 @@ XDUT inp inn p1d q qb dp dn vddc 0 comp
 * OUTPUT LOADS
 X11 q vdd logic_load
 X12 qb vdd logic_load
-X13 dp vcm switch_pair_load
-X14 dn vcm switch_pair_load
+X13 dp vrefp vrefn vdd decision_load
+X14 dn vrefp vrefn vdd decision_load
 
 .subckt nswitch_load G VCM
 XM VCM G VCM 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u     ; NMOS switch gates in situ
@@ -64,43 +85,41 @@ XN5 o5 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 CW IN 0 5f                                                                            ; estimated wire load
 .ends logic_load
 
-* gates of one transmission-gate pair
-.subckt switch_pair_load G VCM
-XM VCM G VCM 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-CW G 0 3f                                                                             ; estimated wire load
-.ends switch_pair_load
+* Cd2 drive in integ2: an inverter to a VREFP switch, a VREFN switch gate and the wire across
+.subckt decision_load D VREFP VREFN VDD
+XINV D DB VDD 0 sw_inv
+XSWP VREFP VREFP DB VDD sw_refp
+XSWN VREFN VREFN D 0 sw_refn
+CW D 0 15f                                                                            ; estimated wire load
+.ends decision_load
 
-.tran 10p 290n
-.save v(p1d) v(srcp) v(srcn) v(inp) v(inn) v(q) v(qb) v(dp) v(dn) i(VDDC)
+.tran 0.1n 320n
+.save v(p1d) v(search) v(srcp) v(srcn) v(inp) v(inn) v(q) v(qb) v(dp) v(dn) i(VDDC)
 
 .control
 set num_threads=1
 run
 let half = vsupply/2
 
-* POSITIVE DECISIONS (CLOCKS 1 AND 3)
+* POSITIVE DECISION (CLOCK 2)
 meas tran t_clk1 when v(p1d)=$&half rise=2
-meas tran t_clk3 when v(p1d)=$&half rise=4
 let end1 = t_clk1 + 30n
-let end3 = t_clk3 + 30n
 meas tran t_q1 when v(q)=$&half rise=1 from=$&t_clk1 to=$&end1
 meas tran t_qb1 when v(qb)=$&half fall=1 from=$&t_clk1 to=$&end1
-meas tran t_q3 when v(q)=$&half rise=1 from=$&t_clk3 to=$&end3
-meas tran t_qb3 when v(qb)=$&half fall=1 from=$&t_clk3 to=$&end3
-let resolve_pos_ns = max(max(t_q1, t_qb1) - t_clk1, max(t_q3, t_qb3) - t_clk3)*1e9
+let resolve_pos_ns = (max(t_q1, t_qb1) - t_clk1)*1e9
 
-* NEGATIVE DECISIONS (CLOCKS 2 AND 4)
+* NEGATIVE DECISION (CLOCK 3)
 meas tran t_clk2 when v(p1d)=$&half rise=3
-meas tran t_clk4 when v(p1d)=$&half rise=5
 let end2 = t_clk2 + 30n
-let end4 = t_clk4 + 30n
 meas tran t_q2 when v(q)=$&half fall=1 from=$&t_clk2 to=$&end2
 meas tran t_qb2 when v(qb)=$&half rise=1 from=$&t_clk2 to=$&end2
-meas tran t_q4 when v(q)=$&half fall=1 from=$&t_clk4 to=$&end4
-meas tran t_qb4 when v(qb)=$&half rise=1 from=$&t_clk4 to=$&end4
-let resolve_neg_ns = max(max(t_q2, t_qb2) - t_clk2, max(t_q4, t_qb4) - t_clk4)*1e9
+let resolve_neg_ns = (max(t_q2, t_qb2) - t_clk2)*1e9
 
 let resolve_ns = max(resolve_pos_ns, resolve_neg_ns)
+
+* TRIP POINT
+meas tran v_trip find v(search) at=319n
+let comp_offset_mv = v_trip*1e3
 
 * KICKBACK THROUGH THE SOURCE RESISTORS
 let kick = abs(v(inp) - v(srcp))
@@ -127,5 +146,6 @@ echo "kickback_mv = $&kickback_mv"
 echo "kickback_fc = $&kickback_fc"
 echo "kickback_diff_fc = $&kickback_diff_fc"
 echo "comp_current_ua = $&comp_current_ua"
+echo "comp_offset_mv = $&comp_offset_mv"
 .endc
 .end
