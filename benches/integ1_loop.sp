@@ -139,6 +139,7 @@ IPIN 0 FIN dc 0 ac 0
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}
 .csparam tstop = {tstart + 40*tper}
+.csparam vcm_set = {vcm}
 .control
 set num_threads=1
 save v(OHP) v(OHN) v(OIP) v(OIN) v(FHP) v(FHN) v(FIP) v(FIN) i(VPHP) i(VPHN) i(VPIP) i(VPIN) v(CMCH) v(CMCI) v(xfh.cstp) v(xfh.csbp) v(xfh.cstn) v(xfh.csbn) v(xfi.cstp) v(xfi.csbp) v(xfi.cstn) v(xfi.csbn)
@@ -169,16 +170,29 @@ meas tran kisn_v find kisn at=$&tend
 
 * CMFB SETTLING
 * Last clock whose end finds either output common mode more than 2 mV from its value
-* at the end of clock 31.
+* at the end of clock 31. A common mode more than 50 mV from VCM there is not regulated
+* (an output at a rail or a dead CMFB), so no settling can be read from it.
 let tn = tfirst + 31*tperiod - 2n
+let cmh_last = -1
+let cmi_last = -1
 meas tran cmh_last find vocm_h at=$&tn
 meas tran cmi_last find vocm_i at=$&tn
+if abs(cmh_last - vcm_set) > 50m | abs(cmi_last - vcm_set) > 50m
+  echo "cmfb_settle_clk = failed: output common mode not regulated at clock 31"
+  quit 1
+end
 let settle_clk = 0
 let n = 1
 while n < 31
   let tn = tfirst + n*tperiod - 2n
+  let cmh_n = -1
+  let cmi_n = -1
   meas tran cmh_n find vocm_h at=$&tn
   meas tran cmi_n find vocm_i at=$&tn
+  if cmh_n < 0 | cmi_n < 0
+    echo "cmfb_settle_clk = failed: no common mode at the end of clock $&n"
+    quit 1
+  end
   if abs(cmh_n - cmh_last) > 2m | abs(cmi_n - cmi_last) > 2m
     let settle_clk = n
   end
@@ -207,6 +221,26 @@ alter vkicp dc = $&kicp_v
 alter vkicn dc = $&kicn_v
 alter vkisp dc = $&kisp_v
 alter vkisn dc = $&kisn_v
+
+* Every DC-path resistor of both networks must be at 10 MOhm for the .op.
+let rop = vector(12)
+let rop[0] = @rcihp[resistance]
+let rop[1] = @rcihn[resistance]
+let rop[2] = @rciip[resistance]
+let rop[3] = @rciin[resistance]
+let rop[4] = @rkhcp[resistance]
+let rop[5] = @rkhcn[resistance]
+let rop[6] = @rkhsp[resistance]
+let rop[7] = @rkhsn[resistance]
+let rop[8] = @rkicp[resistance]
+let rop[9] = @rkicn[resistance]
+let rop[10] = @rkisp[resistance]
+let rop[11] = @rkisn[resistance]
+if maximum(rop) > 10.001meg | minimum(rop) < 9.999meg
+  echo "pm_dm_deg = failed: a DC-path resistor is not at 10 MOhm for the operating point"
+  echo "pm_cm_deg = failed: a DC-path resistor is not at 10 MOhm for the operating point"
+  quit 1
+end
 op
 let cm_h_op = (v(OHP) + v(OHN))/2
 let cm_i_op = (v(OIP) + v(OIN))/2
