@@ -2,8 +2,8 @@ integ2_stage: second integrator charge gains and OTA2 gain over the y2 swing
 .include bench_common.inc
 
 * CLOCK
-* CLK is low through the ramps, so integ2 holds with every capacitor between VCM and VCM
-* and y2 starts from zero. Clock n starts at tstart + (n - 1) tper.
+* CLK is low through the ramps, so integ2 holds with both plates of every input capacitor
+* near VCM, and y2 starts from zero. Clock n starts at tstart + (n - 1) tper.
 VCLK clk_board 0 pulse(0 {vdd} {tstart} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK clk_board CLK 50
 

@@ -62,10 +62,11 @@ repository, and says plainly where that part is not built yet.
      - Whole-circuit rows blind to the technique
      - Project rows from a 48-clock run with a slow input ramp.
      - top_seq rows decisions, stage2_steps and stage2_gain at every corner, and the
-       planted fault swap_cf2_drive, which must fail stage2_gain. A top_dc run at tt on a
-       copy with that patch applied still gave a mean error of 0% of full scale, which
-       confirms the case. stage2_steps is still missed at ss_cold and is listed in
-       signoff/pending.
+       stage-2 block bench integ2_stage, whose Cs2/Cf2 row the planted fault
+       swap_cf2_drive (integ2's Cf2 gating reads V2B for V2) must fail. A top_dc run at tt
+       on a copy with V2 and V2B swapped at integ2's instance in mash_core still gave a
+       mean error of 0% of full scale, which confirms the case. stage2_steps is still
+       missed at ss_cold and is listed in signoff/pending.
    * - R6
      - The SNDR budget used 1.2e-9 for the E2 term (it is 6.0e-9), named the wrong
        ratio for first-order E1 leakage, and the model had no thermal noise.

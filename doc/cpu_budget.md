@@ -29,3 +29,22 @@ that stopped with 'timestep too small' on SG13G2 switches, so it was not taken.
 top_seq stays at reltol 1e-4, because its stage-2 check is tight. At tt it took 720 s
 at 1e-4 and 398 s at 1e-3, and the largest stage-2 step error moved from 0.71% to 1.05%
 of Cf2 Vref/Ci2 between the two, which is too large a share of the 2% limit.
+
+## Block benches
+
+The block benches were timed at tt with `time signoff sim signoff/biome_cascade.toml
+BENCH --corner tt`, one ngspice thread each, on the schematic, with other simulations
+sharing the machine. The times are user CPU and include loading the kit.
+
+| Bench | Simulated | CPU at tt | Runs in a whole sign-off |
+|---|---|---|---|
+| integ1_gain | 49 clocks | 317 s | 3 corners, 2 hot low-supply crossings, 8 samples |
+| integ1_settle | 28 clocks and two 130 ns stretched phases | 308 s | 3 corners |
+| comp_resolve | 3 clocks and a 6-step trip-point search | 33 s | 3 corners, 30 samples |
+| integ1_loop | 40 clocks, an .op and four .ac | 30 s | 3 corners |
+| integ2_loop | 40 clocks, an .op and four .ac | 31 s | 3 corners |
+| integ2_stage | 21 clocks | 139 s | 3 corners |
+
+The 31 comp_resolve runs at ss_cold took 855 s of CPU together. integ1_gain is the
+costliest block bench. Its 13 runs come to about an hour of CPU, most of it in the 40
+start-up clocks that let the CMFB settle on the current OTA.

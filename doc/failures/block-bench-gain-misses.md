@@ -1,0 +1,39 @@
+# Block-bench rows missed on the current design
+
+The block benches now judge each OTA over the swing that its integrator really makes and
+hold both CMFB loops to their start-up time. On the current OTA, CMFB and bias these rows
+miss (schematic, `signoff sim signoff/biome_cascade.toml BENCH --corner CORNER`):
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| ota1_gain | integ1_gain.gain_db | >= 55 dB | 57.37 | 55.42 | 53.73 | 43.42 (ss), 45.08 (ff) |
+| ota2_gain | integ2_stage.ota2_gain_db | >= 54 dB | 55.49 | 51.69 | 51.24 | not run |
+| integ2_cs2_gain | integ2_stage.cs2_gain | 0.99 to 1.01 | 0.9907 | 0.9854 | 0.9858 | not run |
+| integ2_cd2_gain | integ2_stage.cd2_gain | 0.396 to 0.404 | 0.3970 | 0.3949 | 0.3957 | not run |
+| integ2_cf2_gain | integ2_stage.cf2_gain | 0.396 to 0.404 | 0.3970 | 0.3949 | 0.3957 | not run |
+| integ1_cmfb_settle | integ1_loop.cmfb_settle_clk | <= 8 | 18 | 19 | 19 | not run |
+| integ2_cmfb_settle | integ2_loop.cmfb_settle_clk | <= 8 | 15 | 16 | 15 | not run |
+
+The last column is the row ota1_gain_hot_low_supply, at the ss and ff corners with 85 C
+and 1.08 V.
+
+Cause: the output headroom of the folded cascode (design review F1). At ff_hot the OTA1
+gain over +/-0.1 V is 60.5 dB but over +/-0.3 V only 53.7 dB, and OTA2 loses 6 to 8 dB
+between +/-0.1 V and +/-0.4 V at ss_cold and ff_hot. The stage-2 charge gains are short by
+the same finite gain, while their ratio Cs2/Cf2 stays within 0.35% of 2.5 at every corner.
+The CMFB start-up is slow because the 50 fF sense capacitors drive the large sink gates on
+CMC (F4).
+
+Fix: none in the benches. The rows stand as written and are met once the OTA, its CMFB
+and the bias are resized for headroom and a faster common-mode loop.
+
+## Comparator offset
+
+comp_resolve_mismatch misses too. At ss_cold, 8 of 30 fixed-seed samples never resolve
+the 5 mV input of one sign (`signoff sim signoff/biome_cascade.toml comp_resolve --corner
+ss_cold --samples 30`, schematic). The trip-point search of the same runs puts their
+offsets at -6.25, 5.25, 5.25, 6.75, 6.75, 6.75, 6.75 and 8.25 mV (+/-0.25 mV). Every
+sample under 5 mV resolves, the slowest in 1.54 ns at 4.75 mV. The 30 offsets spread with
+a standard deviation of about 4 mV, so the untrimmed comparator needs an input pair and
+latch with roughly half that offset before the row can be met. The comparator itself was
+not changed here.
