@@ -34,13 +34,13 @@ VINP srcp0 0 PWL(0 {vcm-2.5m} 57n {vcm-2.5m} 58n {vcm+2.5m} 119.5n {vcm+2.5m} 12
 + 170n {vcm-2.5m} 171n {vcm})
 VINN srcn0 0 PWL(0 {vcm+2.5m} 57n {vcm+2.5m} 58n {vcm-2.5m} 119.5n {vcm-2.5m} 120.5n {vcm+2.5m}
 + 170n {vcm+2.5m} 171n {vcm})
-ESARP srcp srcp0 search 0 0.5
-ESARN srcn srcn0 search 0 -0.5
+ESEARCHP srcp srcp0 search 0 0.5
+ESEARCHN srcn srcn0 search 0 -0.5
 
 * TRIP-POINT SEARCH
 * After each fast-clock decision the differential input moves against it by 8, 4, 2, 1, 0.5
-* and 0.25 mV, so it ends within 0.25 mV of the trip point. The step is charge from a
-* window source into CSEARCH while the latch holds the decision.
+* and 0.25 mV, so it ends within 0.25 mV of the trip point, over a span of +/-15.75 mV.
+* Each step is charge from a window source into CSEARCH while the latch holds the decision.
 VSTEP step 0 PWL(0 0 212n 0 212.2n 8m 217n 8m 217.2n 0 232n 0 232.2n 4m 237n 4m 237.2n 0
 + 252n 0 252.2n 2m 257n 2m 257.2n 0 272n 0 272.2n 1m 277n 1m 277.2n 0
 + 292n 0 292.2n 0.5m 297n 0.5m 297.2n 0 312n 0 312.2n 0.25m 317n 0.25m 317.2n 0)
