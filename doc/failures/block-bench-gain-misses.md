@@ -16,6 +16,8 @@ miss (schematic, `signoff sim signoff/biome_cascade.toml BENCH --corner CORNER`)
 
 The last column is the row ota1_gain_hot_low_supply, at the ss and ff corners with 85 C
 and 1.08 V.
+ota1_gain_mismatch was run for 2 of its 8 samples only (`--samples 2`), which gave 55.04
+and 55.23 dB at ss_cold, so it is met there by 0.04 dB.
 
 Cause: the output headroom of the folded cascode (design review F1). At ff_hot the OTA1
 gain over +/-0.1 V is 60.5 dB but over +/-0.3 V only 53.7 dB, and OTA2 loses 6 to 8 dB
