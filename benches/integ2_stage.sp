@@ -71,7 +71,7 @@ RV2B v2b_src V2B 200
 * integ1's switch gates are not on the phases here, so the clock edges are a little faster
 * than in the modulator.
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS clkgen
-XBIAS IBIAS VBT VBP VBPC VBNC VBN VDD VSS bias
+XBIAS IBIAS VCM VBT VBP VBPC VBNC VBN VDD VSS bias
 XDUT Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
 + VBT VBP VBPC VBNC VBN VDD VSS integ2
 XC2 Y2P Y2N P2D Q2 Q2B DP2 DN2 VDD VSS comp
