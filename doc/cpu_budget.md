@@ -33,8 +33,10 @@ of Cf2 Vref/Ci2 between the two, which is too large a share of the 2% limit.
 ## Block benches
 
 The block benches were timed at tt with `time signoff sim signoff/biome_cascade.toml
-BENCH --corner tt`, one ngspice thread each, on the schematic, with other simulations
-sharing the machine. The times are user CPU and include loading the kit.
+BENCH --corner tt`, one ngspice thread each, on the schematic of the first cut (OTA1 at
+three units, OTA2 at two), with other simulations sharing the machine. The times are user
+CPU and include loading the kit. With OTA1 at four units a run of integ1_gain took about
+400 s at tt.
 
 | Bench | Simulated | CPU at tt | Runs in a whole sign-off |
 |---|---|---|---|

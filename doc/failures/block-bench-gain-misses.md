@@ -1,8 +1,9 @@
 # Block-bench rows missed on the current design
 
 The block benches now judge each OTA over the swing that its integrator really makes and
-hold both CMFB loops to their start-up time. On the current OTA, CMFB and bias these rows
-miss (schematic, `signoff sim signoff/biome_cascade.toml BENCH --corner CORNER`):
+hold both CMFB loops to their start-up time. On the OTA, CMFB and bias of the first cut
+(OTA1 at three units, OTA2 at two) these rows missed (schematic, `signoff sim
+signoff/biome_cascade.toml BENCH --corner CORNER`):
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | 85 C, 1.08 V |
 |---|---|---|---|---|---|---|
@@ -26,8 +27,25 @@ the same finite gain, while their ratio Cs2/Cf2 stays within 0.35% of 2.5 at eve
 The CMFB start-up is slow because the 50 fF sense capacitors drive the large sink gates on
 CMC (F4).
 
-Fix: none in the benches. The rows stand as written and are met once the OTA, its CMFB
-and the bias are resized for headroom and a faster common-mode loop.
+Fix: none in the benches. The OTA, its CMFB and the bias were then resized for headroom
+and a faster common-mode loop (OTA1 at four units, OTA2 at three). With that design the
+same benches gave:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1_gain | 55.65 | not run | not run |
+| ota2_gain | 55.30 | 54.74 | 53.23 |
+| integ2_cs2_gain | 0.9893 | 0.9882 | 0.9862 |
+| integ2_cd2_gain | 0.3961 | 0.3955 | 0.3954 |
+| integ2_cf2_gain | 0.3961 | 0.3955 | 0.3954 |
+| integ2_input_ratio | 2.497 | 2.499 | 2.494 |
+| integ1_cmfb_settle | 6 | 5 | 6 |
+| integ2_cmfb_settle | 6 | 5 | 6 |
+
+Both CMFB rows are now met. The OTA2 gain at ff_hot and the stage-2 charge gains still
+miss, by the finite gain of OTA2 over the y2 swing. At tt and 85 C, 1.08 V (outside the
+rows' corners) integ1_gain gave 51.36 dB, so ota1_gain_hot_low_supply is expected to
+miss as well.
 
 ## Comparator offset
 

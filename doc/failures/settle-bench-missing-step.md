@@ -27,6 +27,9 @@ Figures from the schematic, `signoff sim signoff/biome_cascade.toml integ1_settl
 | ss_cold | 299.1 | 20.1 | 399.0 | 20.0 |
 | ff_hot | 299.0 | 14.9 | 398.6 | 19.9 |
 
+These are on the first cut (OTA1 at three units). With OTA1 at four units the deck gave
+299.0 mV in 14.0 ns and 398.6 mV in 14.5 ns at tt.
+
 At ff_hot the centred step ends in a slow tail close to the band, so its time depends on
 what came before. In copies of the deck it took 18.2 ns after a 230 ns stretch of the edge
 step's P2 and 20.5 ns with four ordinary clocks between the two steps, against 19.9 ns in
