@@ -33,7 +33,8 @@ same benches gave:
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1_gain | 55.65 | not run | not run |
+| ota1_gain | 55.65 | 55.50 | not run |
+| ota1_gain_hot_low_supply | not run | 52.22 | not run |
 | ota2_gain | 55.30 | 54.74 | 53.23 |
 | integ2_cs2_gain | 0.9893 | 0.9882 | 0.9862 |
 | integ2_cd2_gain | 0.3961 | 0.3955 | 0.3954 |
@@ -43,9 +44,8 @@ same benches gave:
 | integ2_cmfb_settle | 6 | 5 | 6 |
 
 Both CMFB rows are now met. The OTA2 gain at ff_hot and the stage-2 charge gains still
-miss, by the finite gain of OTA2 over the y2 swing. At tt and 85 C, 1.08 V (outside the
-rows' corners) integ1_gain gave 51.36 dB, so ota1_gain_hot_low_supply is expected to
-miss as well.
+miss, by the finite gain of OTA2 over the y2 swing, and so does OTA1 at 85 C and 1.08 V
+(52.22 dB with the slow corner's passives, 51.36 dB at tt).
 
 ## Comparator offset
 

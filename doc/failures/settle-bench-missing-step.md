@@ -28,7 +28,8 @@ Figures from the schematic, `signoff sim signoff/biome_cascade.toml integ1_settl
 | ff_hot | 299.0 | 14.9 | 398.6 | 19.9 |
 
 These are on the first cut (OTA1 at three units). With OTA1 at four units the deck gave
-299.0 mV in 14.0 ns and 398.6 mV in 14.5 ns at tt.
+299.0 mV in 14.0 ns and 398.6 mV in 14.5 ns at tt, and 298.9 mV in 18.1 ns and 398.5 mV
+in 17.9 ns at ss_cold.
 
 At ff_hot the centred step ends in a slow tail close to the band, so its time depends on
 what came before. In copies of the deck it took 18.2 ns after a 230 ns stretch of the edge
