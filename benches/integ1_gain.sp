@@ -8,10 +8,13 @@ VCLK clk_board 0 pulse({vdd} 0 {tstart - tper/2} 0.5n 0.5n {tper/2 - 0.5n} {tper
 RCLK clk_board CLK 50
 
 * INPUT
-* Clocks 1 to 40 hold vin = +0.5 V against v1 = +1, so no charge moves while the CMFB
-* settles. Clock 41 takes vin = +0.25 V (y1 to -0.1 V), clock 42 vin = 0 (y1 to -0.3 V).
-.param tclk2 = 'tstart + 39*tper + 47n'
-.param tclk3 = 'tstart + 40*tper + 47n'
+* Clocks 1 to 14 hold vin = +0.5 V against v1 = +1, so no charge moves while the CMFB
+* settles (within six clocks). The hold is kept short because OTA1's offset walks y1 off
+* centre by a1 Vos a clock, which would push one end of the swing past the +/-0.3 V that
+* y1 reaches in the modulator. Clock 15 takes vin = +0.25 V (y1 to -0.1 V), clock 16
+* vin = 0 (y1 to -0.3 V).
+.param tclk2 = 'tstart + 13*tper + 47n'
+.param tclk3 = 'tstart + 14*tper + 47n'
 VINP inp_src 0 pwl(0 0 {tramp} {vcm + 0.25} {tclk2} {vcm + 0.25} {tclk2 + 1n} {vcm + 0.125}
 + {tclk3} {vcm + 0.125} {tclk3 + 1n} {vcm})
 VINN inn_src 0 pwl(0 0 {tramp} {vcm - 0.25} {tclk2} {vcm - 0.25} {tclk2 + 1n} {vcm - 0.125}
@@ -20,9 +23,9 @@ RINP inp_src INP 1k
 RINN inn_src INN 1k
 
 * DECISIONS
-* From clock 43 on, v1 runs -1, -1, -1, +1, +1, +1, so the held y1 visits
+* From clock 17 on, v1 runs -1, -1, -1, +1, +1, +1, so the held y1 visits
 * -0.1, +0.1, +0.3, +0.1, -0.1 and -0.3 V. Each change lands 3 ns into P1.
-.param tpat = 'tstart + 42*tper + 3n'
+.param tpat = 'tstart + 16*tper + 3n'
 VV1 v1_src 0 pulse({vdd} 0 {tpat} 0.2n 0.2n {3*tper - 0.2n} {6*tper})
 VV1B v1b_src 0 pulse(0 {vdd} {tpat} 0.2n 0.2n {3*tper - 0.2n} {6*tper})
 RV1 v1_src V1 200
@@ -46,18 +49,18 @@ XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2
 .control
 set num_threads=1
 save v(Y1P) v(Y1N) v(xdut.GP) v(xdut.GN)
-let tstop = tfirst + 49*tperiod + 32n
+let tstop = tfirst + 23*tperiod + 32n
 tran 0.1n $&tstop 0 0.5n
 let ydiff = v(Y1P) - v(Y1N)
 let ediff = v(xdut.GP) - v(xdut.GN)
 
 * HELD ERROR AT THE END OF P1
-* Clocks 44 to 49 hold y1 = -0.1, +0.1, +0.3, +0.1, -0.1, -0.3 V.
+* Clocks 18 to 23 hold y1 = -0.1, +0.1, +0.3, +0.1, -0.1, -0.3 V.
 let y = vector(6)
 let e = vector(6)
 let k = 0
 while k < 6
-  let tsample = tfirst + (43 + k)*tperiod + 30n
+  let tsample = tfirst + (17 + k)*tperiod + 30n
   let yk = 99
   let ek = 99
   meas tran yk find ydiff at=$&tsample

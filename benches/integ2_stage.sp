@@ -14,11 +14,11 @@ RCLK clk_board CLK 50
 * | clock          | y1     | v1 | v2 | y2 after |
 * | 1 to 16, odd   | 0      | +1 | -1 | 0        |
 * | 1 to 16, even  | 0      | -1 | +1 | 0        |
-* | 17             | 0      | +1 | +1 | -0.4 V   |
+* | 17             | 0      | +1 | +1 | -0.25 V  |
 * | 18             | 0      | -1 | -1 | 0        |
-* | 19             | +0.3 V | +1 | +1 | -0.1 V   |
-* | 20             | +0.2 V | +1 | -1 | +0.1 V   |
-* | 21             | +0.3 V | +1 | -1 | +0.4 V   |
+* | 19             | +0.3 V | +1 | +1 | -0.06 V  |
+* | 20             | +0.2 V | +1 | -1 | +0.06 V  |
+* | 21             | +0.3 V | +1 | -1 | +0.25 V  |
 *
 * Through the CMFB start-up Cd2 and Cf2 put equal and opposite charge on their shared top
 * plate, so y2 stays at zero however the OTA behaves. Clocks 15, 16, 17 and 19 start from
@@ -31,7 +31,7 @@ RCLK clk_board CLK 50
 
 * FIRST-STAGE OUTPUT
 * 2 kOhm a side stands for integ1's closed-loop output resistance in P2, 1/(beta gm) with
-* OTA1 at three units, and 30 fF for its route. The edges take 5 ns, as y1 settles.
+* OTA1 at three units, rounded up for four, and 30 fF for its route. The edges take 5 ns, as y1 settles.
 VY1P y1p_src 0 pwl(0 0 {tramp} {vcm} {ty1a} {vcm} {ty1a + 5n} {vcm + 0.15} {ty1b} {vcm + 0.15}
 + {ty1b + 5n} {vcm + 0.1} {ty1c} {vcm + 0.1} {ty1c + 5n} {vcm + 0.15})
 VY1N y1n_src 0 pwl(0 0 {tramp} {vcm} {ty1a} {vcm} {ty1a + 5n} {vcm - 0.15} {ty1b} {vcm - 0.15}
@@ -138,22 +138,22 @@ let y1_move = y1[4] - y1[2]
 let cs2_gain = cs2_move/y1_move
 let cd2_gain = cd2_move/(2*vref)
 let cf2_gain = cf2_move/(2*vref)
-if abs(cs2_move) < 75m
+if abs(cs2_move) < 47m
   echo "cs2_gain = failed: no Cs2 step"
 else
   echo "cs2_gain = $&cs2_gain"
 end
-if abs(cd2_move) < 100m
+if abs(cd2_move) < 62m
   echo "cd2_gain = failed: no Cd2 step"
 else
   echo "cd2_gain = $&cd2_gain"
 end
-if abs(cf2_move) < 100m
+if abs(cf2_move) < 62m
   echo "cf2_gain = failed: no Cf2 step"
 else
   echo "cf2_gain = $&cf2_gain"
 end
-if abs(cs2_move) < 75m | abs(cf2_move) < 100m
+if abs(cs2_move) < 47m | abs(cf2_move) < 62m
   echo "cs2_cf2_ratio = failed: no Cs2 or Cf2 step"
 else
   let cs2_cf2_ratio = cs2_gain/cf2_gain
@@ -161,14 +161,14 @@ else
 end
 
 * OTA2 GAIN OVER THE Y2 SWING
-* Held y2 is -0.4, -0.1, +0.1 and +0.4 V at clocks 17, 19, 20 and 21.
+* Held y2 is -0.25, -0.06, +0.06 and +0.25 V at clocks 17, 19, 20 and 21.
 let y2_swing_small_mv = 1000*(y2[6] - y2[5])
 let y2_swing_full_mv = 1000*(y2[7] - y2[3])
 echo "y2_swing_small_mv = $&y2_swing_small_mv"
 echo "y2_swing_full_mv = $&y2_swing_full_mv"
 let ota2_small = (y2[6] - y2[5])/(e2[6] - e2[5])
 let ota2_full = (y2[7] - y2[3])/(e2[7] - e2[3])
-if y2_swing_small_mv < 100 | y2_swing_full_mv < 400
+if y2_swing_small_mv < 62 | y2_swing_full_mv < 250
   echo "ota2_gain_db = failed: y2 did not reach its held levels"
 else
   if ota2_small <= 0 | ota2_full <= 0
