@@ -1,9 +1,17 @@
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := $(BUILD)/gds/integ1.gds
 
-.PHONY: all setup test signoff top clean
+.PHONY: all setup test signoff top layout clean
 
-all: $(BUILD)/combiner.vvp
+all: $(BUILD)/combiner.vvp $(GDS)
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 $(BUILD)/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(BUILD)

@@ -66,12 +66,4 @@ XCIN10 GP Y1N cap_cmim w=8.11u l=8.11u
 * ss_cold, limited by slew.
 XOTA GP GN Y1P Y1N VCM P1 P1B P2 P2B VBT VBP VBPC VBNC VBN VDD VSS ota k=3
 
-* ESTIMATED WIRE LOADS
-* Removed once the layout is extracted.
-CWYP Y1P VSS 30f   ; route to integ2 and comp1
-CWYN Y1N VSS 30f
-CWBP BP VSS 15f    ; bottom plate bus, input and reference switches
-CWBN BN VSS 15f
-CWTP TP VSS 5f
-CWTN TN VSS 5f
 .ends integ1

@@ -16,6 +16,8 @@ XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2
 XC2 Y2P Y2N P2D V2 V2B DP2 DN2 VDD VSS comp
 
 * ESTIMATED WIRE LOADS
+CWY1P Y1P VSS 30f   ; y1 across to integ2 and comp1
+CWY1N Y1N VSS 30f
 CWV1 V1 VSS 10f   ; to the combiner
 CWV2 V2 VSS 10f
 CWD1 DP1 VSS 15f  ; across to the Cd2 switches
