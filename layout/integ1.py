@@ -157,7 +157,7 @@ class Cap:
         self.name, self.side = name, side
         self.top_net, self.bottom_net = top_net, bottom_net
         self.cell = pcell("cmim", {"w": um(side), "l": um(side)})
-        self.height = side
+        self.height = side + 2.0  # with the via stacks above
         self.width = side + 1.2
 
     def draw(self, x, y, mirror):
@@ -202,15 +202,12 @@ class Row:
         self.centre_gap, self.gap = centre_gap, gap
         devices = centre + half
         self.h = max(d.height for d in devices)
-        self.tap_h = {"nmos": 0.6, "pmos": 1.0, "cap": 0}[kind]
-        if kind == "cap":
-            self.h += 2.0
+        self.tap_h = {"nmos": 0.6, "pmos": 1.0}[kind]
         top_pad = 0.7
         self.up = self.h + top_pad + TRACK * (len(self.sd_slots) - 1) + 0.5
-        self.tap_y = -(1.6 if kind == "nmos" else 2.6) if kind != "cap" else 0
-        gate_top = (self.tap_y - 0.5) if kind != "cap" else -0.6
-        self.gate_top = gate_top
-        self.down = -gate_top + TRACK * max(len(self.gate_slots) - 1, 0) + 0.5
+        self.tap_y = -1.6 if kind == "nmos" else -2.6
+        self.gate_top = self.tap_y - 0.5
+        self.down = -self.gate_top + TRACK * (len(self.gate_slots) - 1) + 0.5
         self.pins = []
         self.tracks = {}  # (kind, net) -> [y, xmin, xmax]
 
@@ -247,21 +244,20 @@ class Row:
             self.extend(which, net, px)
 
         # tap strip, tied at both ends to the supply track
-        if self.kind in ("nmos", "pmos"):
-            supply = "VSS" if self.kind == "nmos" else "VDD"
-            tap = "ptap1" if self.kind == "nmos" else "ntap1"
-            width = self.xmax - self.xmin
-            place(pcell(tap, {"w": um(width), "l": um(self.tap_h)}),
-                  db.DTrans(db.DVector(self.xmin, y + self.tap_y)))
-            ty = self.slot_y("sd", supply)
-            cy = y + self.tap_y + self.tap_h / 2
-            for px in (self.xmin + 0.5, self.xmax - 0.5):
-                via(0, px, cy)
-                box("M2", px - 0.145, cy - 0.2, px + 0.145, ty + 0.2)
-                via(1, px, ty)
-                self.extend("sd", supply, px)
-            if self.kind == "pmos":
-                box("NWell", self.xmin - 0.3, y + self.tap_y - 0.3, self.xmax + 0.3, y + self.h + 0.45)
+        supply = "VSS" if self.kind == "nmos" else "VDD"
+        tap = "ptap1" if self.kind == "nmos" else "ntap1"
+        width = self.xmax - self.xmin
+        place(pcell(tap, {"w": um(width), "l": um(self.tap_h)}),
+              db.DTrans(db.DVector(self.xmin, y + self.tap_y)))
+        ty = self.slot_y("sd", supply)
+        cy = y + self.tap_y + self.tap_h / 2
+        for px in (self.xmin + 0.5, self.xmax - 0.5):
+            via(0, px, cy)
+            box("M2", px - 0.145, cy - 0.2, px + 0.145, ty + 0.2)
+            via(1, px, ty)
+            self.extend("sd", supply, px)
+        if self.kind == "pmos":
+            box("NWell", self.xmin - 0.3, y + self.tap_y - 0.3, self.xmax + 0.3, y + self.h + 0.45)
 
     def _twin(self, dev):
         twin = lambda n: TWIN.get(n, n)
@@ -297,9 +293,11 @@ class Row:
 # group is symmetric about the centre and the N side mirrors the P side.
 CORE = ["DBbAaBbD", "baBbBbAB", "BAbBbBab", "DbBaAbBD"]
 GROUPS = {"A": ("TP", "BP"), "B": ("GN", "Y1P"), "a": ("TN", "BN"), "b": ("GP", "Y1N")}
-BUSES = ["BP", "TP", "GN", "Y1P", "Y1N", "GP", "TN", "BN"]
+# Top plates and virtual grounds run between two grounded buses, away from the bottom
+# plates and outputs: a coupling from BP to TP or from Y1P to GN adds straight to Cs1 or Ci1.
+BUSES = ["Y1P", "BP", "VSS", "GN", "TP", "TN", "GP", "VSS", "BN", "Y1N"]
 PITCH = 9.6
-CHANNEL = 5.2
+CHANNEL = 6.2
 GAPS = [0.3, CHANNEL, 0.3, CHANNEL, 0.3]
 
 
@@ -311,7 +309,7 @@ class Array:
             self.rows.append(self.rows[-1] + side + 1.2 + gap)
         self.cols = [(c - 4.5) * PITCH - side / 2 for c in range(10)]
         self.bus_y = {net: [] for net in BUSES}
-        self.bus_x = {net: [] for net in BUSES}
+        self.bus_x = {net: [] for net in BUSES + ["VSS"]}
         for r in (1, 3):
             base = self.rows[r] + side + 0.6
             for i, net in enumerate(BUSES):
@@ -390,7 +388,7 @@ class Array:
             box("TM1", x + side - 0.3, ay - 0.82, ax, ay + 0.82)
 
     def draw_buses(self, reach):
-        for net in BUSES:
+        for net in set(BUSES):
             xs = self.bus_x[net] + reach.get(net, [])
             for by in self.bus_y[net]:
                 box("M1", min(xs) - 0.2, by - 0.15, max(xs) + 0.2, by + 0.15)
@@ -432,12 +430,7 @@ def switch_rows():
     ], ["INP", "BP", "VREFN", "TP", "VCM", "GN", "VSS", "ENPPB", "NANDP", "ENPN", "CSTP", "Y1P",
         "CSBP", "CMC", "VBN"],
         ["P1D", "ENPN", "P1", "P2", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
-    caps = Row("caps", "cap", [], [
-        Cap("XCSP", CMFB_SIDE, "CSTP", "CSBP"),
-        Cap("XCCP", CMFB_SIDE, "Y1P", "CMC"),
-        Cap("XCLP", LOAD_SIDE, "Y1P", "VSS"),
-    ], ["CSTP", "CSBP", "CMC", "Y1P", "VSS"], [], centre_gap=CENTRE_GAP, gap=1.5)
-    return [swp, swn, caps]
+    return [swp, swn]
 
 
 def ota_rows():
@@ -450,9 +443,14 @@ def ota_rows():
         ota_piece("M1", "TAIL", "FN", "GP", "a"),
         ota_piece("M2", "TAIL", "FP", "GN", "a"),
         ota_piece("M0", "VSS", "TAIL", "VBT", "a"),
-    ], [], ["FP|", "FN|", "TAIL", "VSS"], ["GN|", "GP|", "VBT"])
-    casc = Row("casc", "nmos", [], [ota_piece("M7", "SP", "Y1P", "VBNC")],
-               ["Y1P", "SP", "VSS"], ["VBNC"], centre_gap=4.0)
+    ], [], ["FP|", "FN|", "TAIL", "VSS"], ["GN|", "VBT", "GP|"])
+    # CMFB and load capacitors share the cascode row, clear of the centre trunks
+    casc = Row("casc", "nmos", [], [
+        Cap("XCSP", CMFB_SIDE, "CSTP", "CSBP"),
+        Cap("XCCP", CMFB_SIDE, "Y1P", "CMC"),
+        Cap("XCLP", LOAD_SIDE, "Y1P", "VSS"),
+        ota_piece("M7", "SP", "Y1P", "VBNC"),
+    ], ["CSTP", "CSBP", "CMC", "Y1P", "SP", "VSS"], ["VBNC"], centre_gap=CENTRE_GAP, gap=1.5)
     sink = Row("sink", "nmos", [], [
         ota_piece("M10", "VSS", "SP", "CMC"),
         ota_piece("M9", "VSS", "SP", "VBN"),
@@ -462,33 +460,34 @@ def ota_rows():
 
 # TRUNKS
 # Left corridor, P side, mirrored to the right with the twin nets; index 0 is innermost.
+# GN and TP sit between the supplies, away from BP and Y1P.
 SIDE_TRUNKS = [
-    ("VSS", ["array", "swn.sd", "caps.sd", "pair.sd", "casc.sd", "sink.sd"]),
-    ("VDD", ["swp.sd", "otap.sd"]),
-    ("INP", ["swp.sd", "swn.sd"]),
-    ("BP", ["array", "swp.sd", "swn.sd"]),
-    ("TP", ["array", "swp.sd", "swn.sd"]),
+    ("VSS", ["array", "swn.sd", "pair.sd", "casc.sd", "sink.sd"]),
     ("GN", ["array", "swp.sd", "swn.sd", "pair.gate"]),
-    ("Y1P", ["array", "swp.sd", "swn.sd", "caps.sd", "otap.sd", "casc.sd"]),
+    ("TP", ["array", "swp.sd", "swn.sd"]),
+    ("VDD", ["swp.sd", "otap.sd"]),
+    ("BP", ["array", "swp.sd", "swn.sd"]),
+    ("Y1P", ["array", "swp.sd", "swn.sd", "otap.sd", "casc.sd"]),
+    ("INP", ["swp.sd", "swn.sd"]),
     ("ENPPB", ["swp.sd", "swp.gate", "swn.sd"]),
     ("ENPN", ["swp.sd", "swn.sd", "swn.gate"]),
     ("V1", ["swp.gate", "swn.gate"]),
     ("SP", ["casc.sd", "sink.sd"]),
 ]
 CENTRE_TRUNKS = [
-    ("CSBP", ["swp.sd", "swn.sd", "caps.sd"]),
-    ("CSTP", ["swp.sd", "swn.sd", "caps.sd"]),
+    ("CSBP", ["swp.sd", "swn.sd", "casc.sd"]),
+    ("CSTP", ["swp.sd", "swn.sd", "casc.sd"]),
     ("FP", ["otap.sd", "pair.sd"]),
     ("VCM", ["swp.sd", "swn.sd"]),
     ("P2D", ["swp.gate", "swn.gate"]),
-    ("CMC", ["swp.sd", "swn.sd", "caps.sd", "sink.gate"]),
+    ("CMC", ["swp.sd", "swn.sd", "casc.sd", "sink.gate"]),
     ("P2DB", ["swp.gate", "swn.gate"]),
     ("VBN", ["swp.sd", "swn.sd", "sink.gate"]),
     ("FN", ["otap.sd", "pair.sd"]),
-    ("CSTN", ["swp.sd", "swn.sd", "caps.sd"]),
-    ("CSBN", ["swp.sd", "swn.sd", "caps.sd"]),
+    ("CSTN", ["swp.sd", "swn.sd", "casc.sd"]),
+    ("CSBN", ["swp.sd", "swn.sd", "casc.sd"]),
 ]
-TRUNK_PITCH = 0.7
+TRUNK_PITCH = 0.8
 CENTRE_GAP = TRUNK_PITCH * len(CENTRE_TRUNKS) + 2.0
 
 
@@ -522,11 +521,10 @@ def build():
                     box("M3", min(x, edge), array.vss_y - 0.15, max(x, edge), array.vss_y + 0.15)
                     via(2, x, array.vss_y, 0.2)
                     ys.append(array.vss_y)
-                else:
-                    for by in array.bus_y[net]:
-                        stack("M1", "M4", x, by)
-                        ys.append(by)
-                    reach.setdefault(net, []).append(x)
+                for by in array.bus_y[net]:
+                    stack("M1", "M4", x, by)
+                    ys.append(by)
+                reach.setdefault(net, []).append(x)
                 continue
             name, which = ref.split(".")
             row = byname[name]

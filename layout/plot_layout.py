@@ -1,0 +1,31 @@
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = globals().get("gds", "build/gds/integ1.gds")
+PNG = globals().get("png", "doc/integ1_layout.png")
+WIDTH = int(globals().get("width", "900"))
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+index = view.load_layout(GDS, True)
+view.max_hier()
+layout = view.cellview(index).layout()
+
+# Drawing layers only, in the kit's colours
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0),
+         (8, 25), (30, 25)}
+it = view.begin_layers()
+while not it.at_end():
+    props = it.current()
+    info = layout.get_info(props.layer_index()) if props.layer_index() >= 0 else None
+    props.visible = info is not None and (info.layer, info.datatype) in shown
+    view.set_layer_properties(it, props)
+    it.next()
+
+view.zoom_fit()
+box = view.box()
+height = int(WIDTH * box.height() / box.width())
+view.save_image(PNG, WIDTH, height)
+print(f"wrote {PNG} ({WIDTH} x {height})")
