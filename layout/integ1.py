@@ -1,4 +1,3 @@
-import math
 import os
 
 import klayout.db as db
@@ -6,26 +5,25 @@ import klayout.db as db
 OUT = globals().get("out", "build/gds/integ1.gds")
 
 # DEVICE SIZES
-# Totals follow cells/ota.spice at k = 3 and cells/scswitch.spice. Each OTA device is drawn
+# Totals follow cells/ota.spice at k = 4 and cells/scswitch.spice. Each OTA device is drawn
 # as one or two pieces with the total width shared evenly between fingers.
-K = 3
+K = 4
 OTA = {
-    "M0": ("nmos", 21.2 * K, 1.0, 2, 6),  # kind, total width, length, pieces, fingers a piece
-    "M1": ("nmos", 20 * K, 1.0, 2, 6),
-    "M2": ("nmos", 20 * K, 1.0, 2, 6),
-    "M3": ("pmos", 17.5 * K, 1.0, 2, 10),
-    "M4": ("pmos", 17.5 * K, 1.0, 2, 10),
-    "M5": ("pmos", 10 * K, 0.5, 1, 6),
-    "M6": ("pmos", 10 * K, 0.5, 1, 6),
-    "M7": ("nmos", 12 * K, 3.0, 1, 4),
-    "M8": ("nmos", 12 * K, 3.0, 1, 4),
-    "M9": ("nmos", 10 * K, 4.0, 1, 4),
-    "M10": ("nmos", 10 * K, 4.0, 1, 4),
-    "M11": ("nmos", 10 * K, 4.0, 1, 4),
-    "M12": ("nmos", 10 * K, 4.0, 1, 4),
+    "M0": ("nmos", 15.92 * K, 1.0, 2, 8),  # kind, total width, length, pieces, fingers a piece
+    "M1": ("nmos", 56 * K, 0.6, 2, 10),
+    "M2": ("nmos", 56 * K, 0.6, 2, 10),
+    "M3": ("pmos", 18 * K, 0.7, 2, 12),
+    "M4": ("pmos", 18 * K, 0.7, 2, 12),
+    "M5": ("pmos", 36 * K, 0.5, 1, 16),
+    "M6": ("pmos", 36 * K, 0.5, 1, 16),
+    "M7": ("nmos", 40 * K, 3.5, 1, 10),
+    "M8": ("nmos", 40 * K, 3.5, 1, 10),
+    "M9": ("nmos", 20 * K, 4.0, 1, 8),
+    "M10": ("nmos", 2.6 * K, 1.0, 1, 2),
+    "M11": ("nmos", 20 * K, 4.0, 1, 8),
+    "M12": ("nmos", 2.6 * K, 1.0, 1, 2),
 }
-LOAD_SIDE = round(math.sqrt(K) * 3.65, 2)  # XCLP and XCLN
-CMFB_SIDE = 5.72
+TG = {"nmos": (2, 0.3), "pmos": (4, 0.25)}  # CMFB switches, width and length
 UNIT_SIDE = 8.11
 
 # P-side nets and their N-side twins
@@ -143,12 +141,14 @@ class Mos:
         pins.append(("gate", self.gate, centres[0], y - 0.375))
 
         # source and drain columns
+        # Vias only near the top, so that no strap runs along the fingers beside its
+        # neighbours: the folding nodes and outputs would carry that coupling.
         h = self.height
-        rows = [y + h / 2] if h < 0.8 else [y + 0.3 + i for i in range(int((h - 0.6) // 1.0) + 1)]
+        rows = [y + h / 2] if h < 0.8 else [y + h - 0.3] + ([y + h - 0.9] if h >= 1.6 else [])
         for k, c in enumerate(cols):
             for vy in rows:
                 via(0, c, vy)
-            pins.append(("sd", self.nets[k % 2], c, rows[0]))
+            pins.append(("sd", self.nets[k % 2], c, min(rows)))
         return pins
 
 
@@ -202,11 +202,11 @@ class Row:
         self.centre_gap, self.gap = centre_gap, gap
         devices = centre + half
         self.h = max(d.height for d in devices)
-        self.tap_h = {"nmos": 0.6, "pmos": 1.0}[kind]
+        self.tap_h = {"nmos": 0.6, "pmos": 1.0, "cap": 0}[kind]
         top_pad = 0.7
         self.up = self.h + top_pad + TRACK * (len(self.sd_slots) - 1) + 0.5
-        self.tap_y = -1.6 if kind == "nmos" else -2.6
-        self.gate_top = self.tap_y - 0.5
+        self.tap_y = {"nmos": -1.6, "pmos": -2.6, "cap": 0}[kind]
+        self.gate_top = self.tap_y - 0.5 if kind != "cap" else -0.6
         self.down = -self.gate_top + TRACK * (len(self.gate_slots) - 1) + 0.5
         self.pins = []
         self.tracks = {}  # (kind, net) -> [y, xmin, xmax]
@@ -244,6 +244,8 @@ class Row:
             self.extend(which, net, px)
 
         # tap strip, tied at both ends to the supply track
+        if self.kind == "cap":
+            return
         supply = "VSS" if self.kind == "nmos" else "VDD"
         tap = "ptap1" if self.kind == "nmos" else "ntap1"
         width = self.xmax - self.xmin
@@ -297,7 +299,8 @@ GROUPS = {"A": ("TP", "BP"), "B": ("GN", "Y1P"), "a": ("TN", "BN"), "b": ("GP", 
 # plates and outputs: a coupling from BP to TP or from Y1P to GN adds straight to Cs1 or Ci1.
 BUSES = ["Y1P", "BP", "VSS", "GN", "TP", "TN", "GP", "VSS", "BN", "Y1N"]
 PITCH = 9.6
-CHANNEL = 6.2
+CHANNEL = 7.2
+BUS_PITCH = 0.65
 GAPS = [0.3, CHANNEL, 0.3, CHANNEL, 0.3]
 
 
@@ -313,7 +316,7 @@ class Array:
         for r in (1, 3):
             base = self.rows[r] + side + 0.6
             for i, net in enumerate(BUSES):
-                self.bus_y[net].append(base + 0.45 + TRACK * i)
+                self.bus_y[net].append(base + 0.55 + BUS_PITCH * i)
         self.left = self.cols[0] - 0.8
         self.right = self.cols[-1] + side + 0.8
         self.bottom = self.rows[0] - 0.8
@@ -398,10 +401,10 @@ class Array:
 def switch_rows():
     p = "pmos"
     swp = Row("swp", p, [], [
-        mos("XSB2", p, 1, 0.13, 1, "CSBP", "VBN", "P2B"),
-        mos("XSA2", p, 1, 0.13, 1, "CSBP", "CMC", "P1B"),
-        mos("XSB1", p, 1, 0.13, 1, "CSTP", "VCM", "P2B"),
-        mos("XSA1", p, 1, 0.13, 1, "CSTP", "Y1P", "P1B"),
+        mos("XSB2", p, *TG[p], 1, "CSBP", "VBN", "P2B"),
+        mos("XSA2", p, *TG[p], 1, "CSBP", "CMC", "P1B"),
+        mos("XSB1", p, *TG[p], 1, "CSTP", "VCM", "P2B"),
+        mos("XSA1", p, *TG[p], 1, "CSTP", "Y1P", "P1B"),
         mos("NORB", p, 2, 0.13, 1, "NORP", "ENPN", "V1"),
         mos("NORA", p, 2, 0.13, 1, "VDD", "NORP", "P2DB"),
         mos("NANDB", p, 1, 0.13, 1, "ENPPB", "VDD", "V1"),
@@ -415,10 +418,10 @@ def switch_rows():
         ["P1DB", "ENPPB", "P1B", "P2B", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
     n = "nmos"
     swn = Row("swn", n, [], [
-        mos("XSB2", n, 0.5, 0.13, 1, "CSBP", "VBN", "P2"),
-        mos("XSA2", n, 0.5, 0.13, 1, "CSBP", "CMC", "P1"),
-        mos("XSB1", n, 0.5, 0.13, 1, "CSTP", "VCM", "P2"),
-        mos("XSA1", n, 0.5, 0.13, 1, "CSTP", "Y1P", "P1"),
+        mos("XSB2", n, *TG[n], 1, "CSBP", "VBN", "P2"),
+        mos("XSA2", n, *TG[n], 1, "CSBP", "CMC", "P1"),
+        mos("XSB1", n, *TG[n], 1, "CSTP", "VCM", "P2"),
+        mos("XSA1", n, *TG[n], 1, "CSTP", "Y1P", "P1"),
         mos("NORB", n, 0.5, 0.13, 1, "ENPN", "VSS", "V1"),
         mos("NORA", n, 0.5, 0.13, 1, "ENPN", "VSS", "P2DB"),
         mos("NANDB", n, 1, 0.13, 1, "NANDP", "VSS", "V1"),
@@ -430,7 +433,12 @@ def switch_rows():
     ], ["INP", "BP", "VREFN", "TP", "VCM", "GN", "VSS", "ENPPB", "NANDP", "ENPN", "CSTP", "Y1P",
         "CSBP", "CMC", "VBN"],
         ["P1D", "ENPN", "P1", "P2", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
-    return [swp, swn]
+    cmfb = Row("cmfb", "cap", [], [
+        Cap("XCSP1", UNIT_SIDE, "CSTP", "CSBP"),
+        Cap("XCSP2", UNIT_SIDE, "CSTP", "CSBP"),
+        Cap("XCCP", UNIT_SIDE, "Y1P", "CMC"),
+    ], ["CSTP", "CSBP", "CMC", "Y1P"], [], centre_gap=CENTRE_GAP, gap=1.5)
+    return [swp, swn, cmfb]
 
 
 def ota_rows():
@@ -438,54 +446,56 @@ def ota_rows():
         ota_piece("M4", "VDD", "FN", "VBP", "a"),
         ota_piece("M3", "VDD", "FP", "VBP", "a"),
     ], [ota_piece("M5", "FP", "Y1P", "VBPC")],
-        ["Y1P", "FP|", "FN|", "VDD"], ["VBPC", "VBP"])
+        ["Y1P", "FP|", "VDD", "FN|"], ["VBPC", "VBP"])
     pair = Row("pair", "nmos", [
         ota_piece("M1", "TAIL", "FN", "GP", "a"),
         ota_piece("M2", "TAIL", "FP", "GN", "a"),
         ota_piece("M0", "VSS", "TAIL", "VBT", "a"),
-    ], [], ["FP|", "FN|", "TAIL", "VSS"], ["GN|", "VBT", "GP|"])
-    # CMFB and load capacitors share the cascode row, clear of the centre trunks
-    casc = Row("casc", "nmos", [], [
-        Cap("XCSP", CMFB_SIDE, "CSTP", "CSBP"),
-        Cap("XCCP", CMFB_SIDE, "Y1P", "CMC"),
-        Cap("XCLP", LOAD_SIDE, "Y1P", "VSS"),
-        ota_piece("M7", "SP", "Y1P", "VBNC"),
-    ], ["CSTP", "CSBP", "CMC", "Y1P", "SP", "VSS"], ["VBNC"], centre_gap=CENTRE_GAP, gap=1.5)
+    ], [], ["FP|", "VSS", "FN|", "TAIL"], ["VBT", "VSS", "GN|", "GP|"])
+    casc = Row("casc", "nmos", [], [ota_piece("M7", "SP", "Y1P", "VBNC")],
+               ["Y1P", "SP", "VSS"], ["VBNC"], centre_gap=CENTRE_GAP)
     sink = Row("sink", "nmos", [], [
         ota_piece("M10", "VSS", "SP", "CMC"),
         ota_piece("M9", "VSS", "SP", "VBN"),
-    ], ["SP", "VSS"], ["CMC", "VBN"])
+    ], ["SP", "VSS"], ["CMC", "VSS", "VBN"])
     return [otap, pair, casc, sink]
 
 
 # TRUNKS
 # Left corridor, P side, mirrored to the right with the twin nets; index 0 is innermost.
-# GN and TP sit between the supplies, away from BP and Y1P.
+# GN and TP sit between the supplies, away from BP and Y1P, with a wider gap on each side.
+# SP shares the innermost place with nothing: it starts below the last row that GN reaches.
 SIDE_TRUNKS = [
-    ("VSS", ["array", "swn.sd", "pair.sd", "casc.sd", "sink.sd"]),
+    ("SP", ["casc.sd", "sink.sd"]),
+    ("VSS", ["array", "swn.sd", "pair.sd", "pair.gate", "casc.sd", "sink.sd", "sink.gate"]),
     ("GN", ["array", "swp.sd", "swn.sd", "pair.gate"]),
     ("TP", ["array", "swp.sd", "swn.sd"]),
     ("VDD", ["swp.sd", "otap.sd"]),
     ("BP", ["array", "swp.sd", "swn.sd"]),
-    ("Y1P", ["array", "swp.sd", "swn.sd", "otap.sd", "casc.sd"]),
+    ("Y1P", ["array", "swp.sd", "swn.sd", "cmfb.sd", "otap.sd", "casc.sd"]),
     ("INP", ["swp.sd", "swn.sd"]),
     ("ENPPB", ["swp.sd", "swp.gate", "swn.sd"]),
     ("ENPN", ["swp.sd", "swn.sd", "swn.gate"]),
     ("V1", ["swp.gate", "swn.gate"]),
-    ("SP", ["casc.sd", "sink.sd"]),
 ]
+# Grounded trunks keep the clocks off the folding nodes and the bias off both.
+GROUND = ["swn.sd", "pair.sd", "casc.sd", "sink.sd"]
 CENTRE_TRUNKS = [
-    ("CSBP", ["swp.sd", "swn.sd", "casc.sd"]),
-    ("CSTP", ["swp.sd", "swn.sd", "casc.sd"]),
-    ("FP", ["otap.sd", "pair.sd"]),
-    ("VCM", ["swp.sd", "swn.sd"]),
+    ("CSBP", ["swp.sd", "swn.sd", "cmfb.sd"]),
+    ("CSTP", ["swp.sd", "swn.sd", "cmfb.sd"]),
     ("P2D", ["swp.gate", "swn.gate"]),
-    ("CMC", ["swp.sd", "swn.sd", "casc.sd", "sink.gate"]),
-    ("P2DB", ["swp.gate", "swn.gate"]),
+    ("VSS", GROUND),
+    ("FP", ["otap.sd", "pair.sd"]),
+    ("VSS", GROUND),
     ("VBN", ["swp.sd", "swn.sd", "sink.gate"]),
+    ("VCM", ["swp.sd", "swn.sd"]),
+    ("CMC", ["swp.sd", "swn.sd", "cmfb.sd", "sink.gate"]),
+    ("VSS", GROUND),
     ("FN", ["otap.sd", "pair.sd"]),
-    ("CSTN", ["swp.sd", "swn.sd", "casc.sd"]),
-    ("CSBN", ["swp.sd", "swn.sd", "casc.sd"]),
+    ("VSS", GROUND),
+    ("P2DB", ["swp.gate", "swn.gate"]),
+    ("CSTN", ["swp.sd", "swn.sd", "cmfb.sd"]),
+    ("CSBN", ["swp.sd", "swn.sd", "cmfb.sd"]),
 ]
 TRUNK_PITCH = 0.8
 CENTRE_GAP = TRUNK_PITCH * len(CENTRE_TRUNKS) + 2.0
@@ -502,12 +512,12 @@ def build():
         cursor = row.y - row.down - 0.6
     array.draw()
 
-    xl = min([array.left - 1.5] + [row.xmin - 1.0 for row in rows])
+    x = min([array.left - 1.5] + [row.xmin - 1.0 for row in rows])
     trunks = []
-    for i, (net, refs) in enumerate(SIDE_TRUNKS):
-        x = xl - TRUNK_PITCH * i
+    for net, refs in SIDE_TRUNKS:
         trunks.append((net, x, refs))
         trunks.append((TWIN.get(net, net), -x, refs))
+        x -= TRUNK_PITCH * (2 if net in ("VSS", "GN", "TP") else 1)
     for i, (net, refs) in enumerate(CENTRE_TRUNKS):
         trunks.append((net, (i - (len(CENTRE_TRUNKS) - 1) / 2) * TRUNK_PITCH, refs))
 

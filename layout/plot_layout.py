@@ -24,8 +24,8 @@ while not it.at_end():
     view.set_layer_properties(it, props)
     it.next()
 
-view.zoom_fit()
-box = view.box()
+box = layout.top_cell().dbbox().enlarged(2, 2)
 height = int(WIDTH * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(PNG, WIDTH, height)
 print(f"wrote {PNG} ({WIDTH} x {height})")
