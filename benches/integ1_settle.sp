@@ -41,6 +41,8 @@ XDUT INP INN Y1P Y1N V1 V1B VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
 XCMP Y1P Y1N P1D Q QB DP1 DN1 VDD VSS comp
 XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
 + VBT VBP VBPC VBNC VBN VDD VSS integ2
+CWY1P Y1P VSS 30f   ; estimated route to integ2 and comp1, as in mash_core
+CWY1N Y1N VSS 30f
 
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}

@@ -5,23 +5,24 @@ import klayout.db as db
 OUT = globals().get("out", "build/gds/integ1.gds")
 
 # DEVICE SIZES
-# Totals follow cells/ota.spice at k = 4 and cells/scswitch.spice. Each OTA device is drawn
-# as one or two pieces with the total width shared evenly between fingers.
+# OTA devices as in cells/ota.spice at k = 4. Fingers keep the schematic's width: the kit's
+# model moves the current with finger width (a sink drawn with 10 um fingers in place of
+# 5 um carried 14% more and railed the CMFB). Pieces share the fingers evenly.
 K = 4
 OTA = {
-    "M0": ("nmos", 15.92 * K, 1.0, 2, 8),  # kind, total width, length, pieces, fingers a piece
-    "M1": ("nmos", 56 * K, 0.6, 2, 10),
-    "M2": ("nmos", 56 * K, 0.6, 2, 10),
-    "M3": ("pmos", 18 * K, 0.7, 2, 12),
-    "M4": ("pmos", 18 * K, 0.7, 2, 12),
-    "M5": ("pmos", 36 * K, 0.5, 1, 16),
-    "M6": ("pmos", 36 * K, 0.5, 1, 16),
-    "M7": ("nmos", 40 * K, 3.5, 1, 10),
-    "M8": ("nmos", 40 * K, 3.5, 1, 10),
-    "M9": ("nmos", 20 * K, 4.0, 1, 8),
-    "M10": ("nmos", 2.6 * K, 1.0, 1, 2),
-    "M11": ("nmos", 20 * K, 4.0, 1, 8),
-    "M12": ("nmos", 2.6 * K, 1.0, 1, 2),
+    "M0": ("nmos", 15.92, 1.0, 8, K, 2),  # kind, width, length, fingers, multiplier, pieces
+    "M1": ("nmos", 56, 0.6, 8, K, 2),
+    "M2": ("nmos", 56, 0.6, 8, K, 2),
+    "M3": ("pmos", 18, 0.7, 6, K, 2),
+    "M4": ("pmos", 18, 0.7, 6, K, 2),
+    "M5": ("pmos", 36, 0.5, 4, K, 1),
+    "M6": ("pmos", 36, 0.5, 4, K, 1),
+    "M7": ("nmos", 40, 3.5, 4, K, 2),
+    "M8": ("nmos", 40, 3.5, 4, K, 2),
+    "M9": ("nmos", 20, 4.0, 4, K, 2),
+    "M10": ("nmos", 2.6, 1.0, 2, K, 1),
+    "M11": ("nmos", 20, 4.0, 4, K, 2),
+    "M12": ("nmos", 2.6, 1.0, 2, K, 1),
 }
 TG = {"nmos": (2, 0.3), "pmos": (4, 0.25)}  # CMFB switches, width and length
 UNIT_SIDE = 8.11
@@ -182,8 +183,9 @@ def mos(name, kind, w, l, ng, s, d, g):
 
 
 def ota_piece(name, s, d, g, piece=""):
-    kind, w, l, pieces, ng = OTA[name]
-    return Mos(name + piece, kind, w / pieces, l, ng, s, d, g)
+    kind, w, l, ng, m, pieces = OTA[name]
+    fingers = ng * m // pieces
+    return Mos(name + piece, kind, w / ng * fingers, l, fingers, s, d, g)
 
 
 # ROWS
@@ -399,6 +401,7 @@ class Array:
 
 # FLOORPLAN
 def switch_rows():
+    # fingers as wide as the schematic's devices
     p = "pmos"
     swp = Row("swp", p, [], [
         mos("XSB2", p, *TG[p], 1, "CSBP", "VBN", "P2B"),
@@ -409,10 +412,10 @@ def switch_rows():
         mos("NORA", p, 2, 0.13, 1, "VDD", "NORP", "P2DB"),
         mos("NANDB", p, 1, 0.13, 1, "ENPPB", "VDD", "V1"),
         mos("NANDA", p, 1, 0.13, 1, "VDD", "ENPPB", "P2D"),
-        mos("XTGP", p, 16, 0.25, 4, "TP", "GN", "P2B"),
-        mos("XTCP", p, 8, 0.25, 2, "TP", "VCM", "P1B"),
-        mos("XRPP", p, 16, 0.25, 4, "BP", "VREFP", "ENPPB"),
-        mos("XSP", p, 8, 0.25, 2, "INP", "BP", "P1DB"),
+        mos("XTGP", p, 16, 0.25, 2, "TP", "GN", "P2B"),
+        mos("XTCP", p, 8, 0.25, 1, "TP", "VCM", "P1B"),
+        mos("XRPP", p, 16, 0.25, 2, "BP", "VREFP", "ENPPB"),
+        mos("XSP", p, 8, 0.25, 1, "INP", "BP", "P1DB"),
     ], ["INP", "BP", "VREFP", "TP", "VCM", "GN", "VDD", "ENPPB", "NORP", "ENPN", "CSTP", "Y1P",
         "CSBP", "CMC", "VBN"],
         ["P1DB", "ENPPB", "P1B", "P2B", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
@@ -450,15 +453,18 @@ def ota_rows():
     pair = Row("pair", "nmos", [
         ota_piece("M1", "TAIL", "FN", "GP", "a"),
         ota_piece("M2", "TAIL", "FP", "GN", "a"),
-        ota_piece("M0", "VSS", "TAIL", "VBT", "a"),
-    ], [], ["FP|", "VSS", "FN|", "TAIL"], ["VBT", "VSS", "GN|", "GP|"])
-    casc = Row("casc", "nmos", [], [ota_piece("M7", "SP", "Y1P", "VBNC")],
-               ["Y1P", "SP", "VSS"], ["VBNC"], centre_gap=CENTRE_GAP)
-    sink = Row("sink", "nmos", [], [
-        ota_piece("M10", "VSS", "SP", "CMC"),
-        ota_piece("M9", "VSS", "SP", "VBN"),
-    ], ["SP", "VSS"], ["CMC", "VSS", "VBN"])
-    return [otap, pair, casc, sink]
+    ], [], ["FP|", "VSS", "FN|", "TAIL"], ["VSS", "GN|", "GP|"])
+    tail = Row("tail", "nmos", [ota_piece("M0", "VSS", "TAIL", "VBT", "a")],
+               [ota_piece("M10", "VSS", "SP", "CMC")],
+               ["TAIL", "VSS", "SP"], ["VBT", "VSS", "CMC"])
+    rows = [otap, pair, tail]
+    for piece in "ab":
+        rows.append(Row("casc" + piece, "nmos", [], [ota_piece("M7", "SP", "Y1P", "VBNC", piece)],
+                        ["Y1P", "SP", "VSS"], ["VBNC"], centre_gap=CENTRE_GAP))
+    for piece in "ab":
+        rows.append(Row("sink" + piece, "nmos", [], [ota_piece("M9", "VSS", "SP", "VBN", piece)],
+                        ["SP", "VSS"], ["VBN"], centre_gap=CENTRE_GAP))
+    return rows
 
 
 # TRUNKS
@@ -466,20 +472,23 @@ def ota_rows():
 # GN and TP sit between the supplies, away from BP and Y1P, with a wider gap on each side.
 # SP shares the innermost place with nothing: it starts below the last row that GN reaches.
 SIDE_TRUNKS = [
-    ("SP", ["casc.sd", "sink.sd"]),
-    ("VSS", ["array", "swn.sd", "pair.sd", "pair.gate", "casc.sd", "sink.sd", "sink.gate"]),
+    ("SP", ["tail.sd", "casca.sd", "cascb.sd", "sinka.sd", "sinkb.sd"]),
+    ("VSS", ["array", "swn.sd", "pair.sd", "pair.gate", "tail.sd", "tail.gate", "casca.sd",
+             "cascb.sd", "sinka.sd", "sinkb.sd"]),
     ("GN", ["array", "swp.sd", "swn.sd", "pair.gate"]),
     ("TP", ["array", "swp.sd", "swn.sd"]),
     ("VDD", ["swp.sd", "otap.sd"]),
     ("BP", ["array", "swp.sd", "swn.sd"]),
-    ("Y1P", ["array", "swp.sd", "swn.sd", "cmfb.sd", "otap.sd", "casc.sd"]),
+    ("Y1P", ["array", "swp.sd", "swn.sd", "cmfb.sd", "otap.sd", "casca.sd", "cascb.sd"]),
     ("INP", ["swp.sd", "swn.sd"]),
     ("ENPPB", ["swp.sd", "swp.gate", "swn.sd"]),
     ("ENPN", ["swp.sd", "swn.sd", "swn.gate"]),
     ("V1", ["swp.gate", "swn.gate"]),
+    ("VBNC", ["casca.gate", "cascb.gate"]),
+    ("VBN", ["sinka.gate", "sinkb.gate"]),
 ]
 # Grounded trunks keep the clocks off the folding nodes and the bias off both.
-GROUND = ["swn.sd", "pair.sd", "casc.sd", "sink.sd"]
+GROUND = ["swn.sd", "pair.sd", "tail.sd"]
 CENTRE_TRUNKS = [
     ("CSBP", ["swp.sd", "swn.sd", "cmfb.sd"]),
     ("CSTP", ["swp.sd", "swn.sd", "cmfb.sd"]),
@@ -487,9 +496,11 @@ CENTRE_TRUNKS = [
     ("VSS", GROUND),
     ("FP", ["otap.sd", "pair.sd"]),
     ("VSS", GROUND),
-    ("VBN", ["swp.sd", "swn.sd", "sink.gate"]),
+    ("VBN", ["swp.sd", "swn.sd", "sinka.gate"]),
     ("VCM", ["swp.sd", "swn.sd"]),
-    ("CMC", ["swp.sd", "swn.sd", "cmfb.sd", "sink.gate"]),
+    ("CMC", ["swp.sd", "swn.sd", "cmfb.sd", "tail.gate"]),
+    ("VSS", GROUND),
+    ("TAIL", ["pair.sd", "tail.sd"]),
     ("VSS", GROUND),
     ("FN", ["otap.sd", "pair.sd"]),
     ("VSS", GROUND),
