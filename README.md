@@ -25,8 +25,8 @@ IBIAS ---->[bias]---> OTA currents and cascode voltages
 ## Results
 
 Every figure below comes from the schematic: transistors with junction areas and
-estimated wire loads on the kit's models, with the kit's capacitors. Nothing is drawn or
-extracted yet, and the real-number model is not built. The table is written by
+estimated wire loads on the kit's models, with the kit's capacitors. The table predates
+the drawn integ1 (doc/integ1_layout.md), and the real-number model is not built. The table is written by
 doc/results_table.py from the values.csv that the run named in its first line leaves in
 build/signoff/biome_cascade/spec.
 
@@ -113,6 +113,7 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 |---|---|
 | cells/ | one block a file: ota, bias, integ1, integ2, comp, clkgen, the switch primitives and mash_core, the analog top |
 | rtl/combiner.sv | the cancellation logic |
+| layout/ | the klayout.db script that draws integ1, and the script that draws its picture |
 | benches/ | ngspice decks, named as the rows name them |
 | measure/ | Python measurement code that the whole-modulator benches call |
 | signoff/ | the configuration, the locked limits and the pending list |

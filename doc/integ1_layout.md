@@ -1,0 +1,110 @@
+# First integrator layout
+
+integ1 is drawn by `layout/integ1.py`, a klayout.db script that places the kit's PCells
+(SG13_dev nmos, pmos, cmim, ptap1, ntap1 and via_stack) one at a time and draws every wire
+by hand. `make layout` writes build/gds/integ1.gds, and `make all` builds it before any
+sign-off run. The GDS is never committed.
+
+![integ1 layout](integ1_layout.png)
+
+The picture is drawn from the GDS by `layout/plot_layout.py` (KLayout's LayoutView under
+`klayout -zz`), with the drawing layers from active to TopMetal1.
+
+## Floorplan
+
+From top to bottom the block holds:
+
+- the Cs1 and Ci1 capacitor array with its dummy ring,
+- the switch PMOS row and the switch NMOS row (sampling, reference and top-plate switches,
+  the DAC gating gates and the CMFB switches),
+- the CMFB capacitors,
+- the OTA rows: folding sources and PMOS cascodes, input pair and tail, NMOS cascodes,
+  sinks.
+
+The P side is drawn left of the centre line and the N side is its mirror image. Every row
+keeps its source and drain tracks (Metal3) above the devices and its gate tracks below,
+past the tap strip. Straps are Metal2. Rows are joined by Metal4 trunks in three
+corridors: the left one carries the P-side nets, the right one their mirror, and the
+centre one the shared CMFB, clock and folding-node nets.
+
+## Capacitor array
+
+All 28 units of Cs1 and Ci1 are 100 fF cmim squares of 8.11 um in one array of eight by
+four, inside a ring of 32 dummies. The core is (bottom row first, A and a for Cs1 P and N,
+B and b for Ci1 P and N, D for a dummy):
+
+| Row | Units |
+|---|---|
+| 4 | D b B a A b B D |
+| 3 | B A b B b B a b |
+| 2 | b a B b B b A B |
+| 1 | D B b A a B b D |
+
+Each group is symmetric about the centre of the array, so its centroid is the centre, and
+the N groups are the mirror of the P groups. The array is even in both directions because
+a middle column or row would have to hold a P and an N unit at once. That leaves four
+spare places, which are the corners of the core and carry dummies. Every dummy has its
+plates shorted through a TopVia1 and tied to VSS, so LVS drops it.
+
+Two channels between the core rows carry one Metal1 bus a net. The top-plate and
+virtual-ground buses (TP, GN, GP, TN) run between two grounded buses, away from the
+bottom-plate and output buses. A coupling from BP to TP or from Y1P to GN adds directly to
+Cs1 or Ci1, while one to ground only loads the net. The same order is kept in the left
+and right corridors, where GN and TP sit between VSS and VDD with a double gap.
+
+## OTA
+
+The device sizes come from one table at the top of the script, in totals from
+cells/ota.spice at k = 4. The input pair is drawn as A B B A across the centre line (M2
+outside, M1 inside) with the tail halves beyond it, and the folding sources the same way
+(M3 outside, M4 inside). Both pairs have a common centroid on the centre line. The
+cascodes and the sinks are mirrored. LVS merges the parallel pieces and fingers, so a
+resize only needs the table.
+
+Straps reach each source and drain column only near the top of the finger. A strap
+running the whole finger length doubled the coupling of the folding nodes to VDD and TAIL
+in the first extraction.
+
+## Sign-off
+
+`signoff/integ1.toml` (kind analog) runs DRC, LVS and extraction with capacitance only,
+the area row and the settling row of integ1_settle on the extracted netlist. The bench's
+other blocks (clkgen, bias, comp, integ2) come in through `[spice] include` as plain
+subcircuits from their schematics, because a listed cell without a layout leaves the row
+judged on the schematic. Its planted fault,
+tests/faults/integ1_ci_unit_on_cs.patch, draws one Ci1 unit of the P side as a Cs1 unit,
+and LVS reports the changed capacitor areas.
+
+The estimated wire loads inside integ1 are gone, because the extraction now gives them.
+The 30 fF route from y1 to integ2 and comp1 belongs to the level above and is in
+cells/mash_core.spice.
+
+## Results
+Figures below come from the extracted layout unless marked otherwise. They were made by
+`signoff run signoff/integ1.toml -j 2` (DRC, LVS, extraction, the settling row at three
+corners and the planted fault), while the other blocks of the bench were still listed as
+cells without a layout, so that run judged the settling row on the schematic and failed
+it for that reason. The netlists and the deck were the same as now.
+
+| Item | Result |
+|---|---|
+| Size | 123.5 x 221.1 um, 27,312 um2 |
+| DRC (KLayout, kit deck) | no violation |
+| LVS | match |
+| Wiring capacitance (integ1.wiring_fF) | 1,809 fF in all |
+| integ1_settle settle_ns, tt | 18.6 ns (14.5 ns on the schematic, before the 30 fF y1 route was added to the bench) |
+| integ1_settle settle_ns, ss_cold | 22.4 ns |
+| integ1_settle settle_ns, ff_hot | 20.5 ns |
+| Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
+
+The largest wiring loads are on y1 (about 180 fF a side), on the virtual grounds (about
+150 fF a side) and on the folding nodes (about 85 fF a side). The couplings that add to
+the capacitor ratio are about 7.5 fF from BP to TP a side, 1.9% of Cs1, and 10.5 fF from
+GN to Y1P, 1.05% of Ci1, so Cs1/Ci1 in the extracted netlist is about 0.85% above the
+unit count. Most of the latter is the fringe of each unit's own top plate to its bottom
+plate, about 1 fF a unit in both groups. These figures are sums of the extracted coupling
+capacitors in build/signoff/integ1/netlists/integ1.spice.
+
+Each step takes, on this machine: `make layout` 6 s, `signoff extract` 3 s, DRC 11 to
+17 s, LVS 3 to 5 s, the planted fault 13 s, and one extracted integ1_settle run 15 to
+20 minutes with other simulations running beside it.
