@@ -18,8 +18,8 @@ From top to bottom the block holds:
 - the switch PMOS row and the switch NMOS row (sampling, reference and top-plate switches,
   the DAC gating gates and the CMFB switches),
 - the CMFB capacitors,
-- the OTA rows: folding sources and PMOS cascodes, input pair and tail, NMOS cascodes,
-  sinks.
+- the OTA rows: folding sources and PMOS cascodes, input pair, tail with the CMC sink
+  devices, NMOS cascodes in two rows, sinks in two rows.
 
 The P side is drawn left of the centre line and the N side is its mirror image. Every row
 keeps its source and drain tracks (Metal3) above the devices and its gate tracks below,
@@ -30,8 +30,8 @@ centre one the shared CMFB, clock and folding-node nets.
 ## Capacitor array
 
 All 28 units of Cs1 and Ci1 are 100 fF cmim squares of 8.11 um in one array of eight by
-four, inside a ring of 32 dummies. The core is (bottom row first, A and a for Cs1 P and N,
-B and b for Ci1 P and N, D for a dummy):
+four, inside a ring of 28 dummies. The core is (row 1 at the bottom, A and a for Cs1 P and
+N, B and b for Ci1 P and N, D for a dummy):
 
 | Row | Units |
 |---|---|
@@ -54,16 +54,21 @@ and right corridors, where GN and TP sit between VSS and VDD with a double gap.
 
 ## OTA
 
-The device sizes come from one table at the top of the script, in totals from
-cells/ota.spice at k = 4. The input pair is drawn as A B B A across the centre line (M2
-outside, M1 inside) with the tail halves beyond it, and the folding sources the same way
-(M3 outside, M4 inside). Both pairs have a common centroid on the centre line. The
-cascodes and the sinks are mirrored. LVS merges the parallel pieces and fingers, so a
-resize only needs the table.
+The device sizes come from one table at the top of the script, with the width, length,
+fingers and multiplier of cells/ota.spice at k = 4 and the number of pieces. The input
+pair is drawn as A B B A across the centre line (M2 outside, M1 inside), and the folding
+sources the same way (M3 outside, M4 inside), so both pairs have their centroid on the
+centre line. The tail is split in two about the same line in the row below. The cascodes
+and the sinks are mirrored. LVS merges the parallel pieces and fingers, so a resize only
+needs the table.
 
-Straps reach each source and drain column only near the top of the finger. A strap
-running the whole finger length doubled the coupling of the folding nodes to VDD and TAIL
-in the first extraction.
+Every finger keeps the width it has in the schematic. The kit's model gives a different
+current for the same total width in wider fingers, which LVS does not see
+(doc/failures/integ1-layout-fingers.md).
+
+Straps reach each source and drain column only near the top of the finger. With straps
+along the whole finger the folding node coupled about twice as much to TAIL and to y1
+(26 and 22 fF, against 13 and 12 fF now).
 
 ## Sign-off
 
