@@ -46,7 +46,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2"
           "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "V1": (19, 0),
           "V2": (29, 0), "V3": (49, 0), "NWell": (31, 0)}
 L = {name: ly.layer(*gds) for name, gds in LAYERS.items()}
-TEXT = {"M1": ly.layer(8, 25), "M2": ly.layer(10, 25), "M3": ly.layer(30, 25), "M4": ly.layer(50, 25)}
+LABEL = ly.layer(30, 25)  # Metal3 text
 METALS = ["M1", "M2", "M3", "M4"]
 
 
@@ -565,7 +565,7 @@ def build():
             found = [key for key in row.tracks if key[1] == port]
             if found:
                 y, x1, x2 = row.tracks[found[0]]
-                top.shapes(TEXT["M3"]).insert(db.DText(port, db.DTrans(db.DVector(x1, y))))
+                top.shapes(LABEL).insert(db.DText(port, db.DTrans(db.DVector(x1, y))))
                 break
         else:
             fail(f"port {port} has no track")
