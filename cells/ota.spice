@@ -34,9 +34,9 @@ XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6
 .ends ota_core
 
 .subckt ota_cmfb OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
-* Cs sits across OUT and CMC while CKA is high and takes VCM - VBN while CKB is high.
+* Cs sits across OUT and CMC while CKA is high and takes VCMO - VBN while CKB is high.
 * Cs at twice Cc leaves a third of a common-mode error after each clock.
-XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, three times the gate load on CMC
+XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, about 1.5 times the gate load on CMC of four units
 XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
 XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
 XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
@@ -46,10 +46,18 @@ XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
 XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
 XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
 XSA4 CSBN CMC CKA CKAB VDD VSS ota_tg
-XSB1 CSTP VCM CKB CKBB VDD VSS ota_tg
+XSB1 CSTP VCMO CKB CKBB VDD VSS ota_tg
 XSB2 CSBP VBN CKB CKBB VDD VSS ota_tg
-XSB3 CSTN VCM CKB CKBB VDD VSS ota_tg
+XSB3 CSTN VCMO CKB CKBB VDD VSS ota_tg
 XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
+
+* OUTPUT COMMON-MODE REFERENCE
+* VCMO is VCM at 1.08 V and rises by a sixteenth of the supply above that, 16 mV at 1.32 V.
+* Hot NMOS devices need the extra room below the low output, and at 1.32 V the PMOS side
+* has it to spare. The three resistors are one material, so only their ratio matters.
+XRD1 VDD VCMO VSS rhigh w=0.5u l=47u   ; 140 kohm
+XRD2 VCM VCMO VSS rhigh w=0.5u l=3.4u   ; 10 kohm, 9 kohm seen from VCMO recharges both Cs within 4 ns
+XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 .ends ota_cmfb
 
 .subckt ota_tg A B EN ENB VDD VSS

@@ -3,7 +3,11 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it and worked
 only from the requirements and the plan, by reading, arithmetic and small behavioural
-models. A second reading of the plan later added case C1. Each case below was checked
+models. A second reading of the plan later added case C1. The first cut was then read as
+a design review against runs of its benches at the locked corners and at crossings (cases
+F1 to F7), and the second cut of the OTA, its CMFB and bias, and the stage-2 scaling were
+each given to a reviewer who saw only the specification, the plan and the change (cases
+D1 to D6 and E1 onwards). Each case below was checked
 against the plan, and the plan or the design was fixed where the case held. No limit was
 eased. The last column names the bench, row or test that covers the case in this
 repository, and says plainly where that part is not built yet.

@@ -178,6 +178,30 @@ class Cap:
         return [("sd", self.top_net, tx, ty), ("sd", self.bottom_net, bx, by)]
 
 
+class Res:
+    """An rhigh bar laid along x, with its ends on Metal1."""
+
+    def __init__(self, name, w, l, left, right):
+        self.name, self.nets = name, (left, right)
+        self.cell = pcell("rhigh", {"w": um(w), "l": um(l)})
+        self.bbox = self.cell.dbbox()
+        self.height = self.bbox.width()
+        self.width = self.bbox.height()
+
+    def draw(self, x, y, mirror):
+        # turned by 90 degrees: the PCell's y becomes -x
+        trans = db.DTrans(db.DTrans.R90, db.DVector(x + self.bbox.top, y - self.bbox.left))
+        place(self.cell, trans)
+        pins = []
+        for shape in self.cell.each_shape(ly.layer(8, 0)):
+            centre = trans * shape.dbox.center()
+            pins.append(centre)
+        pins.sort(key=lambda p: p.x)
+        for p in pins:
+            via(0, p.x, p.y)
+        return [("sd", self.nets[0], pins[0].x, pins[0].y), ("sd", self.nets[1], pins[-1].x, pins[-1].y)]
+
+
 def mos(name, kind, w, l, ng, s, d, g):
     return Mos(name, kind, w, l, ng, s, d, g)
 
@@ -196,13 +220,13 @@ TRACK = 0.55
 
 
 class Row:
-    def __init__(self, name, kind, centre, half, sd, gate, centre_gap=1.2, gap=1.2):
+    def __init__(self, name, kind, centre, half, sd, gate, centre_gap=1.2, gap=1.2, single=()):
         self.name, self.kind = name, kind
-        self.centre, self.half = centre, half
+        self.centre, self.half, self.single = centre, half, single
         self.sd_slots = [s.split("|") if "|" in s else [s] + ([TWIN[s]] if s in TWIN else []) for s in sd]
         self.gate_slots = [s.split("|") if "|" in s else [s] + ([TWIN[s]] if s in TWIN else []) for s in gate]
         self.centre_gap, self.gap = centre_gap, gap
-        devices = centre + half
+        devices = centre + half + [device for device, _ in single]
         self.h = max(d.height for d in devices)
         self.tap_h = {"nmos": 0.6, "pmos": 1.0, "cap": 0}[kind]
         top_pad = 0.7
@@ -238,6 +262,10 @@ class Row:
             pins += self._twin(dev).draw(-x - dev.width, y, True)
             x -= self.gap
         self.xmin, self.xmax = x - 0.5, -x + 0.5
+        # devices drawn once, at their own places
+        for dev, at in self.single:
+            pins += dev.draw(at, y, False)
+            self.xmin, self.xmax = min(self.xmin, at - 0.5), max(self.xmax, at + dev.width + 0.5)
 
         for which, net, px, py in pins:
             ty = self.slot_y(which, net)
@@ -406,7 +434,7 @@ def switch_rows():
     swp = Row("swp", p, [], [
         mos("XSB2", p, *TG[p], 1, "CSBP", "VBN", "P2B"),
         mos("XSA2", p, *TG[p], 1, "CSBP", "CMC", "P1B"),
-        mos("XSB1", p, *TG[p], 1, "CSTP", "VCM", "P2B"),
+        mos("XSB1", p, *TG[p], 1, "CSTP", "VCMO", "P2B"),
         mos("XSA1", p, *TG[p], 1, "CSTP", "Y1P", "P1B"),
         mos("NORB", p, 2, 0.13, 1, "NORP", "ENPN", "V1"),
         mos("NORA", p, 2, 0.13, 1, "VDD", "NORP", "P2DB"),
@@ -417,13 +445,13 @@ def switch_rows():
         mos("XRPP", p, 16, 0.25, 2, "BP", "VREFP", "ENPPB"),
         mos("XSP", p, 8, 0.25, 1, "INP", "BP", "P1DB"),
     ], ["INP", "BP", "VREFP", "TP", "VCM", "GN", "VDD", "ENPPB", "NORP", "ENPN", "CSTP", "Y1P",
-        "CSBP", "CMC", "VBN"],
+        "CSBP", "CMC", "VBN", "VCMO"],
         ["P1DB", "ENPPB", "P1B", "P2B", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
     n = "nmos"
     swn = Row("swn", n, [], [
         mos("XSB2", n, *TG[n], 1, "CSBP", "VBN", "P2"),
         mos("XSA2", n, *TG[n], 1, "CSBP", "CMC", "P1"),
-        mos("XSB1", n, *TG[n], 1, "CSTP", "VCM", "P2"),
+        mos("XSB1", n, *TG[n], 1, "CSTP", "VCMO", "P2"),
         mos("XSA1", n, *TG[n], 1, "CSTP", "Y1P", "P1"),
         mos("NORB", n, 0.5, 0.13, 1, "ENPN", "VSS", "V1"),
         mos("NORA", n, 0.5, 0.13, 1, "ENPN", "VSS", "P2DB"),
@@ -434,14 +462,22 @@ def switch_rows():
         mos("XRPN", n, 8, 0.3, 2, "BP", "VREFN", "ENPN"),
         mos("XSP", n, 4, 0.3, 1, "INP", "BP", "P1D"),
     ], ["INP", "BP", "VREFN", "TP", "VCM", "GN", "VSS", "ENPPB", "NANDP", "ENPN", "CSTP", "Y1P",
-        "CSBP", "CMC", "VBN"],
+        "CSBP", "CMC", "VBN", "VCMO"],
         ["P1D", "ENPN", "P1", "P2", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
     cmfb = Row("cmfb", "cap", [], [
         Cap("XCSP1", UNIT_SIDE, "CSTP", "CSBP"),
         Cap("XCSP2", UNIT_SIDE, "CSTP", "CSBP"),
         Cap("XCCP", UNIT_SIDE, "Y1P", "CMC"),
     ], ["CSTP", "CSBP", "CMC", "Y1P"], [], centre_gap=CENTRE_GAP, gap=1.5)
-    return [swp, swn, cmfb]
+    # output common-mode reference, one divider for both sides, in two rows to stay narrow
+    resa = Row("resa", "cap", [], [], ["VDD", "VCMO", "VCM"], [], single=[
+        (Res("XRD1", 0.5, 47, "VDD", "VCMO"), -24.1),
+        (Res("XRD2", 0.5, 3.4, "VCMO", "VCM"), 26.0),
+    ])
+    resb = Row("resb", "cap", [], [], ["VCMO", "VSS"], [], single=[
+        (Res("XRD3", 0.5, 49, "VCMO", "VSS"), -25.1),
+    ])
+    return [swp, swn, cmfb, resa, resb]
 
 
 def ota_rows():
@@ -473,11 +509,11 @@ def ota_rows():
 # SP shares the innermost place with nothing: it starts below the last row that GN reaches.
 SIDE_TRUNKS = [
     ("SP", ["tail.sd", "casca.sd", "cascb.sd", "sinka.sd", "sinkb.sd"]),
-    ("VSS", ["array", "swn.sd", "pair.sd", "pair.gate", "tail.sd", "tail.gate", "casca.sd",
+    ("VSS", ["array", "swn.sd", "resb.sd", "pair.sd", "pair.gate", "tail.sd", "tail.gate", "casca.sd",
              "cascb.sd", "sinka.sd", "sinkb.sd"]),
     ("GN", ["array", "swp.sd", "swn.sd", "pair.gate"]),
     ("TP", ["array", "swp.sd", "swn.sd"]),
-    ("VDD", ["swp.sd", "otap.sd"]),
+    ("VDD", ["swp.sd", "resa.sd", "otap.sd"]),
     ("BP", ["array", "swp.sd", "swn.sd"]),
     ("Y1P", ["array", "swp.sd", "swn.sd", "cmfb.sd", "otap.sd", "casca.sd", "cascb.sd"]),
     ("INP", ["swp.sd", "swn.sd"]),
@@ -497,7 +533,8 @@ CENTRE_TRUNKS = [
     ("FP", ["otap.sd", "pair.sd"]),
     ("VSS", GROUND),
     ("VBN", ["swp.sd", "swn.sd", "sinka.gate"]),
-    ("VCM", ["swp.sd", "swn.sd"]),
+    ("VCM", ["swp.sd", "swn.sd", "resa.sd"]),
+    ("VCMO", ["swp.sd", "swn.sd", "resa.sd", "resb.sd"]),
     ("CMC", ["swp.sd", "swn.sd", "cmfb.sd", "tail.gate"]),
     ("VSS", GROUND),
     ("TAIL", ["pair.sd", "tail.sd"]),
