@@ -17,7 +17,8 @@ From top to bottom the block holds:
 - the Cs1 and Ci1 capacitor array with its dummy ring,
 - the switch PMOS row and the switch NMOS row (sampling, reference and top-plate switches,
   the DAC gating gates and the CMFB switches),
-- the CMFB capacitors,
+- the CMFB capacitors, and the divider that sets the output common-mode reference VCMO
+  (three rhigh bars, drawn once, in two short rows),
 - the OTA rows: folding sources and PMOS cascodes, input pair, tail with the CMC sink
   devices, NMOS cascodes in two rows, sinks in two rows.
 
@@ -85,21 +86,22 @@ The 30 fF route from y1 to integ2 and comp1 belongs to the level above and is in
 cells/mash_core.spice.
 
 ## Results
-Figures below come from the extracted layout unless marked otherwise. They were made by
-`signoff run signoff/integ1.toml -j 2` (DRC, LVS, extraction, the settling row at three
-corners and the planted fault), while the other blocks of the bench were still listed as
-cells without a layout, so that run judged the settling row on the schematic and failed
-it for that reason. The netlists and the deck were the same as now.
+Size, DRC, LVS, wiring capacitance and the planted fault are from
+`signoff run signoff/integ1.toml --only drc,lvs,pex,faults` on the drawing as committed.
+The settling figures come from the extracted layout as drawn before the VCMO divider came
+in from the main branch (CMFB switches on VCM), from `signoff run signoff/integ1.toml -j 2`.
+That run still listed the bench's other blocks as cells without a layout, so it judged the
+settling row on the schematic and failed it for that reason alone.
 
 | Item | Result |
 |---|---|
-| Size | 123.5 x 221.1 um, 27,312 um2 |
+| Size | 123.5 x 230.4 um, 28,454 um2 |
 | DRC (KLayout, kit deck) | no violation |
 | LVS | match |
-| Wiring capacitance (integ1.wiring_fF) | 1,809 fF in all |
-| integ1_settle settle_ns, tt | 18.6 ns (14.5 ns on the schematic, before the 30 fF y1 route was added to the bench) |
-| integ1_settle settle_ns, ss_cold | 22.4 ns |
-| integ1_settle settle_ns, ff_hot | 20.5 ns |
+| Wiring capacitance (integ1.wiring_fF) | 1,874 fF in all |
+| integ1_settle settle_ns, tt, before the divider | 18.6 ns (14.5 ns on the schematic, before the 30 fF y1 route was added to the bench) |
+| integ1_settle settle_ns, ss_cold, before the divider | 22.4 ns |
+| integ1_settle settle_ns, ff_hot, before the divider | 20.5 ns |
 | Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
 
 The largest wiring loads are on y1 (about 180 fF a side), on the virtual grounds (about
