@@ -1,12 +1,20 @@
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := $(BUILD)/gds/integ1.gds
 
 CROSSINGS := crossings/biome_cascade_crossings.toml
 CROSSING_JOBS ?= 2
 
-.PHONY: all setup test signoff top crossings clean
+.PHONY: all setup test signoff top crossings layout clean
 
-all: $(BUILD)/combiner.vvp
+all: $(BUILD)/combiner.vvp $(GDS)
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 $(BUILD)/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(BUILD)
