@@ -3,12 +3,12 @@
 * STRONGARM
 * ON falls when INP > INN, OP falls when INN > INP
 XMT tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; tail, sets integration current
-XM1 SN INP tail VSS sg13_lv_nmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; input pair, 3 mV sigma of its own, kept short against kickback
-XM2 SP INN tail VSS sg13_lv_nmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM3 ON OP SN VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; regenerative pair, longer than minimum for offset
-XM4 OP ON SP VSS sg13_lv_nmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM5 ON OP VDD VDD sg13_lv_pmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM6 OP ON VDD VDD sg13_lv_pmos w=1.5u l=0.2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM1 SN INP tail VSS sg13_lv_nmos w=40u l=0.6u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; input pair, 24 um2 for 1.1 mV sigma of its own
+XM2 SP INN tail VSS sg13_lv_nmos w=40u l=0.6u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XM3 ON OP SN VSS sg13_lv_nmos w=6u l=0.8u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    ; regenerative pair, 2.5 mV sigma, a fifth of it reaches the input
+XM4 OP ON SP VSS sg13_lv_nmos w=6u l=0.8u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM5 ON OP VDD VDD sg13_lv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; regenerative load, 2.8 mV sigma, under a twentieth reaches the input
+XM6 OP ON VDD VDD sg13_lv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * RESET
 XR1 ON CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
