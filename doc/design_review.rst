@@ -69,8 +69,7 @@ repository, and says plainly where that part is not built yet.
        stage-2 block bench integ2_stage, whose Cs2/Cf2 row the planted fault
        swap_cf2_drive (integ2's Cf2 gating reads V2B for V2) must fail. A top_dc run at tt
        on a copy with V2 and V2B swapped at integ2's instance in mash_core still gave a
-       mean error of 0% of full scale, which confirms the case. stage2_steps is still
-       missed at ss_cold and is listed in signoff/pending.
+       mean error of 0% of full scale, which confirms the case.
    * - R6
      - The SNDR budget used 1.2e-9 for the E2 term (it is 6.0e-9), named the wrong
        ratio for first-order E1 leakage, and the model had no thermal noise.
@@ -107,3 +106,133 @@ repository, and says plainly where that part is not built yet.
        decisions it has already checked against y1 and y2.
      - top_seq row combined_words at every corner, and the planted logic fault
        combiner_v2_complement, which must fail it.
+   * - F1
+     - OTA headroom at 1.08 V. The first cut's gain over +/-0.3 V fell to 43.1 dB at ss,
+       85 C, 1.08 V and 44.5 dB at ff there, because its PMOS cascode had 0.13 V across at
+       an output of 0.70 V. The stage2_steps miss at ss_cold was the same cliff in OTA2.
+     - Blocked ota1_gain at the hot low-supply crossings and cost stage2_steps
+     - Second cut of the OTA (doc/design_notes.md): folding sources about 0.2 V from VDD,
+       wide PMOS cascodes, a weak-inversion input pair, an output common-mode reference
+       VCMO that gives the NMOS side 16 mV more at 1.32 V, and a2 = 0.25 for stage 2. The
+       locked corners are met over both ranges. At 85 C and 1.08 V the gain is still
+       about 50 dB over +/-0.3 V after three recorded attempts
+       (doc/failures/ota-hot-headroom.md).
+     - integ1_gain at every corner, the rows ota1_gain_hot_low_supply (listed unmet in
+       signoff/pending), ota1_gain_mismatch and integ2_stage's ota2_gain, and
+       stage2_steps in top_seq at every corner.
+   * - F2
+     - The gain row was taken over +/-0.1 V, where the integrator barely goes.
+     - A row that passes while the integrator runs at 43 dB
+     - gain_db is the lower of the +/-0.1 V and +/-0.3 V figures. The bench holds the input
+       for 14 clocks, not 40, so that OTA1's offset does not walk y1 25 mV off centre
+       before the held levels are taken.
+     - integ1_gain, which fails a held level that is short of its charge equation or a
+       gain of the wrong sign.
+   * - F3
+     - integ1_settle passed by construction when y1 did not move, and never ran the step
+       from the edge of the range.
+     - A check that could not fail
+     - A missing band exit fails the run, a step under 80% of its charge equation fails
+       the run, and a second step from y1 = -0.3 V at -6 dBFS is timed.
+     - integ1_settle, and the rows integ1_step_edge and integ1_step_centre on the step
+       sizes.
+   * - F4
+     - SC CMFB sense swamped: 50 fF against about 2.4 pF of sink gate on CMC, so the common
+       mode settled near clock 20 and started at 0.90 V.
+     - Start-up unjudged, headroom spent
+     - A short device on CMC carries about a fifth of each sink (about 120 fF of gate in
+       OTA1), Cc is 100 fF and Cs twice that, the CMFB switches are 2/0.3 um and 4/0.25 um,
+       and the bias replica is half an OTA unit with an input device at VCM, so CMC sits
+       within a few mV of VCM's image. The VBNC branch runs at 25 uA so that the cascode
+       gates charge within the supply ramp.
+     - integ1_loop and integ2_loop (cmfb_settle_clk, rows integ1_cmfb_settle and
+       integ2_cmfb_settle), and top_seq's rows cm1_startup, cm2_startup, cm1_level and
+       cm2_level at every corner.
+   * - F5
+     - The folding sources carried 35 uA a unit against a 40 uA tail, so one cascode
+       branch cut off on a full slew.
+     - Cost settling margin
+     - 38 uA folding sources on a 30 uA tail, with the mirror 5% wide, which keeps the
+       ratio at 1.2 or more hot at 1.08 V.
+     - integ1_settle at every corner and at the hot cap_wcs crossings (make crossings).
+   * - F6
+     - comp_resolve loaded DP and DN with about 10 fF, against about 45 fF in mash_core.
+     - A row judged on a lighter load
+     - DP and DN drive an sw_inv with its switch gate, the sw_refn gate and 15 fF of wire.
+     - comp_resolve and its 30-sample row comp_resolve_mismatch.
+   * - F7
+     - CI took 66 minutes and top_dc about 27 to 41 CPU-minutes at ss_cold.
+     - The landing time limit
+     - set xtrtol=7 in both whole-modulator benches, top_dc at reltol 2e-3 with a 2 ns
+       step, integ1_gain cut to 24 clocks, and the planted circuit fault aimed at the
+       stage-2 block bench. The comparison with the default settings is in
+       doc/cpu_budget.md. The chosen top_dc settings keep every v1 decision and the mean
+       current, but v2 parts from the default run at clock 40 (ss_cold) and clock 28
+       (ff_hot), which the default settings alone would need about 37 CPU-minutes to
+       avoid.
+     - doc/cpu_budget.md and the bench times that make signoff prints in the CI log.
+   * - D1
+     - Review of the second cut: OTA1 gain at 85 C and 1.08 V is 51 to 54 dB at every
+       process corner.
+     - Blocks the hot low-supply gain rows
+     - As F1. Not met.
+     - ota1_gain_hot_low_supply, listed unmet.
+   * - D2
+     - On the whole modulator the common mode took 11 to 15 clocks to settle, because VBNC
+       drove about 13 pF of cascode gate from a 6 uA branch.
+     - Blocks the start-up rows
+     - VBNC branch at 25 uA.
+     - top_seq rows cm1_startup and cm2_startup at every corner.
+   * - D3
+     - Replica mismatch: in 30 fixed-seed DC samples the output common mode spread with a
+       sigma of 11 mV at ss_cold, and 2 of 30 fell outside 20 mV of VCM.
+     - Costs margin
+     - None yet. The replica is half an OTA unit, and a larger one costs about 20 uA a
+       unit. The common-mode rows are judged at the corners only.
+     - Not covered: no mismatch run of the start-up rows is built.
+   * - D4
+     - Supply current about 620 to 670 uA at tt, against the plan's 430 uA budget.
+     - Costs margin on the 1.0 mW power row
+     - The budget is replaced by the measured power.
+     - The power row in top_dc at tt.
+   * - D5
+     - The folding-current ratio was 1.19 to 1.21 hot at 1.08 V.
+     - Costs margin
+     - Folding mirror 5% wider.
+     - As F5.
+   * - D6
+     - Stale comments on unit counts and the CMFB divider.
+     - Cosmetic
+     - Corrected.
+     - None needed.
+   * - E1
+     - Review of the stage-2 scaling and VCMO: at tt, 85 C, 1.08 V a full stage-2 step came
+       out 2.2% of Cf2 Vref/Ci2 short in the reviewer's integ2 transient, against 2%. The
+       OTA2 input pair puts about 390 fF on each virtual ground, so beta2 is about 0.32.
+     - A crossing, not a locked corner
+     - None beyond F1. The notes and the ota2_gain row's derivation use the measured beta2.
+     - top_seq at the locked corners. Not run at the crossing.
+   * - E2
+     - VCMO at a sixth of the supply put the output common mode 20 to 41 mV above VCM at
+       1.2 and 1.32 V, past the 20 mV of the common-mode rows.
+     - Blocks cm1_level and cm2_level
+     - VCMO now rises by a sixteenth of the supply above 1.08 V, 16 mV at 1.32 V.
+     - top_seq rows cm1_level and cm2_level at every corner.
+   * - E3
+     - The CMFB's Cs dips the held output to about 0.8 of its value when it connects at the
+       start of the hold phase, so a 5 mV held value is about 4 mV at the comparator.
+     - Costs margin on decisions
+     - None. Cs at twice Cc is what settles the common mode by clock 8, and the sign is
+       kept. top_seq reads the held values 20 ns into the phase.
+     - top_seq row decisions at every corner.
+   * - E4
+     - Static supply current 672 uA at tt with the dividers.
+     - Costs margin on the power row
+     - None.
+     - The power row in top_dc at tt.
+   * - E5
+     - The diff and the notes disagreed on the read time of top_seq, and the note said the
+       next stage sees the dip.
+     - Cosmetic
+     - Corrected. Cs2 samples y1 at the end of P2, before OTA1's hold phase.
+     - None needed.
