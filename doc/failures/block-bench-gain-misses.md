@@ -43,9 +43,28 @@ same benches gave:
 | integ1_cmfb_settle | 6 | 5 | 6 |
 | integ2_cmfb_settle | 6 | 5 | 6 |
 
-Both CMFB rows are now met. The OTA2 gain at ff_hot and the stage-2 charge gains still
-miss, by the finite gain of OTA2 over the y2 swing, and so does OTA1 at 85 C and 1.08 V
+Both CMFB rows were then met. The OTA2 gain at ff_hot and the stage-2 charge gains still
+missed, by the finite gain of OTA2 over the y2 swing, and so did OTA1 at 85 C and 1.08 V
 (52.22 dB with the slow corner's passives, 51.36 dB at tt).
+
+Stage 2 was then scaled to a2 = 0.25 (Ci2 = 400 fF, doc/design_notes.md), which shrinks
+the y2 swing to +/-0.25 V, and the OTA output common mode was set by VCMO. integ2_stage's
+pattern and rows were scaled to the new Ci2, and integ1_gain's hold before the pattern was
+cut from 40 clocks to 14, so that OTA1's offset no longer walks y1 about 25 mV off centre.
+`signoff sim signoff/biome_cascade.toml integ1_gain integ2_stage --corner CORNER
+--samples 0` on the schematic then gave:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1_gain | 55.99 | 55.59 | 55.20 |
+| ota1_gain_hot_low_supply | 49.93 (not a row corner) | 50.12 | 49.97 |
+| ota2_gain | 55.96 | 55.61 | 56.18 |
+| integ2_cs2_gain (0.625 nominal) | 0.6208 | 0.6206 | 0.6208 |
+| integ2_cd2_gain (0.25 nominal) | 0.2486 | 0.2483 | 0.2487 |
+| integ2_cf2_gain (0.25 nominal) | 0.2486 | 0.2483 | 0.2487 |
+| integ2_input_ratio | 2.498 | 2.499 | 2.497 |
+
+Every row is met except ota1_gain_hot_low_supply (doc/failures/ota-hot-headroom.md).
 
 ## Comparator offset
 
@@ -55,5 +74,6 @@ ss_cold --samples 30`, schematic). The trip-point search of the same runs puts t
 offsets at -6.25, 5.25, 5.25, 6.75, 6.75, 6.75, 6.75 and 8.25 mV (+/-0.25 mV). Every
 sample under 5 mV resolves, the slowest in 1.54 ns at 4.75 mV. The 30 offsets spread with
 a standard deviation of about 4 mV, so the untrimmed comparator needs an input pair and
-latch with roughly half that offset before the row can be met. The comparator itself was
-not changed here.
+latch with roughly half that offset before the row can be met. The comparator was then
+resized for a 1.4 mV offset sigma (doc/failures/comparator-offset.md), and all 30 samples
+resolve.

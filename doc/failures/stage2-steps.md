@@ -18,8 +18,16 @@ Attempts, each run as top_seq at ss_cold on the schematic:
 | 2 | 16 start-up clocks, clocks 17 to 64 judged, OTA2 two units | 2.65 | 2.65% |
 | 3 | as 2, with the integ2 virtual-ground switches doubled | 2.59 | 2.59% |
 
-Fix so far: attempt 2 is kept, since doubling the switches gained 0.06 points at ss_cold
-and lost 0.3 at ff_hot (1.21% against 1.54%). The row is met at tt and ff_hot and still
-missed at ss_cold by 0.65 points, and it stays on the pending list with that figure. The
-worst steps all have v1 = v2 = +1 and drive y2 towards -0.3 V, where OTA2's gain is
-lowest at 1.08 V.
+Attempt 2 was kept after the third, since doubling the switches gained 0.06 points at
+ss_cold and lost 0.3 at ff_hot. The worst steps all had v1 = v2 = +1 and drove y2 towards
+-0.3 V, where OTA2's gain was lowest at 1.08 V.
+
+Fix: the second cut of the OTA (doc/design_notes.md) at three units for OTA2, and Ci2 at
+400 fF a side, so that a2 = 0.25 and y2 stays within +/-0.25 V where OTA2 keeps its gain.
+The step unit Cf2 Vref/Ci2 is now 125 mV, so the row allows 2.5 mV. A fit of the ss_cold
+steps with the new Ci2 put all three charge gains 1.1 to 1.3% low at 10 ns into the hold
+phase and the fit residual at 0.25%: the held outputs had not recovered from the dip that
+the CMFB's Cs causes when it connects at the start of the hold phase. Read 15, 20 and 25 ns
+into the phase, the same record gave 1.31%, 1.23% and 1.23%, so top_seq now reads the held
+outputs at 20 ns. On the schematic, `signoff sim signoff/biome_cascade.toml top_seq
+--corner ss_cold,ff_hot` gave 1.195% at ss_cold and 1.252% at ff_hot.
