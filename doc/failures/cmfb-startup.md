@@ -23,5 +23,17 @@ review of the BIOME-CASCADE plan, Review of the first cut, F4), so each clock co
 a few percent of the common-mode error. At ff_hot
 the settled common modes also sit 31 mV above VCM.
 
-Fix: not in this branch. The CMFB is being redesigned with the OTA, and the four rows stay
-on the pending list until then.
+Fix: the second cut of the OTA and its CMFB (doc/design_notes.md). A short device on CMC
+carries about a fifth of each sink, so the 100 fF sense capacitors see about 120 fF of gate,
+Cs is twice Cc, and the CMFB switches are wide enough to recharge Cs within a phase at
+ss_cold. The bias replica is half an OTA unit with an input device at VCM, so that CMC
+settles within a few mV of VBN, and the VBNC branch runs at 25 uA, so that the cascode
+gates charge within the supply ramp. The minimum-size CMFB switches of the first cut had
+been a second cause: near VCM at ss_cold they left Cs short of its reference after each
+phase, and the common-mode error fell by only a fifth a clock.
+
+With that design, `signoff sim signoff/biome_cascade.toml top_seq --corner ss_cold,ff_hot`
+on the schematic gave cm1_settle_mv 0.39 and 1.77, cm2_settle_mv 0.59 and 0.79,
+cm1_vcm_mv 9.1 and 21.8, and cm2_vcm_mv 7.8 and 26.9 (ss_cold, ff_hot). The ff_hot level
+misses came from the first VCMO, which rose by a sixth of the supply above 1.08 V. VCMO now
+rises by a sixteenth, 16 mV at 1.32 V.
