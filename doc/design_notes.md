@@ -83,16 +83,21 @@ two OTAs and must settle within the supply ramp for the common mode to settle by
 The folding-source mirror is 5% wide of nominal, so the folding current stays at least
 1.2 times the tail hot at 1.08 V.
 
-## Results on the schematic
+## Figures
+
+The README's results table holds every row at the three locked corners, from the CI run
+that it names, with integ1 extracted. The runs below were made on the schematic while the
+second cut was designed, each by `signoff sim signoff/biome_cascade.toml BENCH --corner
+CORNER`, on the design as committed with this note unless the row says otherwise.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| gain over +/-0.1 V (dB) | 57.17 | 56.87 | | integ1_gain |
-| gain over +/-0.3 V (dB) | 56.00 | 56.51 | | integ1_gain |
-| settle_ns | | 18.85 | | integ1_settle |
-| DM phase margin, hold network (deg) | | 69.3 | | integ1_loop |
-| CM phase margin (deg) | | 85.5 | | integ1_loop |
-| cmfb_settle_clk | | 5 | | integ1_loop |
+| gain over +/-0.1 V / +/-0.3 V (dB) | 56.28 / 55.99 | 56.04 / 55.59 | 56.54 / 55.20 | integ1_gain |
+| same, at 85 C and 1.08 V (dB) | 53.10 / 49.93 | 53.16 / 50.12 | 53.19 / 49.97 | integ1_gain |
+| OTA2 gain over +/-0.06 V / +/-0.25 V (dB) | 56.17 / 55.96 | 55.87 / 55.61 | 56.43 / 56.18 | integ2_stage |
+| Cs2/Ci2, Cd2/Ci2 | 0.6208, 0.2486 | 0.6206, 0.2483 | 0.6208, 0.2487 | integ2_stage |
+| DM / CM phase margin, OTA1 (deg) | | 70.4 / 72.9 | 74.5 / 82.5 | integ1_loop, with twice as wide sinks and before VCMO |
+| cmfb_settle_clk, OTA1 | | 5 | 4 | integ1_loop, with twice as wide sinks and before VCMO |
+| stage2_error_pct | | 1.195 | 1.252 | top_seq, VCMO at a sixth of the supply |
 
-Each figure comes from `signoff sim signoff/biome_cascade.toml BENCH --corner CORNER` on
-the schematic, on the benches as they were when this cut was committed.
+The comparator was resized afterwards for a smaller offset (doc/failures/comparator-offset.md).
