@@ -11,3 +11,10 @@ Fix: the CMFB clocks stop in the frozen phase and the network rests 8 clocks bef
 sampled; a bench switch shorts Ci until the clocks stop; and the DC-path resistors are
 1 GOhm during the transient and 10 MOhm for the .op and .ac. The error is now 0.5 mV or
 less.
+
+With the second cut of the OTA and sinks twice as wide as the present ones, the .op of
+integ1_loop at ss_cold did not converge: gmin and source stepping both failed, the
+operating point came out 533 mV off the transient, and the deck failed both phase-margin
+rows as it should. Raising itl1 and the stepping counts did not help. The same deck
+converged again (0.28 mV off the transient) once the VBNC branch ran at 25 uA, and it
+converges with the sinks narrowed back. Nothing in the deck was changed for it.
