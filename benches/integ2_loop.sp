@@ -128,6 +128,11 @@ VPIN FIN OIN dc 0 ac 0
 IPIP 0 FIP dc 0 ac 0
 IPIN 0 FIN dc 0 ac 0
 
+* LATCH STATES
+* The loads' SR latches hold in reset, so each has two operating points. Without a hint the
+* .op failed to converge at ss, -40 C, 1.08 V.
+.nodeset v(QH)=0 v(QBH)={vdd} v(QI)=0 v(QBI)={vdd}
+
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}
 .csparam tstop = {tstart + 40*tper}

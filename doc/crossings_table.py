@@ -87,6 +87,8 @@ def main(argv=None):
     parser.add_argument("--config", default="crossings/biome_cascade_crossings.toml")
     parser.add_argument("--spec", default="build/signoff/biome_cascade_crossings/spec", help="the run's spec folder")
     parser.add_argument("--command", required=True, help="the command that made the run, as the document names it")
+    parser.add_argument("--rerun", nargs=2, action="append", default=[], metavar=("SPEC", "COMMAND"),
+                        help="a later run's spec folder and command, whose rows replace the first run's")
     parser.add_argument("--out", default="doc/crossings.md")
     args = parser.parse_args(argv)
 
@@ -97,7 +99,24 @@ def main(argv=None):
             return 1
     config = read_config(args.config)
     names = {row.get("about") or row["name"]: row["name"] for row in config["spec"]}
-    text = document(config, args.config, read_values(spec / "values.csv"), read_status(spec / "table.md", names), args.command)
+    values = read_values(spec / "values.csv")
+    status = read_status(spec / "table.md", names)
+    reruns = []
+    for folder, command in args.rerun:
+        folder = Path(folder)
+        for name in ("values.csv", "table.md"):
+            if not (folder / name).is_file():
+                print(f"crossings_table: no {folder / name}", file=sys.stderr)
+                return 1
+        later = read_values(folder / "values.csv")
+        rows = sorted({row for row, _ in later})
+        values = {key: value for key, value in values.items() if key[0] not in rows}
+        values.update(later)
+        status.update(read_status(folder / "table.md", names))
+        reruns.append((rows, command))
+    text = document(config, args.config, values, status, args.command)
+    for rows, command in reruns:
+        text += f"\nThe rows {', '.join(rows)} come from a later run, `{command}`.\n"
     Path(args.out).write_text(text)
     return 0
 
