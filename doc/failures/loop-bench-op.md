@@ -18,3 +18,9 @@ operating point came out 533 mV off the transient, and the deck failed both phas
 rows as it should. Raising itl1 and the stepping counts did not help. The same deck
 converged again (0.28 mV off the transient) once the VBNC branch ran at 25 uA, and it
 converges with the sinks narrowed back. Nothing in the deck was changed for it.
+
+At the crossing ss, -40 C, 1.08 V with typical passives, integ1_loop's .op failed in the
+same way (537 mV off the transient). Cause: the SR latches of the comparators that load the
+networks hold in reset and have two operating points, and Newton did not settle on
+either. Fix: a .nodeset on the four latch outputs. The same deck with it gave 0.18 mV at
+that crossing, and the locked corners gave the same margins as before to the last digit.
