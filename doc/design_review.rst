@@ -216,7 +216,9 @@ repository, and says plainly where that part is not built yet.
      - VCMO at a sixth of the supply put the output common mode 20 to 41 mV above VCM at
        1.2 and 1.32 V, past the 20 mV of the common-mode rows.
      - Blocks cm1_level and cm2_level
-     - VCMO now rises by a sixteenth of the supply above 1.08 V, 16 mV at 1.32 V.
+     - VCMO now rises by a sixteenth of the supply above 1.08 V, 16 mV at 1.32 V. With the
+       CMFB's own offset the level is still 26 mV above VCM at ff_hot, so cm1_level and
+       cm2_level are listed unmet there (doc/failures/cmfb-startup.md).
      - top_seq rows cm1_level and cm2_level at every corner.
    * - E3
      - The CMFB's Cs dips the held output to about 0.8 of its value when it connects at the

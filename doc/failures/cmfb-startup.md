@@ -37,3 +37,20 @@ on the schematic gave cm1_settle_mv 0.39 and 1.77, cm2_settle_mv 0.59 and 0.79,
 cm1_vcm_mv 9.1 and 21.8, and cm2_vcm_mv 7.8 and 26.9 (ss_cold, ff_hot). The ff_hot level
 misses came from the first VCMO, which rose by a sixth of the supply above 1.08 V. VCMO now
 rises by a sixteenth, 16 mV at 1.32 V.
+
+On the final design, with integ1 extracted, the clean-clone run of .ci/run named in the
+README gave:
+
+| Corner | cm1_settle_mv | cm2_settle_mv | cm1_vcm_mv | cm2_vcm_mv |
+|---|---|---|---|---|
+| tt | 0.56 | 0.76 | 13.8 | 11.8 |
+| ss_cold | 0.77 | 0.72 | 1.1 | 7.5 |
+| ff_hot | 1.36 | 0.99 | 26.1 | 26.5 |
+| limit | 10 | 10 | 20 | 20 |
+
+Start-up is met everywhere. The level misses at ff_hot by about 6 mV: 16 mV of it is VCMO,
+there by design, and about 10 mV is the CMFB's own offset at that corner. Without VCMO,
+ota1_gain over +/-0.3 V at ff_hot fell to 54.2 dB on the schematic (integ1_gain with the
+14-clock hold), against the 55 dB row of the specification, so we keep VCMO and list
+cm1_level and cm2_level at ff_hot as unmet. A VCMO that tracks the NMOS saturation voltage
+rather than the supply, or a CMFB with less offset, would serve both rows.
