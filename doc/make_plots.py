@@ -13,7 +13,7 @@ from measure import CLOCK_PERIOD, read_record
 SIM_RUNS = Path("build/signoff/biome_cascade.sim.top_seq/spec/top_seq")
 
 
-def top_seq_plot(runs, corner, out):
+def top_seq_plot(runs, corner, out, netlist, run):
     record = read_record(str(runs / corner / "top_seq.dat"))
     t0 = 1e-6
     time = (record.time - t0) / CLOCK_PERIOD + 1
@@ -34,9 +34,8 @@ def top_seq_plot(runs, corner, out):
         axis.axvspan(17, 65, color="0.93", zorder=0)
     axes[1].legend(loc="upper left", fontsize=8)
     figure.suptitle(
-        f"Integrator outputs over a slow input ramp (judged clocks shaded), schematic, {corner}\n"
-        f"run: signoff sim signoff/biome_cascade.toml top_seq --corner {corner}; "
-        "drawn by doc/make_plots.py",
+        f"Integrator outputs over a slow input ramp (judged clocks shaded), {netlist}, {corner}\n"
+        f"run: {run}; drawn by doc/make_plots.py",
         fontsize=8,
     )
     figure.tight_layout()
@@ -48,8 +47,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the runs in build/signoff.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--runs", type=Path, default=SIM_RUNS, help="folder of the top_seq corner runs")
+    parser.add_argument("--netlist", default="integ1 extracted", help="what was simulated, as the title names it")
+    parser.add_argument("--run", default="signoff sim signoff/biome_cascade.toml top_seq", help="the run, as the title names it")
     args = parser.parse_args(argv)
-    top_seq_plot(args.runs, args.corner, Path("doc") / f"top_seq_{args.corner}.png")
+    top_seq_plot(args.runs, args.corner, Path("doc") / f"top_seq_{args.corner}.png", args.netlist, args.run)
     return 0
 
 

@@ -139,3 +139,33 @@ CPU and include loading the kit. With OTA1 at four units a run of integ1_gain to
 The 31 comp_resolve runs at ss_cold took 855 s of CPU together. integ1_gain is the
 costliest block bench. Its 13 runs come to about an hour of CPU, most of it in the 40
 start-up clocks that let the CMFB settle on the current OTA.
+
+## CI with integ1 extracted
+
+`bash .ci/run` on a clean clone of main with an empty HOME (commit 634417e) took 63.7
+minutes of wall time and 348 CPU-minutes of user time on this 8-core machine. The crossing
+runs (make crossings) shared the machine for its first 25 minutes. signoff stops the
+configurations at the first that fails, and that run failed biome_cascade on rows that are
+now on the pending list, so signoff/integ1.toml was not part of it. It was run by itself
+afterwards (`signoff run signoff/integ1.toml`). The wall time of the runs, summed over each
+bench as .ci/bench_times.py printed them (each run is one ngspice thread):
+
+| Bench | Runs | Sum of wall times |
+|---|---|---|
+| top_dc | 3 | 8,182 s (CPU 2,646 to 2,772 s a run) |
+| integ1_gain | 13 (3 corners, 2 hot low-supply cases, 8 samples) | 6,602 s |
+| top_seq | 3 | 3,842 s (CPU about 1,275 s a run) |
+| integ1_settle | 3 | 3,299 s |
+| comp_resolve | 33 (3 corners, 30 samples) | 1,741 s |
+| integ2_stage | 3 | 542 s |
+| integ1_loop, integ2_loop | 6 | 409 s |
+| clkgen_phases | 3 | 77 s |
+
+integ1 extracted is what costs most. Its netlist carries 569 parasitic capacitors, and
+top_dc at ss_cold took 2,646 CPU-seconds against 778 s on the schematic, against a budget
+of 20 CPU-minutes. top_seq and integ1_settle grew by about the same factor. The run is
+therefore well over both of the budgets that we set ourselves (45 minutes on 8 cores, 150
+CPU-minutes in all). A machine with 2 cores would not finish it within CI's 120 minutes.
+What is left to try: fewer extracted pieces (merging the capacitors of each net), a
+looser tolerance for top_dc where integ1 is extracted, and integ1_gain's mismatch
+samples on a shorter pattern.
