@@ -27,7 +27,8 @@ IBIAS ---->[bias]---> OTA currents and cascode voltages
 Every figure below comes from transistors on the kit's models with the kit's capacitors
 and resistors. integ1 is simulated from its extracted layout (doc/integ1_layout.md,
 capacitance only) in every bench that contains it, and the other blocks from their
-schematics with junction areas and estimated wire loads. The Netlist column says which.
+schematics with junction areas and estimated wire loads. The Netlist column is signoff's
+own label (see below the table).
 The real-number model is not built yet. The table is written by doc/results_table.py from
 the values.csv that the run named in its first line leaves in
 build/signoff/biome_cascade/spec. The design of the OTA, its CMFB and the stage-2 scaling
@@ -89,6 +90,10 @@ sign-off. Beyond the model and logic rows, which are not built yet, four rows ar
 - cm1_level and cm2_level: the output common modes sit 26 mV above VCM at ff_hot against
   20, because VCMO lifts them by 16 mV there to keep ota1_gain met
   (doc/failures/cmfb-startup.md).
+
+CI is also over the budget that we set it: the run above took 63.7 minutes on 8 cores and
+348 CPU-minutes, mostly in the whole-modulator runs with integ1 extracted
+(doc/cpu_budget.md).
 
 Every locked row that is built is met at the three corners, most with little margin: the
 OTA1 gain is 55.3 to 55.9 dB against 55, settling 22.6 ns at ss_cold against 25, and the
