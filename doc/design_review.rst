@@ -207,7 +207,7 @@ repository, and says plainly where that part is not built yet.
      - None needed.
    * - E1
      - Review of the stage-2 scaling and VCMO: at tt, 85 C, 1.08 V a full stage-2 step came
-       out 2.2% of Cf2 Vref/Ci2 short in the reviewer's integ2 transient, against 2%. The
+       out 2.2% of Cf2 Vref/Ci2 short in an integ2 transient made for the review, against 2%. The
        OTA2 input pair puts about 390 fF on each virtual ground, so beta2 is about 0.32.
      - A crossing, not a locked corner
      - None beyond F1. The notes and the ota2_gain row's derivation use the measured beta2.
