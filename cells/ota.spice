@@ -13,22 +13,22 @@ XM1 FN INP TAIL VSS sg13_lv_nmos w=56u l=0.6u ng=8 m={k} as=12.74p ad=10.64p ps=
 XM2 FP INN TAIL VSS sg13_lv_nmos w=56u l=0.6u ng=8 m={k} as=12.74p ad=10.64p ps=73.64u pd=59.04u
 
 * FOLDING SOURCES
-* 38 uA against a 30 uA tail, so the far cascode keeps 8 uA when one input device takes the
-* whole tail on a full slew.
+* About 40 uA against a 30 uA tail, at least 1.2 times it hot at 1.08 V, so the far cascode
+* keeps current when one input device takes the whole tail on a full slew.
 XM3 FP VBP VDD VDD sg13_lv_pmos w=18u l=0.7u ng=6 m={k} as=4.32p ad=3.42p ps=26.88u pd=20.28u
 XM4 FN VBP VDD VDD sg13_lv_pmos w=18u l=0.7u ng=6 m={k} as=4.32p ad=3.42p ps=26.88u pd=20.28u
 
 * CASCODES
-XM5 OUTP VBPC FP VDD sg13_lv_pmos w=36u l=0.5u ng=4 m={k} as=6.84p ad=9.54p ps=37.52u pd=56.12u   ; 0.6 uA/sq for a low saturation voltage, folding node on the inner diffusions
+XM5 OUTP VBPC FP VDD sg13_lv_pmos w=36u l=0.5u ng=4 m={k} as=6.84p ad=9.54p ps=37.52u pd=56.12u   ; 0.3 uA/sq for a low saturation voltage, folding node on the inner diffusions
 XM6 OUTN VBPC FN VDD sg13_lv_pmos w=36u l=0.5u ng=4 m={k} as=6.84p ad=9.54p ps=37.52u pd=56.12u
 XM7 OUTP VBNC SP VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; off the signal path, so long for gain and wide for headroom
 XM8 OUTN VBNC SN VSS sg13_lv_nmos w=40u l=3.5u ng=4 m={k} as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * SINKS
-* About a quarter of each sink is a short device on CMC, so that the CMFB sense capacitors
+* About a fifth of each sink is a short device on CMC, so that the CMFB sense capacitors
 * see a small gate load. The bias replica carries the same two devices, so CMC sits near VBN.
 XM9 SP VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XM10 SP CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u   ; 17 fF of gate on CMC a unit
+XM10 SP CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u   ; about 15 fF of gate on CMC a unit
 XM11 SN VBN VSS VSS sg13_lv_nmos w=20u l=4u ng=4 m={k} as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6.56u pd=3.36u
 .ends ota_core

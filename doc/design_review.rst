@@ -152,7 +152,7 @@ repository, and says plainly where that part is not built yet.
      - The folding sources carried 35 uA a unit against a 40 uA tail, so one cascode
        branch cut off on a full slew.
      - Cost settling margin
-     - 38 uA folding sources on a 30 uA tail, with the mirror 5% wide, which keeps the
+     - Folding sources of about 40 uA on a 30 uA tail (38 uA before the mirror was made 5% wide), which keeps the
        ratio at 1.2 or more hot at 1.08 V.
      - integ1_settle at every corner and at the hot cap_wcs crossings (make crossings).
    * - F6

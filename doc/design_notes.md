@@ -16,8 +16,8 @@ one unit repeated k times.
 |---|---|---|---|
 | tail M0 | 15.92/1 um, 8 fingers | 30 uA | mirrors the 10 uA bias diode |
 | input M1, M2 | 56/0.6 um, 8 fingers | 15 uA each | weak inversion, gm/Id near 20 |
-| folding sources M3, M4 | 18/0.7 um, 6 fingers | 38 uA | 1.27 times the tail, so the far branch keeps 8 uA on a full slew |
-| PMOS cascodes M5, M6 | 36/0.5 um, 4 fingers | 23 uA | 0.6 uA/sq for a low saturation voltage, short for the folding pole |
+| folding sources M3, M4 | 18/0.7 um, 6 fingers | about 40 uA | at least 1.2 times the tail at every corner and crossing, so the far branch keeps current on a full slew |
+| PMOS cascodes M5, M6 | 36/0.5 um, 4 fingers | about 25 uA | 0.3 uA/sq for a low saturation voltage, short for the folding pole |
 | NMOS cascodes M7, M8 | 40/3.5 um, 4 fingers | 23 uA | long for gain, wide for headroom |
 | sinks M9, M11 (VBN) | 20/4 um, 4 fingers | about 19 uA | long for output resistance |
 | sinks M10, M12 (CMC) | 2.6/1 um, 2 fingers | about 4.5 uA | small gate load for the CMFB |
