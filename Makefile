@@ -2,19 +2,26 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(BUILD)/gds/integ1.gds
+EXTRACTED := $(BUILD)/extracted/integ1_reduced.spice
 
 CROSSINGS := crossings/biome_cascade_crossings.toml
 CROSSING_JOBS ?= 2
 
 .PHONY: all setup test signoff top crossings layout clean
 
-all: $(BUILD)/combiner.vvp $(GDS)
+all: $(BUILD)/combiner.vvp $(GDS) $(EXTRACTED)
 
 layout: $(GDS)
 
 $(BUILD)/gds/%.gds: layout/%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+
+# The benches simulate Magic's extraction with each transistor's fingers merged into one
+# device, which holds every wiring capacitor and a fifth of the PSP instances.
+$(BUILD)/extracted/%_reduced.spice: $(BUILD)/gds/%.gds layout/reduce_extracted.py layout/extract.toml
+	signoff extract layout/extract.toml $*
+	python3 layout/reduce_extracted.py $(BUILD)/extracted/$*.spice $@
 
 $(BUILD)/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(BUILD)
