@@ -1,0 +1,248 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "model_params.sp"
+NOISE_DECK = ROOT / "benches" / "model_noise.sp"
+COMMON = ROOT / "benches" / "bench_common.inc"
+VREF = 0.5
+BOLTZMANN = 1.380649e-23
+CS1 = 400e-15
+CS2 = 250e-15
+CD2 = 100e-15
+CF2 = 100e-15
+
+# The deck holds clocks 6 to 13 (index k = clock - 6). Stage 1 is held at -0.1, +0.1, +0.3,
+# +0.1, -0.1 and -0.3 V in clocks 8 to 13, after the step that clock 7 makes. comp1's raw
+# decision and v2 of each clock from 7 to 13 are the deck's, and so is y2 (+0.25, -0.0625,
+# -0.25, +0.1875, +0.25, -0.0625, 0 V).
+FIRST_CLOCK = 6
+STAGE1_LEVELS = {8: -0.1, 9: 0.1, 10: 0.3, 11: 0.1, 12: -0.1, 13: -0.3}
+STAGE1_V1 = {8: -1, 9: -1, 10: 1, 11: 1, 12: 1}
+STAGE2_V1 = {7: -1, 8: 1, 9: 1, 10: -1, 11: -1, 12: 1, 13: -1}
+STAGE2_V2 = {7: -1, 8: 1, 9: 1, 10: -1, 11: 1, 12: 1, 13: -1}
+STAGE2_LEVELS = {7: 0.25, 8: -0.0625, 9: -0.25, 10: 0.1875, 11: 0.25, 12: -0.0625, 13: 0.0}
+HELD_FIELDS = ("y1_held", "e1_held", "y1_end2", "y1_back2", "y2_held", "e2_held", "y2_end1", "y2_back1")
+LEVEL_TOLERANCE = 0.25  # a held level further than this share of a 0.2 V step from its aim fails
+
+PARAMETERS = ("a1", "gain1_small_db", "gain1_full_db", "settle1_err", "cs2_gain", "cd2_gain", "cf2_gain",
+              "gain2_small_db", "gain2_full_db", "settle2_err", "noise1_uv", "noise2_uv")
+
+
+def read_held(text):
+    held = {}
+    for line in text.splitlines():
+        if not line.startswith("held "):
+            continue
+        fields = line.split()
+        if len(fields) != 2 + len(HELD_FIELDS):
+            raise RecordError(f"model_params: unreadable line '{line}'")
+        try:
+            clock = FIRST_CLOCK + int(fields[1])
+            held[clock] = dict(zip(HELD_FIELDS, (float(field) for field in fields[2:])))
+        except ValueError as failure:
+            raise RecordError(f"model_params: unreadable line '{line}'") from failure
+    missing = [clock for clock in range(FIRST_CLOCK, 14) if clock not in held]
+    if missing:
+        raise RecordError(f"model_params: no held values for clocks {missing}")
+    vref = re.search(r"^vref_v = (\S+)", text, re.MULTILINE)
+    if not vref:
+        raise RecordError("model_params: no vref_v line")
+    return held, float(vref.group(1))
+
+
+def gain_db(levels, errors, what):
+    move = levels[0] - levels[1]
+    error = errors[0] - errors[1]
+    if error == 0 or move / error <= 0:
+        raise RecordError(f"model_params: the held error of {what} has the wrong sign or none")
+    return 20 * math.log10(move / error)
+
+
+# Levels are aimed from the hold level of clock 6, since offsets move the start of both stages.
+def check_levels(held, field, aims, step):
+    start = held[FIRST_CLOCK][field]
+    for clock, aim in aims.items():
+        value = held[clock][field] - start
+        if abs(value - aim) > LEVEL_TOLERANCE * step:
+            raise RecordError(
+                f"model_params: {field} of clock {clock} is {value * 1000:.1f} mV from clock {FIRST_CLOCK}, "
+                f"not near {aim * 1000:.1f} mV")
+
+
+# STAGE 1
+# A held step is a1 g (u - v1) Vref - (a1/A) y, with g = 1/(1 + (1 + a1)/A), so a1 is fitted
+# together with the leak of the held level and then freed of g.
+def stage1(held, vref):
+    check_levels(held, "y1_held", STAGE1_LEVELS, 0.2)
+    y = {clock: held[clock]["y1_held"] for clock in STAGE1_LEVELS}
+    e = {clock: held[clock]["e1_held"] for clock in STAGE1_LEVELS}
+    small = gain_db([y[9] + y[11], y[8] + y[12]], [e[9] + e[11], e[8] + e[12]], "OTA1 over +/-0.1 V")
+    full = gain_db([y[10], y[13]], [e[10], e[13]], "OTA1 over +/-0.3 V")
+
+    clocks = sorted(STAGE1_V1)
+    drive = np.array([-STAGE1_V1[clock] * vref for clock in clocks])
+    level = np.array([y[clock] for clock in clocks])
+    step = np.array([y[clock + 1] - y[clock] for clock in clocks])
+    (a1_effective, _), *_ = np.linalg.lstsq(np.column_stack([drive, level]), step, rcond=None)
+    gain = 10 ** (small / 20)
+    a1 = a1_effective * (1 + (1 + a1_effective) / gain)
+
+    settle = max(abs(held[clock]["y1_end2"] - held[clock]["y1_back2"]) / abs(y[clock + 1] - y[clock])
+                 for clock in clocks)
+    return {"a1": a1, "gain1_small_db": small, "gain1_full_db": full, "settle1_err": settle}
+
+
+# STAGE 2
+# Stage 2 moves in P1 of clock n by (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 with the y1 that
+# Cs2 took at the end of the P2 before. The fit takes the three charge gains, an offset and
+# the leak of the held level, and frees the gains of OTA2's finite gain as in stage 1.
+def stage2(held, vref):
+    check_levels(held, "y2_held", STAGE2_LEVELS, 0.25)
+    y2 = {clock: held[clock]["y2_held"] for clock in range(FIRST_CLOCK, 14)}
+    e2 = {clock: held[clock]["e2_held"] for clock in range(FIRST_CLOCK, 14)}
+    small = gain_db([y2[13], y2[12]], [e2[13], e2[12]], "OTA2 over 62.5 mV")
+    full = gain_db([y2[11], y2[9]], [e2[11], e2[9]], "OTA2 over +/-0.25 V")
+
+    clocks = sorted(STAGE2_V1)
+    y1 = np.array([held[clock - 1]["y1_end2"] for clock in clocks])
+    v1 = np.array([STAGE2_V1[clock] * vref for clock in clocks])
+    v2 = np.array([STAGE2_V2[clock] * vref for clock in clocks])
+    level = np.array([y2[clock - 1] for clock in clocks])
+    step = np.array([y2[clock] - y2[clock - 1] for clock in clocks])
+    matrix = np.column_stack([y1, -v1, -v2, np.ones_like(y1), level])
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    if singular[-1] <= 1e-6 * singular[0]:
+        raise RecordError("model_params: the stage-2 fit is singular")
+    (cs2, cd2, cf2, _, _), *_ = np.linalg.lstsq(matrix, step, rcond=None)
+    gain = 10 ** (small / 20)
+    correction = 1 + (1 + cs2 + cd2 + cf2) / gain
+
+    settle = max(abs(held[clock]["y2_end1"] - held[clock]["y2_back1"]) / abs(y2[clock] - y2[clock - 1])
+                 for clock in clocks if abs(y2[clock] - y2[clock - 1]) > 0.1)
+    return {"cs2_gain": cs2 * correction, "cd2_gain": cd2 * correction, "cf2_gain": cf2 * correction,
+            "gain2_small_db": small, "gain2_full_db": full, "settle2_err": settle}
+
+
+# NOISE ESTIMATE
+# Per clock and referred to each stage's input: kT/C of the sampling capacitors in both phases
+# and on both sides, and the OTA's noise at the virtual ground when the switches open. Stage 2
+# refers its DAC capacitors' kT/C and the charge of its virtual ground to y1 through Cs2.
+def noise_estimate(text, temp_c):
+    values = {}
+    for name in ("ota1_vg_noise_uv", "ota2_vg_noise_uv"):
+        match = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+        if not match:
+            raise RecordError(f"model_noise: no {name} line")
+        values[name] = float(match.group(1)) * 1e-6
+        if not 0 < values[name] < 1e-2:
+            raise RecordError(f"model_noise: {name} is {values[name]} V")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    stage1 = 4 * kt / CS1 + values["ota1_vg_noise_uv"] ** 2
+    stage2 = (4 * kt / CS2 + 4 * kt * (CD2 + CF2) / CS2**2
+              + (values["ota2_vg_noise_uv"] * (CS2 + CD2 + CF2) / CS2) ** 2)
+    return {"noise1_uv": math.sqrt(stage1) * 1e6, "noise2_uv": math.sqrt(stage2) * 1e6}
+
+
+def parameters(text, noise_text, temp_c):
+    held, vref = read_held(text)
+    if not 0.45 < vref < 0.55:
+        raise RecordError(f"model_params: VREFP - VREFN is {vref} V")
+    result = {}
+    result.update(stage1(held, vref))
+    result.update(stage2(held, vref))
+    result.update(noise_estimate(noise_text, temp_c))
+    return result
+
+
+# A bench's post step is given SIGNOFF_HEADER, but only a command finds the file there. The
+# deck that the post follows starts with the same header, up to its cells, so it is taken from there.
+def header_file(directory):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise RecordError("model_params: SIGNOFF_HEADER is not set (run under signoff)")
+    header = Path(header)
+    if header.is_file():
+        return header
+    deck = Path(directory) / "run.sp"
+    if not deck.is_file():
+        raise RecordError(f"model_params: neither {header} nor {deck} exists")
+    lines = deck.read_text().splitlines()
+    if ".include cells.spice" not in lines:
+        raise RecordError(f"model_params: {deck} has no '.include cells.spice' line")
+    kept = lines[:lines.index(".include cells.spice")]
+    if not any(line.startswith(".lib") for line in kept):
+        raise RecordError(f"model_params: {deck} has no model library ahead of its cells")
+    header = Path(directory) / "model_header.spice"
+    header.write_text("\n".join(kept) + "\n")
+    return header
+
+
+def write_deck(directory, source):
+    header = header_file(directory)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise RecordError(f"model_params: SIGNOFF_NETLIST ({netlist}) is not a file (run under signoff)")
+    lines = source.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace(".include bench_common.inc", f".include {COMMON}")
+    deck = Path(directory) / source.name
+    deck.write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
+    return deck
+
+
+def run_deck(directory, source):
+    deck = write_deck(directory, source)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or re.search(r"^Error|simulation\(s\) aborted|doAnalyses: TRAN", text, re.MULTILINE):
+        raise RecordError(f"{source.stem}: ngspice failed (exit {status}), see {log}")
+    return text
+
+
+def run_parameter_deck(directory):
+    directory = Path(directory)
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise RecordError("model_params: SIGNOFF_TEMP is not set")
+    text = run_deck(directory, DECK)
+    noise_text = run_deck(directory, NOISE_DECK)
+    return parameters(text, noise_text, float(temp))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block parameters of integ1 and integ2 for the model")
+    parser.add_argument("--log", type=Path, help="read an existing model_params log in place of running it")
+    parser.add_argument("--noise-log", type=Path, help="and this model_noise log")
+    parser.add_argument("--temp", type=float, default=27.0)
+    args = parser.parse_args()
+    try:
+        if args.log:
+            if not args.noise_log:
+                raise RecordError("--log needs --noise-log")
+            values = parameters(args.log.read_text(errors="replace"), args.noise_log.read_text(errors="replace"),
+                                args.temp)
+        else:
+            values = run_parameter_deck(os.environ.get("SIGNOFF_DIR", "."))
+    except (OSError, RecordError) as failure:
+        print(f"blockparams: {failure}", file=sys.stderr)
+        for name in PARAMETERS:
+            print(f"{name} = failed")
+        sys.exit(1)
+    for name in PARAMETERS:
+        print(f"{name} = {values[name]:.6g}")
+
+
+if __name__ == "__main__":
+    main()
