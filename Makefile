@@ -8,7 +8,7 @@ CROSSING_JOBS ?= 2
 
 .PHONY: all setup test signoff top crossings layout clean
 
-all: $(BUILD)/combiner.vvp $(GDS)
+all: $(BUILD)/combiner.vvp $(BUILD)/mash_model.vvp $(GDS)
 
 layout: $(GDS)
 
@@ -19,6 +19,10 @@ $(BUILD)/gds/%.gds: layout/%.py
 $(BUILD)/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+$(BUILD)/mash_model.vvp: benches/model_record.sv rtl/mash_model.sv rtl/combiner.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -q
