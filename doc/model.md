@@ -151,8 +151,13 @@ noise of 288 and 364 uV.
 - The TEST-mode capture of 2000 clocks gives V1 + V2 - z^-1 V2 equal to the combined words of
   the same run in normal mode, clock for clock.
 
+The sweeps over seeds and the changes of 1e-4 were run through measure.model.run_record with
+the same parameters, outside the tests.
+
 The whole command was also run with a stand-in for the parameter deck, which gave tt-like
 figures (gains near 56 dB, settling errors of 0.1%, the charge gains of the README table and
 the budget noise) and no transistor simulation. The three records and the compile took 13.8
 CPU-seconds and the whole command 17.6 CPU-seconds. It gave 70.46 dB at -6 dBFS and 73.47 dB at
 -3 dBFS, and failed on leak_dbfs because the leakage estimator was not yet on this branch.
+Run by `signoff sim` as a command bench at tt with that stand-in, it printed the same SNDR figures,
+which signoff did not take because the stand-in reads no $SIGNOFF_NETLIST.
