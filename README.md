@@ -138,7 +138,8 @@ The project needs these tools, which the machine provides:
 |---|---|
 | signoff | the sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing is on the pending list |
 | ngspice 45 with d_cosim | every bench |
-| Icarus Verilog 13 | the combiner, in the whole-modulator runs and the logic tests |
+| Icarus Verilog 13 | the combiner, in the whole-modulator runs, the logic tests and logic_tb |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD, Yosys and KLayout | the combiner's flow on ihp-sg13g2 (doc/logic.md) |
 | IHP SG13G2 PDK under $PDK_ROOT | models of sg13_lv MOS and cap_cmim |
 | Python 3 with numpy, matplotlib, pytest | measurement code, plots and tests |
 
@@ -163,11 +164,12 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 |---|---|
 | cells/ | one block a file: ota, bias, integ1, integ2, comp, clkgen, the switch primitives and mash_core, the analog top |
 | rtl/combiner.sv | the cancellation logic |
+| flow/ | the combiner's OpenROAD flow: its config.mk, SDC and logic_flow.py |
 | layout/ | the klayout.db script that draws integ1, and the script that draws its picture |
-| benches/ | ngspice decks, named as the rows name them |
+| benches/ | ngspice decks, named as the rows name them, and the logic testbench logic_tb.sv |
 | measure/ | Python measurement code that the whole-modulator benches call |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review table, simulation budget and design notes |
+| doc/ | design review table, simulation budget, design notes and the logic note |
 | solver/ | copies of top_dc and top_seq that compare solver settings (doc/cpu_budget.md) |
 | crossings/ | the block benches at the corner crossings, run by `make crossings` outside CI (doc/crossings.md) |
