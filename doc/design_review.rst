@@ -94,8 +94,9 @@ repository, and says plainly where that part is not built yet.
        output word.
      - Fails logic_reset
      - Every register of rtl/combiner.sv is reset.
-     - tests/test_combiner.py runs the reset check in Icarus. The logic_reset row needs
-       the logic testbench, which is not built yet.
+     - tests/test_combiner.py runs the reset check in Icarus, and logic_tb checks every
+       word during and after five resets (logic_reset, doc/logic.md), so far only with a
+       stand-in for the model.
    * - C1
      - No transistor run checks that the combiner uses V2 correctly. With comp2's
        complement reaching the combiner the output is V1 - (1 - z^-1) V2, which leaves
