@@ -23,7 +23,7 @@ STARTUP_CLOCKS = 8
 SETTLED_CLOCKS = 16
 PHASE_END = 1e-9  # sampled this long before the edge that ends the phase
 
-COLUMNS = ("inp", "inn", "y1p", "y1n", "y2p", "y2n", "v1", "v2", "dout1", "dout0")
+COLUMNS = ("inp", "inn", "y1p", "y1n", "y2p", "y2n", "v1", "v2", "dout1", "dout0", "test")
 
 
 def sign(values):
@@ -39,6 +39,7 @@ def sign(values):
 #   y2[n]  is held by OTA2 in p2 and decided by comp2 at its start: read at t[n] + period / 2 + delay
 #   v2[n]  is comp2's SR-latch output, stable over the next rising edge: read at t[n + 1]
 #   dout[n], the word of the pair (v1[n], v2[n]), is registered at t[n + 1]: read at t[n + 1] + period / 2
+#   test[n] selects that word's form at the same edge: read at t[n + 1]
 def sample_clocks(record, t0, period, vdd, first, last, delay=DECIDE_DELAY):
     for name in COLUMNS:
         record.column(name)
@@ -59,6 +60,7 @@ def sample_clocks(record, t0, period, vdd, first, last, delay=DECIDE_DELAY):
         "v2": 2 * record.logic_at("v2", start + period, vdd) - 1,
         "dout": 2 * record.logic_at("dout1", start + 1.5 * period, vdd)
         + record.logic_at("dout0", start + 1.5 * period, vdd),
+        "test": record.logic_at("test", start + period, vdd).astype(bool),
     }
 
 
@@ -148,12 +150,37 @@ def common_mode(record, t0, period, vcm, last, first=STARTUP_CLOCKS, settled=SET
     return figures
 
 
+# WORDS
+# With TEST low the word is (V + 3)/2 = (v1[n] + v2[n] - v2[n - 1] + 3)/2, which needs the clock
+# before, so the first judged clock gives no combined word. With TEST high it is {V1, V2}, that is
+# DOUT1 = v1[n] and DOUT0 = v2[n] at the same latency. A mode with no judged word prints nan.
 def dout_errors(samples):
     v1 = samples["v1"][1:]
     v2 = samples["v2"][1:]
     v2_previous = samples["v2"][:-1]
     expected = (v1 + v2 - v2_previous + 3) // 2
-    return int(np.sum(samples["dout"][1:] != expected))
+    normal = ~samples["test"][1:]
+    if not normal.any():
+        print("topseq: no combined word is judged, TEST is high throughout; dout_errors is nan", file=sys.stderr)
+        return math.nan
+    return int(np.sum(samples["dout"][1:][normal] != expected[normal]))
+
+
+# A word of v1 = v2 reads the same with DOUT1 and DOUT0 swapped, so the raw words must hold at
+# least one pair that differs before they count.
+def raw_word_errors(samples):
+    test = samples["test"]
+    if not test.any():
+        print("topseq: TEST is never high at a judged edge; test_word_errors is nan", file=sys.stderr)
+        return math.nan
+    v1 = samples["v1"][test]
+    v2 = samples["v2"][test]
+    if not np.any(v1 != v2):
+        print("topseq: v1 equals v2 in every TEST clock, so swapped bits cannot show; test_word_errors is nan",
+              file=sys.stderr)
+        return math.nan
+    expected = (v1 + 1) + (v2 + 1) // 2
+    return int(np.sum(samples["dout"][test] != expected))
 
 
 def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_DELAY):
@@ -170,6 +197,7 @@ def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DEC
     }
     figures.update(stage_fits(samples))
     figures["dout_errors"] = dout_errors(samples)
+    figures["test_word_errors"] = raw_word_errors(samples)
     figures.update(common_mode(record, t0, period, vcm, last))
     return figures
 
@@ -177,7 +205,7 @@ def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DEC
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.topseq",
-        description="Decisions, stage-2 charge steps and combiner words from a top_seq record.",
+        description="Decisions, stage-2 charge steps, combined and TEST-mode words from a top_seq record.",
     )
     parser.add_argument("file", help="wrdata record with time, " + ", ".join(COLUMNS))
     parser.add_argument("--t0", type=float, required=True, help="first rising CLK edge after RST_N release, s")

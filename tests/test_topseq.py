@@ -15,6 +15,7 @@ VCM = 0.55
 VREF = 0.5
 EDGE = 100e-12
 CLOCKS = 48
+TEST_FIRST = 41  # the last 8 clocks give raw words, as in the bench
 
 
 def sign(value):
@@ -64,14 +65,23 @@ def logic(bits, change):
     return points
 
 
-def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0, cm1=(), cm2=()):
+def write_record(
+    path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0, cm1=(), cm2=(),
+    test_first=TEST_FIRST, raw_first="test", raw_delay=0, swap_raw=False, wrong_words=(),
+):
     """Write the record that the transistor run would give for the sequence, in wrdata form.
 
     cm1 and cm2 are (time, volts) points of each output common mode's distance from VCM.
+    TEST is high for the words of clocks test_first on (None: never), and the words are raw bits
+    from clock raw_first on, which follows TEST unless given. The words of the clocks in
+    wrong_words have DOUT0 inverted.
     """
     u, y1, y2 = sequence["u"], sequence["y1"], sequence["y2"]
     count = len(u)
     stop = start(stop_clock + 1)
+    clocks = np.arange(count)
+    if raw_first == "test":
+        raw_first = test_first
 
     # y1 settles in p2 of the clock before, y2 in p1 of its own clock
     y1_wave = held(y1, lambda n: (start(n - 1) + PERIOD / 2 + 1e-9, start(n - 1) + PERIOD / 2 + 20e-9))
@@ -79,7 +89,14 @@ def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_dela
     u_wave = [(start(n) + PERIOD / 2, u[n]) for n in range(count)]
     bits1 = (sequence["v1"] + 1) // 2
     bits2 = (sequence["v2"] + 1) // 2
-    words = np.roll(sequence["dout"], dout_delay)
+
+    # WORDS
+    raw = bits2 * 2 + bits1 if swap_raw else bits1 * 2 + bits2
+    raw = np.roll(raw, raw_delay)
+    raw_clocks = clocks >= raw_first if raw_first is not None else np.zeros(count, dtype=bool)
+    words = np.roll(np.where(raw_clocks, raw, sequence["dout"]), dout_delay)
+    words[list(wrong_words)] ^= 1
+    test = (clocks >= test_first).astype(int) if test_first is not None else np.zeros(count, dtype=int)
 
     def side(points, polarity):
         return [(time, VCM + polarity * value / 2) for time, value in points]
@@ -96,6 +113,7 @@ def write_record(path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_dela
         "v2": logic(bits2, lambda n: start(n) + PERIOD / 2 + 2e-9),
         "dout1": logic(words >> 1, lambda n: start(n + 1) + 300e-12),
         "dout0": logic(words & 1, lambda n: start(n + 1) + 300e-12),
+        "test": logic(test, lambda n: start(n + 1) - 20e-9),
     }
     common = {"y1p": cm1, "y1n": cm1, "y2p": cm2, "y2n": cm2}
     times = {0.0, stop}
@@ -152,6 +170,7 @@ def test_ideal_mash(tmp_path):
     assert figures["cd2_ratio"] == pytest.approx(1.0, rel=1e-6)
     assert abs(figures["stage2_offset_mv"]) < 1e-6
     assert figures["dout_errors"] == 0
+    assert figures["test_word_errors"] == 0
     assert figures["cm1_settle_mv"] < 1e-6 and figures["cm2_settle_mv"] < 1e-6
     assert figures["cm1_vcm_mv"] < 1e-6 and figures["cm2_vcm_mv"] < 1e-6
 
@@ -235,6 +254,75 @@ def test_dout_single_wrong_word(tmp_path):
     assert measure(tmp_path, sequence)["dout_errors"] == 2
 
 
+# TEST MODE
+
+
+def raw_bits(sequence):
+    return (sequence["v1"] + 1) + (sequence["v2"] + 1) // 2
+
+
+def test_raw_words_one_clock_late(tmp_path):
+    sequence = mash()
+    raw = raw_bits(sequence)
+    slips = int(np.sum(raw[TEST_FIRST : CLOCKS + 1] != raw[TEST_FIRST - 1 : CLOCKS]))
+    assert slips >= 3
+    figures = measure(tmp_path, sequence, raw_delay=1)
+    assert figures["test_word_errors"] == slips
+    assert figures["dout_errors"] == 0
+
+
+def test_raw_bits_swapped(tmp_path):
+    sequence = mash()
+    window = slice(TEST_FIRST, CLOCKS + 1)
+    differing = int(np.sum(sequence["v1"][window] != sequence["v2"][window]))
+    assert differing >= 2
+    figures = measure(tmp_path, sequence, swap_raw=True)
+    assert figures["test_word_errors"] == differing
+    assert figures["dout_errors"] == 0
+
+
+def test_test_pin_ignored(tmp_path):
+    sequence = mash()
+    window = slice(TEST_FIRST, CLOCKS + 1)
+    wrong = int(np.sum(sequence["dout"][window] != raw_bits(sequence)[window]))
+    assert wrong >= 3
+    assert measure(tmp_path, sequence, raw_first=None)["test_word_errors"] == wrong
+
+
+def test_raw_words_start_one_clock_late(tmp_path):
+    sequence = mash()
+    assert sequence["dout"][TEST_FIRST] != raw_bits(sequence)[TEST_FIRST]
+    figures = measure(tmp_path, sequence, raw_first=TEST_FIRST + 1)
+    assert figures["test_word_errors"] == 1
+    assert figures["dout_errors"] == 0
+
+
+@pytest.mark.parametrize("combined, raw", [([20, 33], [44]), ([25], [42, 47])])
+def test_word_errors_counted_by_mode(tmp_path, combined, raw):
+    figures = measure(tmp_path, mash(), wrong_words=combined + raw)
+    assert figures["dout_errors"] == len(combined)
+    assert figures["test_word_errors"] == len(raw)
+
+
+def test_test_never_high(tmp_path):
+    figures = measure(tmp_path, mash(), test_first=None)
+    assert math.isnan(figures["test_word_errors"])
+    assert figures["dout_errors"] == 0
+
+
+def test_test_high_throughout(tmp_path):
+    figures = measure(tmp_path, mash(), test_first=0)
+    assert math.isnan(figures["dout_errors"])
+    assert figures["test_word_errors"] == 0
+
+
+def test_raw_words_that_cannot_show_a_swap(tmp_path):
+    sequence = mash()
+    sequence["v2"][TEST_FIRST:] = sequence["v1"][TEST_FIRST:]
+    sequence["dout"][1:] = (sequence["v1"][1:] + sequence["v2"][1:] - sequence["v2"][:-1] + 3) // 2
+    assert math.isnan(measure(tmp_path, sequence, swap_raw=True)["test_word_errors"])
+
+
 # COMMON MODE
 
 
@@ -273,7 +361,7 @@ def test_cli_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(lines) == {
         "decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio", "stage2_offset_mv",
-        "dout_errors", "cm1_settle_mv", "cm1_vcm_mv", "cm2_settle_mv", "cm2_vcm_mv",
+        "dout_errors", "test_word_errors", "cm1_settle_mv", "cm1_vcm_mv", "cm2_settle_mv", "cm2_vcm_mv",
     }
     assert float(lines["stage2_gain"]) == pytest.approx(1.0, rel=1e-5)
 
@@ -294,6 +382,13 @@ def test_missing_column(tmp_path):
     lines = [line.split() for line in path.read_text().splitlines()]
     path.write_text("\n".join(" ".join(fields[:7] + fields[8:]) for fields in lines) + "\n")
     assert "y2n" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+
+
+def test_missing_test_column(tmp_path):
+    path = write_record(tmp_path / "seq.dat", mash())
+    lines = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(fields[:-1]) for fields in lines) + "\n")
+    assert "'test'" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
 def test_garbled_line():
