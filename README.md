@@ -165,7 +165,7 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 | rtl/combiner.sv | the cancellation logic |
 | layout/ | the klayout.db script that draws integ1, and the script that draws its picture |
 | benches/ | ngspice decks, named as the rows name them |
-| measure/ | Python measurement code that the whole-modulator benches call |
+| measure/ | Python measurement code that the whole-modulator benches call, and the E1 leakage estimator for TEST-mode captures (doc/leakage.md) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, simulation budget and design notes |
