@@ -51,10 +51,28 @@ def mean_current(record, column, start, stop):
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)) / (stop - start))
 
 
-def measure(path, t0, vdd, period=CLOCK_PERIOD, supply=None):
+# MODEL AGAINST TRANSISTORS
+# The model runs at the same corner and sample from its own parameter decks, on the same DC
+# level and window, and the gap between the two means is in percent of the full-scale range.
+def model_gap_pct(transistor_mean, directory):
+    from measure import blockparams, model
+
+    params = blockparams.run_parameter_deck(directory)
+    try:
+        model_mean = model.model_dc_mean(params, level=TARGET_MEAN, first=FIRST_CLOCK, last=LAST_CLOCK)
+    except model.ModelError as failure:
+        raise RecordError(f"model: {failure}") from failure
+    return {"model_mean": model_mean, "model_gap_pct": abs(model_mean - transistor_mean) / 2 * 100}
+
+
+def measure(path, t0, vdd, period=CLOCK_PERIOD, supply=None, model_directory=None):
     record = read_record(path)
     check_reset_release(record, t0, period, vdd)
-    figures = {"mean_error_pct": mean_error_pct(combined_output(record, t0, period, vdd))}
+    values = combined_output(record, t0, period, vdd)
+    figures = {"mean_error_pct": mean_error_pct(values)}
+    if model_directory is not None:
+        figures["transistor_mean"] = float(np.mean(values))
+        figures.update(model_gap_pct(figures["transistor_mean"], model_directory))
 
     # Power over clocks 65 to 384. The sign of a source current depends on how the source is
     # connected, so the magnitude of the mean is taken.
@@ -73,8 +91,10 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
     parser.add_argument("--period", type=float, default=CLOCK_PERIOD, help="clock period, s")
     parser.add_argument("--supply", help="supply current column, e.g. i(vsupply)")
+    parser.add_argument("--model", metavar="DIR", help="run the model's parameter decks and the model in DIR, "
+                        "and print its gap to the transistors")
     args = parser.parse_args(argv)
-    return run_cli("topdc", lambda: measure(args.file, args.t0, args.vdd, args.period, args.supply))
+    return run_cli("topdc", lambda: measure(args.file, args.t0, args.vdd, args.period, args.supply, args.model))
 
 
 if __name__ == "__main__":

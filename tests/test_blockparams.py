@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import RecordError, blockparams
+
+VREF = 0.5
+
+
+def held_log(a1=0.41, gain1_small=600.0, gain1_full=400.0, cs2=0.63, cd2=0.24, cf2=0.26, gain2=500.0,
+             offset1=0.008, offset2=0.02, settle1=2e-4, settle2=1e-4, v2_sign=1):
+    """A model_params log from the charge equations, with a known answer."""
+    def error1(y):
+        return y / (gain1_small if abs(y - offset1) < 0.2 else gain1_full)
+
+    g1 = 1 / (1 + (1 + a1) / gain1_small)
+    y1 = {6: offset1, 7: offset1}
+    drive = {7: (0.5 - 1) * VREF, **{c: -v * VREF for c, v in blockparams.STAGE1_V1.items()}}
+    for clock in range(7, 13):
+        y1[clock + 1] = y1[clock] + a1 * g1 * drive[clock] - a1 / gain1_small * y1[clock]
+
+    g2 = 1 / (1 + (1 + cs2 + cd2 + cf2) / gain2)
+    y2 = {6: offset2}
+    for clock in range(7, 14):
+        step = cs2 * y1[clock] - cd2 * blockparams.STAGE2_V1[clock] * VREF \
+            - cf2 * v2_sign * blockparams.STAGE2_V2[clock] * VREF
+        y2[clock] = y2[clock - 1] + g2 * step - 0.001 * y2[clock - 1]
+
+    lines = []
+    for clock in range(6, 14):
+        step1 = y1.get(clock + 1, y1[clock]) - y1[clock]
+        step2 = y2[clock] - y2.get(clock - 1, y2[clock])
+        end2 = y1.get(clock + 1, y1[clock])
+        end1 = y2[clock]
+        fields = [y1[clock], error1(y1[clock]), end2, end2 - settle1 * step1,
+                  y2[clock], y2[clock] / gain2, end1, end1 - settle2 * step2]
+        lines.append(f"held {clock - 6} " + " ".join(f"{value:.9g}" for value in fields))
+    lines.append(f"vref_v = {VREF}")
+    return "\n".join(lines) + "\n"
+
+
+NOISE = "ota1_vg_noise_uv = 100\nota2_vg_noise_uv = 150\n"
+
+
+def test_known_block_parameters():
+    values = blockparams.parameters(held_log(), NOISE, 27.0)
+    assert values["a1"] == pytest.approx(0.41, rel=2e-4)
+    assert values["gain1_small_db"] == pytest.approx(20 * math.log10(600), abs=0.05)
+    assert values["gain1_full_db"] == pytest.approx(20 * math.log10(400), abs=0.05)
+    assert values["cs2_gain"] == pytest.approx(0.63, rel=2e-3)
+    assert values["cd2_gain"] == pytest.approx(0.24, rel=2e-3)
+    assert values["cf2_gain"] == pytest.approx(0.26, rel=2e-3)
+    assert values["gain2_small_db"] == pytest.approx(20 * math.log10(500), abs=0.05)
+    assert values["settle1_err"] == pytest.approx(2e-4, rel=0.01)
+    assert values["settle2_err"] == pytest.approx(1e-4, rel=0.01)
+
+
+@pytest.mark.parametrize("small, full", [(600.0, 300.0), (300.0, 600.0)])
+def test_both_gains_in_either_order(small, full):
+    values = blockparams.parameters(held_log(gain1_small=small, gain1_full=full), NOISE, 27.0)
+    assert values["gain1_small_db"] == pytest.approx(20 * math.log10(small), abs=0.05)
+    assert values["gain1_full_db"] == pytest.approx(20 * math.log10(full), abs=0.05)
+
+
+def test_noise_adds_kt_over_c_and_the_virtual_ground():
+    values = blockparams.parameters(held_log(), NOISE, 27.0)
+    kt = blockparams.BOLTZMANN * 300.15
+    assert values["noise1_uv"] == pytest.approx(math.hypot(math.sqrt(4 * kt / 400e-15) * 1e6, 100), rel=1e-6)
+    doubled = blockparams.parameters(held_log(), NOISE.replace("= 100", "= 200"), 27.0)
+    assert doubled["noise1_uv"] == pytest.approx(math.hypot(math.sqrt(4 * kt / 400e-15) * 1e6, 200), rel=1e-6)
+
+
+def test_reversed_cf2_drive_fails_its_levels():
+    with pytest.raises(RecordError, match="y2_held"):
+        blockparams.parameters(held_log(v2_sign=-1), NOISE, 27.0)
+
+
+def test_dead_stage1_fails():
+    text = held_log(a1=1e-4)
+    with pytest.raises(RecordError, match="y1_held"):
+        blockparams.parameters(text, NOISE, 27.0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("held 3 ", "held 3 x"), "unreadable"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("held 5")), "no held values"),
+    (lambda text: text.replace("vref_v", "vref"), "vref_v"),
+])
+def test_garbled_log_fails(edit, message):
+    with pytest.raises(RecordError, match=message):
+        blockparams.parameters(edit(held_log()), NOISE, 27.0)
+
+
+def test_missing_noise_fails():
+    with pytest.raises(RecordError, match="ota2_vg_noise_uv"):
+        blockparams.parameters(held_log(), "ota1_vg_noise_uv = 100\n", 27.0)
+
+
+def test_wrong_sign_of_held_error_fails():
+    text = held_log()
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("held"):
+            fields[3] = str(-float(fields[3]))
+        lines.append(" ".join(fields))
+    with pytest.raises(RecordError, match="wrong sign"):
+        blockparams.parameters("\n".join(lines) + "\n", NOISE, 27.0)
