@@ -46,6 +46,8 @@ XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2
 CWY1P Y1P VSS 30f   ; estimated route to integ2 and comp1, as in mash_core
 CWY1N Y1N VSS 30f
 
+* The held levels move by under 0.02 mV from reltol 1e-4, at half the CPU time.
+.option reltol=1e-3
 .csparam tfirst = {tstart}
 .csparam tperiod = {tper}
 .control

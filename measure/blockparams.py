@@ -32,7 +32,9 @@ STAGE2_V1 = {7: -1, 8: 1, 9: 1, 10: -1, 11: -1, 12: 1, 13: -1}
 STAGE2_V2 = {7: -1, 8: 1, 9: 1, 10: -1, 11: 1, 12: 1, 13: -1}
 STAGE2_LEVELS = {7: 0.25, 8: -0.0625, 9: -0.25, 10: 0.1875, 11: 0.25, 12: -0.0625, 13: 0.0}
 HELD_FIELDS = ("y1_held", "e1_held", "y1_end2", "y1_back2", "y2_held", "e2_held", "y2_end1", "y2_back1")
-LEVEL_TOLERANCE = 0.25  # a held level further than this share of a 0.2 V step from its aim fails
+SWING_LIMIT = 0.45  # V from the hold level, differential
+FIT_RESIDUAL = 2e-3  # V rms
+STEP_LEAST = 0.05  # V, a quarter of the 0.2 V stage-1 step
 
 PARAMETERS = ("a1", "gain1_small_db", "gain1_full_db", "settle1_err", "cs2_gain", "cd2_gain", "cf2_gain",
               "gain2_small_db", "gain2_full_db", "settle2_err", "noise1_uv", "noise2_uv")
@@ -68,22 +70,33 @@ def gain_db(levels, errors, what):
     return 20 * math.log10(move / error)
 
 
-# Levels are aimed from the hold level of clock 6, since offsets move the start of both stages.
-def check_levels(held, field, aims, step):
+# A stage whose output rails, or whose steps the charge equation does not describe, has no
+# parameters to give. A stage with other charge gains still has, so the levels themselves
+# are not held to their aims.
+def check_swing(held, field):
     start = held[FIRST_CLOCK][field]
-    for clock, aim in aims.items():
-        value = held[clock][field] - start
-        if abs(value - aim) > LEVEL_TOLERANCE * step:
-            raise RecordError(
-                f"model_params: {field} of clock {clock} is {value * 1000:.1f} mV from clock {FIRST_CLOCK}, "
-                f"not near {aim * 1000:.1f} mV")
+    for clock in range(FIRST_CLOCK, 14):
+        if abs(held[clock][field] - start) > SWING_LIMIT:
+            raise RecordError(f"model_params: {field} of clock {clock} is "
+                              f"{(held[clock][field] - start) * 1000:.1f} mV from clock {FIRST_CLOCK}")
+
+
+def fit(matrix, step, what):
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    if singular[-1] <= 1e-6 * singular[0]:
+        raise RecordError(f"model_params: the {what} fit is singular")
+    coefficients, *_ = np.linalg.lstsq(matrix, step, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ coefficients - step) ** 2)))
+    if residual > FIT_RESIDUAL:
+        raise RecordError(f"model_params: the {what} steps leave {residual * 1000:.2f} mV rms of the charge equation")
+    return coefficients
 
 
 # STAGE 1
 # A held step is a1 g (u - v1) Vref - (a1/A) y, with g = 1/(1 + (1 + a1)/A), so a1 is fitted
 # together with the leak of the held level and then freed of g.
 def stage1(held, vref):
-    check_levels(held, "y1_held", STAGE1_LEVELS, 0.2)
+    check_swing(held, "y1_held")
     y = {clock: held[clock]["y1_held"] for clock in STAGE1_LEVELS}
     e = {clock: held[clock]["e1_held"] for clock in STAGE1_LEVELS}
     small = gain_db([y[9] + y[11], y[8] + y[12]], [e[9] + e[11], e[8] + e[12]], "OTA1 over +/-0.1 V")
@@ -93,7 +106,10 @@ def stage1(held, vref):
     drive = np.array([-STAGE1_V1[clock] * vref for clock in clocks])
     level = np.array([y[clock] for clock in clocks])
     step = np.array([y[clock + 1] - y[clock] for clock in clocks])
-    (a1_effective, _), *_ = np.linalg.lstsq(np.column_stack([drive, level]), step, rcond=None)
+    if np.min(np.abs(step)) < STEP_LEAST:
+        raise RecordError(f"model_params: a stage-1 step is {np.min(np.abs(step)) * 1000:.1f} mV, "
+                          f"so integ1 did not take its charge")
+    a1_effective, _ = fit(np.column_stack([drive, level]), step, "stage-1")
     gain = 10 ** (small / 20)
     a1 = a1_effective * (1 + (1 + a1_effective) / gain)
 
@@ -107,7 +123,7 @@ def stage1(held, vref):
 # Cs2 took at the end of the P2 before. The fit takes the three charge gains, an offset and
 # the leak of the held level, and frees the gains of OTA2's finite gain as in stage 1.
 def stage2(held, vref):
-    check_levels(held, "y2_held", STAGE2_LEVELS, 0.25)
+    check_swing(held, "y2_held")
     y2 = {clock: held[clock]["y2_held"] for clock in range(FIRST_CLOCK, 14)}
     e2 = {clock: held[clock]["e2_held"] for clock in range(FIRST_CLOCK, 14)}
     small = gain_db([y2[13], y2[12]], [e2[13], e2[12]], "OTA2 over 62.5 mV")
@@ -120,10 +136,10 @@ def stage2(held, vref):
     level = np.array([y2[clock - 1] for clock in clocks])
     step = np.array([y2[clock] - y2[clock - 1] for clock in clocks])
     matrix = np.column_stack([y1, -v1, -v2, np.ones_like(y1), level])
-    singular = np.linalg.svd(matrix, compute_uv=False)
-    if singular[-1] <= 1e-6 * singular[0]:
-        raise RecordError("model_params: the stage-2 fit is singular")
-    (cs2, cd2, cf2, _, _), *_ = np.linalg.lstsq(matrix, step, rcond=None)
+    travel = max(y2.values()) - min(y2.values())
+    if travel < STEP_LEAST * 5:
+        raise RecordError(f"model_params: y2 travels {travel * 1000:.1f} mV, so integ2 did not take its charge")
+    cs2, cd2, cf2, _, _ = fit(matrix, step, "stage-2")
     gain = 10 ** (small / 20)
     correction = 1 + (1 + cs2 + cd2 + cf2) / gain
 

@@ -71,15 +71,20 @@ def test_noise_adds_kt_over_c_and_the_virtual_ground():
     assert doubled["noise1_uv"] == pytest.approx(math.hypot(math.sqrt(4 * kt / 400e-15) * 1e6, 200), rel=1e-6)
 
 
-def test_reversed_cf2_drive_fails_its_levels():
+def test_reversed_cf2_drive_rails_stage2():
     with pytest.raises(RecordError, match="y2_held"):
         blockparams.parameters(held_log(v2_sign=-1), NOISE, 27.0)
 
 
 def test_dead_stage1_fails():
     text = held_log(a1=1e-4)
-    with pytest.raises(RecordError, match="y1_held"):
+    with pytest.raises(RecordError, match="did not take its charge"):
         blockparams.parameters(text, NOISE, 27.0)
+
+
+def test_third_cf2_unit_is_measured():
+    values = blockparams.parameters(held_log(cf2=0.375), NOISE, 27.0)
+    assert values["cf2_gain"] == pytest.approx(0.375, rel=2e-3)
 
 
 @pytest.mark.parametrize("edit, message", [
