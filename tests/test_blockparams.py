@@ -112,3 +112,17 @@ def test_wrong_sign_of_held_error_fails():
         lines.append(" ".join(fields))
     with pytest.raises(RecordError, match="wrong sign"):
         blockparams.parameters("\n".join(lines) + "\n", NOISE, 27.0)
+
+
+# The model's a1 Cs2/Cf2 and the stage-2 gain fitted on the whole modulator must tell the same
+# story at each corner: within 1%, half of the 2% that the stage2_gain row allows.
+def test_model_ratio_agrees_with_top_seq_fit():
+    import tomllib
+    from pathlib import Path
+
+    runs = tomllib.loads((Path(__file__).parent / "cases" / "stage2_gain_runs.toml").read_text())
+    assert sorted(runs["top_seq"]) == sorted(runs["model"]) == ["ff_hot", "ss_cold", "tt"]
+    for corner, fitted in runs["top_seq"].items():
+        deck = runs["model"][corner]
+        ratio = deck["a1"] * deck["cs2_gain"] / deck["cf2_gain"]
+        assert ratio == pytest.approx(fitted, rel=0.01), corner

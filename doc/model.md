@@ -47,11 +47,9 @@ held output of exactly 0 gives a low bit. The combiner registers the word of clo
 rising edge that ends it, as on the transistors.
 
 The model leaves out the parasitic capacitance at the summing nodes, comparator offset and
-hysteresis, clock jitter, and charge injection. The stage-2 charge gains are taken as
-capacitor ratios, and OTA2's finite gain is applied on top of them. If the parameter deck
-measures the charge gains from settled steps, OTA2's gain error is counted twice, which is
-about 0.4% of every stage-2 step at 54 dB. Because that error is common to the three gains, it
-changes no decision.
+hysteresis, clock jitter, and charge injection. The capacitor ratios are taken free of the
+OTAs' finite gain, which the model applies on top of them, so the parameter deck divides its
+fitted steps by the same gain factor (below).
 
 ## Parameters
 
@@ -83,12 +81,47 @@ The model stops with $fatal on a non-positive ratio, a settling error outside [0
 negative noise figure. Icarus reads a garbled real plusarg as 0 with only a warning, so
 measure.model fails a run that writes anything to stderr.
 
+## Parameter decks
+
+measure/blockparams.py runs two decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so that
+integ1 comes from its extracted layout and the rest from the schematics at the corner and
+mismatch sample of the run.
+
+benches/model_params.sp drives integ1 and integ2 with clkgen, bias and the comparators as
+loads for 13 clocks. Clocks 1 to 6 hold while both CMFB loops settle. integ1 then holds y1 at
+-0.1, +0.1, +0.3, +0.1, -0.1 and -0.3 V, and integ2 takes a pattern of y1, comp1's raw
+decision and v2 that holds y2 between -0.25 and +0.25 V. From the held levels:
+
+| Parameter | How it is taken |
+|---|---|
+| gain1_small_db, gain1_full_db | held y1 over held virtual-ground error, over +/-0.1 V and over +/-0.3 V |
+| a1 | least-squares fit of the five held stage-1 steps to a1 g (u - v1) Vref - (a1/A) y1, then divided by g = 1/(1 + (1 + a1)/A) |
+| cs2_gain, cd2_gain, cf2_gain | least-squares fit of seven stage-2 steps with an offset and the leak of the held level, divided by 1/(1 + (1 + cs2 + cd2 + cf2)/A2) |
+| gain2_small_db, gain2_full_db | held y2 over held error, over 62.5 mV near zero and over +/-0.25 V |
+| settle1_err, settle2_err | the move of the output in the last 3 ns of each transfer over its step, largest of the steps. For a settling time constant under 4.3 ns this is at least the error left |
+
+A stage whose output moves more than 0.45 V from its hold level, whose smallest stage-1 step
+is under 50 mV, or whose steps leave more than 2 mV rms of the charge equation gives no
+parameters, and the bench fails. Other charge gains, such as a third Cf2 unit, are measured
+and passed on. The deck runs at reltol 1e-3. The held levels moved by under 0.02 mV against
+reltol 1e-4, at half the CPU time.
+
+benches/model_noise.sp holds each OTA core in its charge-transfer network, with the
+integrating capacitors across and 1 GOhm noiseless resistors for DC. It runs .noise with the
+Sparse solver, since KLU gives wrong .noise results. A B-source stands in for the SC CMFB,
+which moves only the output common mode. The deck prints the rms differential noise at the
+virtual ground, integrated from 1 kHz to 20 GHz (137 uV for OTA1 and 151 uV for OTA2 at tt).
+
 ## Noise
 
 ngspice devices are silent in transient, so the thermal noise of the model is always an
 estimate. The parameter deck gives it as rms volts per clock, referred to u for stage 1 and to
 y1 for stage 2, and the model adds one seeded Gaussian sample a clock to each
-($dist_normal, which draws integers, at a sigma of 10^6 and scaled). The budget figure for
+($dist_normal, which draws integers, at a sigma of 10^6 and scaled). Stage 1 takes the kT/C
+of Cs1 in both phases and on both sides, 4kT/Cs1, and the virtual-ground noise of OTA1, which
+stays on Cs1 as charge when its switches open. Stage 2 takes 4kT/Cs2, the DAC capacitors'
+4kT(Cd2 + Cf2)/Cs2^2, and OTA2's virtual-ground noise times (Cs2 + Cd2 + Cf2)/Cs2, all
+referred to y1. At tt this gives 245 uV for stage 1 and 439 uV for stage 2. The budget figure for
 stage 1 is sqrt(8kT/Cs1) = 288 uV at 300 K and Cs1 = 400 fF, which puts 8kT/Cs1/OSR =
 5.2e-9 Vref^2 in band. Stage-2 noise reaches the output with first-order shaping and is
 negligible at sqrt(8kT/Cs2) = 364 uV.

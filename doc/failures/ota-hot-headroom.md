@@ -34,3 +34,10 @@ is a larger change: gain boosting of the NMOS cascodes, or a lower a1 with Cs2/C
 re-ratioed to shrink the y1 swing, each with its own review. By the plan's SNDR budget the
 unshaped E1 leakage at 50 dB is about 8e-9 Vref^2, which with the other terms leaves about
 68 dB at -6 dBFS. That is an estimate, not a model result.
+
+What the gain costs the modulator was later run on the real-number model, with the ss_cold
+parameters of the model bench but gains of 53.2 dB (OTA1, +/-0.1 V), 50.0 dB (OTA1, +/-0.3 V)
+and 53 / 50 dB (OTA2), and the ff_hot noise: 70.0, 69.3 and 69.9 dB at -6 dBFS for noise seeds
+1, 2 and 3, against the 60 dB of the sndr row and about 70.5 dB at the locked corners. The
+E1 that leaks through the moved NTF1 zero is small against the thermal noise, so the rows are
+kept as out of reach, with these three attempts listed in the configuration.
