@@ -79,6 +79,9 @@ integ1 as extracted and the other blocks as schematics. Since that run the loop 
 give their comparators' SR latches a starting state for the .op (doc/failures/loop-bench-op.md),
 which left the loop figures at tt and ss_cold unchanged to the last digit, and the pending
 list and the documents were brought up to date. CI was not rerun on those commits.
+top_seq now asserts TEST for its last 8 clocks and checks the raw bits on DOUT
+(doc/leakage.md). That deck was run at tt only. Every top_seq row was met there, no figure
+moved by more than 4 uV or its last printed digit, and test_word_errors was 0.
 
 The rows still open are listed, with their reasons, in [signoff/pending](signoff/pending),
 so `signoff run` ends in SIGNOFF OPEN. Only a last line of SIGNOFF PASS would be a

@@ -16,6 +16,39 @@ V  = V1 + (1 - z^-1) V2 = z^-1 U + (1 - g)(1 - z^-1) E1 + (1 - z^-1)^2 E2
 so an E1 gain g off unity leaves first-order shaped E1 in V. The gain that stage 2 gives E1
 is a1 Cs2/Cf2, which top_seq fits on transistors as stage2_gain.
 
+## TEST mode on transistors
+
+top_seq asserts TEST 20 ns before the rising edge that ends clock 57, through 200 ohm and a
+0.5 ns edge like RST_N. The words of clocks 17 to 56 are then combined words and those of
+clocks 57 to 64 raw bits. measure/topseq.py reads TEST at each word's registering edge, and
+checks a raw word against DOUT1 = v1[n] and DOUT0 = v2[n] at the latency of the combined
+words (test_word_errors), and a combined word as before (dout_errors, now over the
+normal-mode clocks only). A mode with no judged word, or raw words whose v1 and v2 never
+differ (so that swapped bits could not show), prints nan.
+
+`signoff sim signoff/biome_cascade.toml top_seq --corner tt --samples 0` with integ1 extracted
+and the other blocks as schematics gave the figures below, against those of the clean-clone
+CI run named in the README, which had TEST low throughout. The run took 1264 s of ngspice
+analysis time. No other corner was run with TEST.
+
+| Figure | Limit | TEST for clocks 57 to 64 | TEST low |
+|---|---|---|---|
+| decision_errors | 0 | 0 | 0 |
+| stage2_error_pct | 2 | 1.371 | 1.371 |
+| stage2_gain | 0.98 to 1.02 | 0.9974 | 0.9974 |
+| dout_errors (clocks 18 to 56, and 18 to 64 before) | 0 | 0 | 0 |
+| test_word_errors (clocks 57 to 64) | | 0 | |
+| cm1_settle_mv | 10 | 0.567 | 0.565 |
+| cm2_settle_mv | 10 | 0.761 | 0.757 |
+| cm1_vcm_mv | 20 | 13.78 | 13.79 |
+| cm2_vcm_mv | 20 | 11.76 | 11.75 |
+
+In the TEST clocks v1 and v2 differ in 5 of the 8 words, so a swap of DOUT1 and DOUT0 would
+have shown, and the raw word changes at each of the 7 clock steps, so would a slip of one clock.
+TEST drives nothing analog (its load is the logic bridge and 2 fF), so the common-mode
+figures' moves of up to 4 uV most likely come from the time steps that the new edge adds.
+No row holds test_word_errors yet.
+
 ## Capture
 
 ```
