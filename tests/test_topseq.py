@@ -297,6 +297,18 @@ def test_raw_words_start_one_clock_late(tmp_path):
     assert figures["dout_errors"] == 0
 
 
+# Both forms of the words on either side of the TEST edge differ, so reading TEST one clock
+# early or late miscounts.
+@pytest.mark.parametrize("test_first", [22, 42])
+def test_test_edge_at_other_clocks(tmp_path, test_first):
+    sequence = mash()
+    for n in (test_first - 1, test_first):
+        assert sequence["dout"][n] != raw_bits(sequence)[n]
+    figures = measure(tmp_path, sequence, test_first=test_first)
+    assert figures["dout_errors"] == 0
+    assert figures["test_word_errors"] == 0
+
+
 @pytest.mark.parametrize("combined, raw", [([20, 33], [44]), ([25], [42, 47])])
 def test_word_errors_counted_by_mode(tmp_path, combined, raw):
     figures = measure(tmp_path, mash(), wrong_words=combined + raw)
