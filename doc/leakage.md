@@ -103,9 +103,10 @@ bins must be left out in either fit, because the input dominates V1 in band.
 - Input-referred noise enters V1 with the input. Being white, it lands in the fitted bins,
   where it reads as part of E1 and pulls g down. At the specification's noise estimate
   (5.2e-9 Vref^2 in band, against about 2e-6 Vref^2 of (1 - z^-1) E1 at -6 dBFS) the
-  coefficient reads about 0.3% high. One run of the generator's modulator with white noise
-  of that level added to its input, not kept as a test, read 0.48% high on average over 8
-  records (standard deviation 0.34%). The bias makes leak_dbfs read high, never low.
+  coefficient reads about 0.3% high. One run of a copy of the generator's modulator with
+  white noise of that level added to its input, not kept as a test, read 0.48% high on
+  average over 8 records (standard deviation 0.34%). Because the bias is upwards, leak_dbfs
+  reads high where g is below 1 and low where it is above 1.
 
 ### Record length
 
@@ -133,16 +134,16 @@ stage2_gain allows to -89 to -87 dBFS.
 
 estimate() raises CaptureError, and the CLI prints the reason and exits with 1, for:
 - a missing title line, a missing or repeated clock_hz or clocks line, or a value that is
-  not a number (clocks must be a positive whole number);
-- a clock rate other than 16 MHz;
-- fewer data lines than `clocks` (truncated, also when the file stops inside a line) or more;
-- a data line that is not two bits separated by one space, or a record of one column;
-- V1 or V2 constant over the whole record;
-- fewer than 16384 clocks;
+  not a number (clocks must be a positive whole number)
+- a clock rate other than 16 MHz
+- fewer data lines than `clocks` (truncated, also when the file stops inside a line) or more
+- a data line that is not two bits separated by one space, or a record of one column
+- V1 or V2 constant over the whole record
+- fewer than 16384 clocks
 - bins holding over half of D's in-band power marked as input, which is what swapped
-  columns give;
+  columns give
 - more than 5% of D's in-band power left after the fit, which is what an idle or DC input,
-  or a V2 that does not belong to V1, gives.
+  or a V2 that does not belong to V1, gives
 
 ## Tests
 
