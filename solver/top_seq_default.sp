@@ -9,7 +9,10 @@ VCLK clk_board 0 pulse(0 {vdd} {tstart} 0.5n 0.5n {tper/2 - 0.5n} {tper})
 RCLK clk_board CLK 50
 VRST rst_board 0 pwl(0 0 {tstart - 20n} 0 {tstart - 19.5n} {vdd})
 RRST rst_board RST_N 200
-VTEST test_board 0 0
+* TEST rises like RST_N, 20 ns before the rising edge that ends clock 57, so the words of
+* clocks 57 to 64 are the raw bits and those of clocks 17 to 56 the combined words.
+.param ttest = 'tstart + 57*tper - 20n'
+VTEST test_board 0 pwl(0 0 {ttest} 0 {ttest + 0.5n} {vdd})
 RTEST test_board TEST 200
 
 * INPUT
@@ -31,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(INP) v(INN) v(XCORE.Y1P) v(XCORE.Y1N) v(XCORE.Y2P) v(XCORE.Y2N) v(V1) v(V2)
-+ v(DOUT1) v(DOUT0) v(RST_N)
++ v(DOUT1) v(DOUT0) v(RST_N) v(TEST)
 let tstop = tfirst + ncycles*tperiod
 tran 0.5n $&tstop 0 0.5n
 let inp = v(INP)
@@ -45,7 +48,8 @@ let v2 = v(V2)
 let dout1 = v(DOUT1)
 let dout0 = v(DOUT0)
 let rst_n = v(RST_N)
-wrdata top_seq.dat inp inn y1p y1n y2p y2n v1 v2 dout1 dout0 rst_n
+let test = v(TEST)
+wrdata top_seq.dat inp inn y1p y1n y2p y2n v1 v2 dout1 dout0 rst_n test
 
 * TIME POINTS, ITERATIONS AND CPU
 rusage all
