@@ -16,6 +16,39 @@ V  = V1 + (1 - z^-1) V2 = z^-1 U + (1 - g)(1 - z^-1) E1 + (1 - z^-1)^2 E2
 so an E1 gain g off unity leaves first-order shaped E1 in V. The gain that stage 2 gives E1
 is a1 Cs2/Cf2, which top_seq fits on transistors as stage2_gain.
 
+## TEST mode on transistors
+
+top_seq asserts TEST 20 ns before the rising edge that ends clock 57, through 200 ohm and a
+0.5 ns edge like RST_N. The words of clocks 17 to 56 are then combined words and those of
+clocks 57 to 64 raw bits. measure/topseq.py reads TEST at each word's registering edge, and
+checks a raw word against DOUT1 = v1[n] and DOUT0 = v2[n] at the latency of the combined
+words (test_word_errors), and a combined word as before (dout_errors, now over the
+normal-mode clocks only). A mode with no judged word, or raw words whose v1 and v2 never
+differ (so that swapped bits could not show), prints nan.
+
+`signoff sim signoff/biome_cascade.toml top_seq --corner tt --samples 0` with integ1 extracted
+and the other blocks as schematics gave the figures below, against those of the clean-clone
+CI run named in the README, which had TEST low throughout. The run took 1264 s of ngspice
+analysis time. No other corner was run with TEST.
+
+| Figure | Limit | TEST for clocks 57 to 64 | TEST low |
+|---|---|---|---|
+| decision_errors | 0 | 0 | 0 |
+| stage2_error_pct | 2 | 1.371 | 1.371 |
+| stage2_gain | 0.98 to 1.02 | 0.9974 | 0.9974 |
+| dout_errors (clocks 18 to 56, and 18 to 64 before) | 0 | 0 | 0 |
+| test_word_errors (clocks 57 to 64) | | 0 | |
+| cm1_settle_mv | 10 | 0.567 | 0.565 |
+| cm2_settle_mv | 10 | 0.761 | 0.757 |
+| cm1_vcm_mv | 20 | 13.78 | 13.79 |
+| cm2_vcm_mv | 20 | 11.76 | 11.75 |
+
+In the TEST clocks v1 and v2 differ in 5 of the 8 words, so a swap of DOUT1 and DOUT0 would
+have shown, and the raw word changes at each of the 7 clock steps, so would a slip of one clock.
+TEST drives nothing analog (its load is the logic bridge and 2 fF), so the common-mode
+figures' moves of up to 4 uV most likely come from the time steps that the new edge adds.
+No row holds test_word_errors yet.
+
 ## Capture
 
 ```
@@ -70,9 +103,10 @@ bins must be left out in either fit, because the input dominates V1 in band.
 - Input-referred noise enters V1 with the input. Being white, it lands in the fitted bins,
   where it reads as part of E1 and pulls g down. At the specification's noise estimate
   (5.2e-9 Vref^2 in band, against about 2e-6 Vref^2 of (1 - z^-1) E1 at -6 dBFS) the
-  coefficient reads about 0.3% high. One run of the generator's modulator with white noise
-  of that level added to its input, not kept as a test, read 0.48% high on average over 8
-  records (standard deviation 0.34%). The bias makes leak_dbfs read high, never low.
+  coefficient reads about 0.3% high. One run of a copy of the generator's modulator with
+  white noise of that level added to its input, not kept as a test, read 0.48% high on
+  average over 8 records (standard deviation 0.34%). Because the bias is upwards, leak_dbfs
+  reads high where g is below 1 and low where it is above 1.
 
 ### Record length
 
@@ -100,16 +134,16 @@ stage2_gain allows to -89 to -87 dBFS.
 
 estimate() raises CaptureError, and the CLI prints the reason and exits with 1, for:
 - a missing title line, a missing or repeated clock_hz or clocks line, or a value that is
-  not a number (clocks must be a positive whole number);
-- a clock rate other than 16 MHz;
-- fewer data lines than `clocks` (truncated, also when the file stops inside a line) or more;
-- a data line that is not two bits separated by one space, or a record of one column;
-- V1 or V2 constant over the whole record;
-- fewer than 16384 clocks;
+  not a number (clocks must be a positive whole number)
+- a clock rate other than 16 MHz
+- fewer data lines than `clocks` (truncated, also when the file stops inside a line) or more
+- a data line that is not two bits separated by one space, or a record of one column
+- V1 or V2 constant over the whole record
+- fewer than 16384 clocks
 - bins holding over half of D's in-band power marked as input, which is what swapped
-  columns give;
+  columns give
 - more than 5% of D's in-band power left after the fit, which is what an idle or DC input,
-  or a V2 that does not belong to V1, gives.
+  or a V2 that does not belong to V1, gives
 
 ## Tests
 
