@@ -4,7 +4,7 @@ integ1_settle: first integrator settling on its largest steps, second stage as l
 * TIMING
 * Clocks 1 to nhold let the bias and the CMFB settle. P2 of clocks nhold + 2 and nhold + 4
 * are stretched to find the final value of each step.
-.param nhold = 24
+.param nhold = 10
 .param tedge = 'tstart + (nhold + 1)*tper + tper/2'
 .param tstretch = 130n
 .param tresume = 'tedge + tstretch'
