@@ -75,7 +75,11 @@ repository, and says plainly where that part is not built yet.
        ratio for first-order E1 leakage, and the model had no thermal noise.
      - Costs margin, misleads the model
      - Budget corrected in the plan. The model takes a1 Cs2/Cf2 and seeded white noise.
-     - The model is not built yet; its rows stand in signoff/pending.
+     - tests/test_model.py: the ideal model gives 73.65 dB at -6 dBFS, a 2% error in
+       cs2_gain costs 1.28 dB without noise and the same error in cd2_gain 0.35 dB. With the
+       budgeted noise on, the 2% cs2_gain error costs nothing that one record shows, and
+       that case stays in as a listed miss (doc/model.md). The noise is sized by
+       benches/model_noise.sp and kT/C and stated as an estimate.
    * - R7
      - top_dc at 350 transistors reaches the 30-minute run limit above about 480
        points a clock.
@@ -88,15 +92,16 @@ repository, and says plainly where that part is not built yet.
        exceeds 5 mV.
      - Blocks sndr_mismatch
      - The model takes no comparator figure. comp_resolve stays at the corners.
-     - The model is not built yet; its rows stand in signoff/pending.
+     - The model bench at ss_cold with 30 samples printed sndr_db in every sample, 70.33 to
+       71.65 dB (`signoff sim signoff/biome_cascade.toml model --corner ss_cold --samples 30`).
    * - R9
      - The negedge v1 register of the combiner left without reset gives X on the first
        output word.
      - Fails logic_reset
      - Every register of rtl/combiner.sv is reset.
      - tests/test_combiner.py runs the reset check in Icarus, and logic_tb checks every
-       word during and after five resets (logic_reset, doc/logic.md), so far only with a
-       stand-in for the model.
+       word during and after five resets with the model's V1 and V2 (logic_reset,
+       doc/logic.md).
    * - C1
      - No transistor run checks that the combiner uses V2 correctly. With comp2's
        complement reaching the combiner the output is V1 - (1 - z^-1) V2, which leaves

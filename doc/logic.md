@@ -55,12 +55,11 @@ whatever the bits. The bench copies the bits into one vector before it tests the
 
 ### What was run
 
-rtl/mash_model.sv is not built yet, so the bench was run only against a stand-in with the
-model's ports that gives seeded random bits with the comparators' timing (v1 2 ns after the
-rising edge, v2 2 ns after the falling edge). The stand-in is not part of the project. There
-the bench checked 1488 normal, 495 TEST-mode and 21 reset words, and 2000 words again in P2,
-with failures = 0 and unknown_outputs = 0 in 0.15 s. With
-tests/faults/combiner_v2_complement.patch applied to a copy, it gave failures = 1499. Hand-made variants of the combiner that skip the v1 register's
+The bench was first run against a stand-in with the model's ports that gave seeded random
+bits with the comparators' timing, and then with rtl/mash_model.sv at its defaults
+(`signoff sim signoff/biome_cascade.toml logic_tb`): failures = 0 and unknown_outputs = 0 in
+about a second. With tests/faults/combiner_v2_complement.patch applied to a copy it gave
+failures = 2074 with the model and 1499 with the stand-in. Hand-made variants of the combiner that skip the v1 register's
 reset, reset v2_previous to 1, reset dout synchronously, leave dout unreset, swap the TEST
 word, take v1 at the rising edge, register the word at the falling edge or drop H2 all gave
 failures above 0 (the smallest was 6, for the v1 register's reset).
