@@ -81,6 +81,16 @@ judged on the schematic. Its planted fault,
 tests/faults/integ1_ci_unit_on_cs.patch, draws one Ci1 unit of the P side as a Cs1 unit,
 and LVS reports the changed capacitor areas.
 
+Magic lists every finger of a transistor as a device, 312 in all, against 61 transistors in
+the schematic. `make` therefore runs `signoff extract layout/extract.toml integ1` and
+layout/reduce_extracted.py, which merges the fingers that share gate, bulk, size and both
+diffusion nets into one device with m fingers and drops the shorted dummy capacitors of the
+ring. Every wiring capacitor is kept. Both configurations simulate that netlist through the
+`extracted` key, and signoff/integ1.toml's LVS and pex checks match it against the schematic
+and count its capacitance. The kit's mismatch model draws a merged device once with
+sigma/sqrt(m l w), the spread of its fingers in parallel. integ1_gain at tt gave 55.846 dB on
+both netlists, and integ1_settle 18.753 ns against 18.75 ns, at 36% and 38% of the CPU time.
+
 The estimated wire loads inside integ1 are gone, because the extraction now gives them.
 The 30 fF route from y1 to integ2 and comp1 belongs to the level above and is in
 cells/mash_core.spice.
