@@ -119,6 +119,12 @@ CMFB capacitors and the OTA rows, with the P and N halves mirrored. signoff/inte
 runs its DRC, LVS and capacitance extraction. The picture is drawn from the GDS by
 layout/plot_layout.py.
 
+### Datasheet
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gathers the ports, the operating
+conditions, every row's figures at each corner with the netlist or model behind them, and the
+model's plots.
+
 ## Quick start
 
 On a fresh machine of this kind, from the repository root:
