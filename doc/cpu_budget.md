@@ -169,3 +169,31 @@ CPU-minutes in all). A machine with 2 cores would not finish it within CI's 120 
 What is left to try: fewer extracted pieces (merging the capacitors of each net), a
 looser tolerance for top_dc where integ1 is extracted, and integ1_gain's mismatch
 samples on a shorter pattern.
+
+## Merged fingers, shorter holds and the model
+
+Three changes took the largest costs down after that run. Each was timed at tt by
+`time signoff sim signoff/biome_cascade.toml BENCH --corner tt --samples 0`, with four to
+six other simulations sharing the machine, so the CPU seconds carry about 10% of noise.
+
+- integ1 is simulated from Magic's extraction with the fingers of each transistor merged
+  into one device (layout/reduce_extracted.py, doc/integ1_layout.md): 61 PSP instances in
+  place of 312, with every wiring capacitor kept.
+- integ1_gain runs at reltol 1e-3. Its held levels move by under 0.02 mV.
+- integ1_settle holds 10 clocks in place of 24 before its steps. Both CMFB loops settle by
+  clock 6 (integ1_cmfb_settle).
+
+| Bench, tt | Before | After | Figure before, after |
+|---|---|---|---|
+| integ1_gain (fingers merged) | 590 s | 210 s | gain_db 55.846, 55.846 dB |
+| integ1_gain (and reltol 1e-3) | 210 s | 93 s | gain_db 55.846, 55.845 dB |
+| integ1_settle (fingers merged) | 1,118 s | 397 s | settle_ns 18.75, 18.753 ns |
+| integ1_settle (and 10 hold clocks) | 397 s | 238 s | settle_ns 18.753, 18.685 ns |
+| top_dc (fingers merged), analysis time | 2,700 s | 1,287 s | mean_error_pct 0.3125, 0.3125; power_mw 0.835, 0.835 |
+
+top_dc's post step now also runs the model's parameter decks and the model at half-scale
+DC for model_gap_pct, which took 87 CPU-seconds at tt. The model bench, which runs 33 times
+(three corners and 30 samples at ss_cold), took 84 CPU-seconds a run on average over the
+31 runs of `signoff sim signoff/biome_cascade.toml model --corner ss_cold --samples 30 -j 4`
+(43.3 CPU-minutes in all): about 65 s in the transistor parameter deck, 1 s in the noise
+deck and 10 to 17 s in Icarus for its three 65536-clock records.
