@@ -187,10 +187,31 @@ noise of 288 and 364 uV.
 The sweeps over seeds and the changes of 1e-4 were run through measure.model.run_record with
 the same parameters, outside the tests.
 
-The whole command was also run with a stand-in for the parameter deck, which gave tt-like
-figures (gains near 56 dB, settling errors of 0.1%, the charge gains of the README table and
-the budget noise) and no transistor simulation. The three records and the compile took 13.8
-CPU-seconds and the whole command 17.6 CPU-seconds. It gave 70.46 dB at -6 dBFS and 73.47 dB at
--3 dBFS, and failed on leak_dbfs because the leakage estimator was not yet on this branch.
-Run by `signoff sim` as a command bench at tt with that stand-in, it printed the same SNDR figures,
-which signoff did not take because the stand-in reads no $SIGNOFF_NETLIST.
+## Runs on the blocks
+
+`signoff sim signoff/biome_cascade.toml model --corner tt,ss_cold,ff_hot --samples 0` took
+its parameters from integ1 (extracted, fingers merged) and integ2 at each corner:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a1 | 0.40175 | 0.40131 | 0.40195 |
+| gain1_small_db / gain1_full_db | 56.19 / 55.90 | 55.88 / 55.43 | 56.45 / 55.91 |
+| cs2_gain / cd2_gain / cf2_gain | 0.6230 / 0.2493 / 0.2494 | 0.6228 / 0.2492 / 0.2491 | 0.6235 / 0.2494 / 0.2496 |
+| gain2_small_db / gain2_full_db | 56.00 / 55.88 | 55.78 / 55.54 | 56.04 / 56.12 |
+| settle1_err / settle2_err | 6.5e-5 / 9.8e-6 | 1.7e-4 / 4.3e-4 | 3.2e-4 / 1.1e-4 |
+| noise1_uv / noise2_uv (estimate) | 245 / 439 | 214 / 382 | 270 / 483 |
+| sndr_db | 70.67 | 70.55 | 70.09 |
+| sndr_m3_db | 73.65 | 74.51 | 73.79 |
+| leak_dbfs | -126.7 | -101.5 | -114.1 |
+
+a1 Cs2/Cf2 is 1.0035, 1.0032 and 1.0040. top_seq's fitted stage2_gain in the clean-clone CI
+run at 634417e was 0.9974, 0.9975 and 0.9967, within 0.7% of these. tests/test_blockparams.py
+holds the two to 1%, with the figures typed into tests/cases/stage2_gain_runs.toml.
+
+With 30 fixed-seed samples at ss_cold (`--corner ss_cold --samples 30`), sndr_db ranged from
+70.33 to 71.65 dB, with OTA1's gain over +/-0.3 V from 54.77 to 56.59 dB and a1 from 0.4008
+to 0.4017. The whole command took 84 CPU-seconds a run on average, of which the transistor
+deck takes about 65 s and Icarus 10 to 17 s for its three records (model_cpu_s).
+
+With tests/faults/integ2_third_cf2_unit.patch applied to a copy, the deck measured cf2_gain
+= 0.3739 at tt, and the model gave 56.2 dB at -6 dBFS and leak_dbfs = -62.2 dBFS.
