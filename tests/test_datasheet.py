@@ -113,11 +113,16 @@ def test_missing_corner_reads_not_measured(tmp_path):
     assert "- ota1_gain_mismatch at ss_cold, samples 2" in listed
 
 
-def test_missing_setting_reads_not_measured(tmp_path):
+def known_values_without(tmp_path, dropped):
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
     lines = (CASES / "known" / "spec" / "values.csv").read_text().splitlines()
-    (folder / "spec" / "values.csv").write_text("\n".join(line for line in lines if "ff_hot temp=85" not in line))
+    (folder / "spec" / "values.csv").write_text("\n".join(line for line in lines if not dropped(line)))
+    return folder
+
+
+def test_missing_setting_reads_not_measured(tmp_path):
+    folder = known_values_without(tmp_path, lambda line: "ff_hot temp=85" in line)
     _, text = write(tmp_path, (folder, "cut"))
     assert table_row(text, "ota1_gain_hot")[5:7] == ["50.66", NOT_MEASURED]
     assert "- ota1_gain_hot at ff_hot at 85 C, 1.08 V" in text
@@ -207,10 +212,7 @@ def test_every_row_of_the_project(tmp_path):
 
 
 def test_status_of_a_row_without_figures(tmp_path):
-    folder = tmp_path / "run"
-    (folder / "spec").mkdir(parents=True)
-    lines = (CASES / "known" / "spec" / "values.csv").read_text().splitlines()
-    (folder / "spec" / "values.csv").write_text("\n".join(line for line in lines if not line.startswith("ota1_gain_hot,")))
+    folder = known_values_without(tmp_path, lambda line: line.startswith("ota1_gain_hot,"))
     (folder / "report.json").write_text((CASES / "known" / "report.json").read_text())
     _, text = write(tmp_path, (folder, "cut"))
     assert table_row(text, "ota1_gain_hot")[4:] == ["n/a", NOT_MEASURED, NOT_MEASURED, "extracted", "none",
