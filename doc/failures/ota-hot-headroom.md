@@ -40,4 +40,5 @@ parameters of the model bench but gains of 53.2 dB (OTA1, +/-0.1 V), 50.0 dB (OT
 and 53 / 50 dB (OTA2), and the ff_hot noise: 70.0, 69.3 and 69.9 dB at -6 dBFS for noise seeds
 1, 2 and 3, against the 60 dB of the sndr row and about 70.5 dB at the locked corners. The
 E1 that leaks through the moved NTF1 zero is small against the thermal noise, so the rows are
-kept as out of reach, with these three attempts listed in the configuration.
+kept as out of reach, with the records of the three attempts in doc/failures/ota-hot-headroom/
+listed in the configuration.
