@@ -205,7 +205,7 @@ its parameters from integ1 (extracted, fingers merged) and integ2 at each corner
 | leak_dbfs | -126.7 | -101.5 | -114.1 |
 
 a1 Cs2/Cf2 is 1.0035, 1.0032 and 1.0040. top_seq's fitted stage2_gain in the clean-clone CI
-run at 634417e was 0.9974, 0.9975 and 0.9967, within 0.7% of these. tests/test_blockparams.py
+run at 1eb0728 was 0.9974, 0.9975 and 0.9966, within 0.8% of these. tests/test_blockparams.py
 holds the two to 1%, with the figures typed into tests/cases/stage2_gain_runs.toml.
 
 With 30 fixed-seed samples at ss_cold (`--corner ss_cold --samples 30`), sndr_db ranged from
