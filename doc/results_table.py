@@ -19,6 +19,8 @@ def read_values(paths):
 
 
 def read_limits(config):
+    from doc.datasheet import source_of
+
     limits = {}
     for path in config:
         with open(path, "rb") as stream:
@@ -29,7 +31,7 @@ def read_limits(config):
                 bound.append(f">= {spec['min']:g}")
             if "max" in spec:
                 bound.append(f"<= {spec['max']:g}")
-            limits[spec["name"]] = (", ".join(bound), spec["figure"], spec.get("unit", ""))
+            limits[spec["name"]] = (", ".join(bound), spec["figure"], spec.get("unit", ""), source_of(spec))
     return limits
 
 
@@ -38,22 +40,20 @@ def table(values, limits, run):
         BEGIN,
         f"Figures from {run}.",
         "",
-        "| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist |",
+        "| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | From |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for name, (bound, figure, unit) in limits.items():
+    for name, (bound, figure, unit, source) in limits.items():
         cells = []
-        netlists = set()
         for corner in CORNERS:
             if (name, corner) in values:
-                value, _, netlist = values[(name, corner)]
+                value, _, _ = values[(name, corner)]
                 cells.append(f"{value:.4g}")
-                netlists.add(netlist)
             else:
                 cells.append("")
-        if not netlists:
+        if not any(cells):
             continue
-        lines.append(f"| {name} | {figure} | {bound} | {unit} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists))} |")
+        lines.append(f"| {name} | {figure} | {bound} | {unit} | " + " | ".join(cells) + f" | {source} |")
     lines.append(END)
     return "\n".join(lines)
 
