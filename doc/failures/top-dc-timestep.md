@@ -14,4 +14,5 @@ Fix: `.option rshunt=1e12` in top_dc, which puts 1 TOhm from every node to groun
 0.5 V, far below any device current of the modulator). The same deck at ss_cold then ran all
 386 clocks in 1,220 CPU-seconds, with mean_error_pct = 0 and power_mw = 0.662
 (`signoff sim` on a copy of the deck, `--corner ss_cold --samples 0`). A copy at reltol 1e-3
-without the shunt also passed clock 116 (see doc/cpu_budget.md for its time).
+without the shunt also ran through, in 1,644 CPU-seconds (mean_error_pct = 0.3125, power_mw
+= 0.662), so the shunt was taken for its lower cost.
