@@ -197,3 +197,30 @@ DC for model_gap_pct, which took 87 CPU-seconds at tt. The model bench, which ru
 31 runs of `signoff sim signoff/biome_cascade.toml model --corner ss_cold --samples 30 -j 4`
 (43.3 CPU-minutes in all): about 65 s in the transistor parameter deck, 1 s in the noise
 deck and 10 to 17 s in Icarus for its three 65536-clock records.
+
+## CI with the model
+
+`bash .ci/run` on a clean clone of main with an empty HOME (commit 86bc55f) took 46.5
+minutes of wall time and 241 CPU-minutes of user time on this 8-core machine. For its first
+15 minutes one more top_dc run (the reltol 1e-3 copy of doc/failures/top-dc-timestep.md)
+shared the machine. Both configurations ran, signoff/biome_cascade.toml to SIGNOFF OPEN and
+signoff/integ1.toml to SIGNOFF PASS. The runs, summed over each bench as .ci/bench_times.py
+printed them:
+
+| Bench | Runs | Sum of wall times |
+|---|---|---|
+| top_dc | 3 | 3,738 s (CPU 1,194 s at ss_cold, 1,242 s at tt, 1,296 s at ff_hot), and 225 s in the post steps with the model |
+| model | 33 (3 corners, 30 samples) | 3,005 s |
+| top_seq | 3 | 2,051 s (CPU 678 to 684 s a run) |
+| integ1_gain | 13 | 1,569 s |
+| comp_resolve | 33 | 1,246 s |
+| integ1_settle | 3, and 1 in signoff/integ1.toml | 1,144 s |
+| integ2_stage | 3 | 514 s |
+| faults | 3 in this configuration, 1 in signoff/integ1.toml | 499 s and 10 s |
+
+top_dc now meets its own budget of 20 CPU-minutes at ss_cold with integ1 extracted. The run
+as a whole does not meet the CI budget of 45 minutes and 180 CPU-minutes. The model takes the
+47 CPU-minutes that the plan allowed for it, and the transistor benches the rest. What is
+left to try: top_seq at a looser tolerance with its stage-2 figures compared against this
+run, comp_resolve with a larger time step away from its decisions, and a shorter hold in the
+model's parameter deck.

@@ -48,8 +48,7 @@ The figures come from the runs below. Where two runs give the same figure, the l
 
 | Run | Made by | signoff's verdict |
 |---|---|---|
-| 1 | `bash .ci/run` on a clean clone of main at commit 634417e, integ1 extracted | FAIL |
-| 2 | `signoff sim signoff/biome_cascade.toml model --out build/runs/model1` at tt, ss_cold and ff_hot | no report.json |
+| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 86bc55f) | OPEN |
 
 Each figure comes from one of these:
 
@@ -63,8 +62,8 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 
 | Parameter | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|
-| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.85 | 55.39 | 55.28 | extracted | 1 | pass |
-| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.75 | 22.59 | 19.49 | extracted | 1 | pass |
+| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.85 | 55.39 | 55.3 | extracted | 1 | pass |
+| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.68 | 22.57 | 19.15 | extracted | 1 | pass |
 | Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.376 | 2.045 | 1.064 | schematic | 1 | pass |
 | First integrator OTA differential loop phase margin | integ1_pm_dm | >= 60 | deg | 76.43 | 71.56 | 75.99 | schematic | 1 | pass |
 | First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 81.37 | 84.4 | 81.76 | schematic | 1 | pass |
@@ -72,32 +71,33 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 | Second integrator OTA common-mode loop phase margin | integ2_pm_cm | >= 45 | deg | 76.4 | 80.89 | 77.01 | schematic | 1 | pass |
 | Half-scale DC input, combined-output mean error over 320 clocks after 64, typical | dc_mean_typical | <= 2 | %FSR | 0.3125 | n/a | n/a | extracted | 1 | pass |
 | Half-scale DC input, combined-output mean error over 320 clocks after 64 | dc_mean | <= 2 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
-| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.835 | n/a | n/a | extracted | 1 | pass |
-| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | not measured | not measured | not measured | extracted | none | fail, pending (1) |
-| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.67 | 70.55 | 70.09 | model | 2 | no report |
-| Self-checking logic bench around the model, failed checks | logic_bench | <= 0 | count | not measured | n/a | n/a | rtl | none | fail, pending (1) |
-| Outputs unknown after reset in Icarus | logic_reset | <= 0 | count | not measured | n/a | n/a | rtl | none | fail, pending (1) |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | logic_setup_slack | >= 0 | ns | not measured | n/a | n/a | routed | none | fail, pending (1) |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | logic_hold_slack | >= 0 | ns | not measured | n/a | n/a | routed | none | fail, pending (1) |
-| Detailed-route violations of the logic | logic_route | <= 0 | count | not measured | n/a | n/a | routed | none | fail, pending (1) |
-| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 50.66 | 50.49 | extracted | 1 | fail, pending |
-| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.7 | 300.6 | 300.8 | extracted | 1 | pass |
-| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.9 | 400.6 | 401.1 | extracted | 1 | pass |
+| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.8349 | n/a | n/a | extracted | 1 | pass |
+| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
+| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.67 | 70.55 | 70.09 | model | 1 | pass |
+| Self-checking logic bench around the model, failed checks | logic_bench | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
+| Outputs unknown after reset in Icarus | logic_reset | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | logic_setup_slack | >= 0 | ns | 24.96 | n/a | n/a | routed | 1 | pass |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | logic_hold_slack | >= 0 | ns | 0.15 | n/a | n/a | routed | 1 | pass |
+| Detailed-route violations of the logic | logic_route | <= 0 | count | 0 | n/a | n/a | routed | 1 | pass |
+| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 50.69 | 50.51 | extracted | 1 | fail, pending |
+| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.7 | 300.6 | 300.7 | extracted | 1 | pass |
+| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.8 | 400.6 | 401.1 | extracted | 1 | pass |
 | Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6208 | 0.6205 | 0.6212 | schematic | 1 | pass |
 | Stage-2 charge gain of comp1's raw decision times Vref, nominally Cd2/Ci2 = 0.25 | integ2_cd2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2485 | 0.2482 | 0.2488 | schematic | 1 | pass |
 | Stage-2 charge gain of comp2's decision times Vref, nominally Cf2/Ci2 = 0.25 | integ2_cf2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2485 | 0.2483 | 0.2488 | schematic | 1 | pass |
 | Cs2/Cf2 from the charge gains, nominally 1/a1 = 2.5, the ratio that cancels E1 | integ2_input_ratio | >= 2.4625, <= 2.5375 | ratio | 2.498 | 2.499 | 2.497 | schematic | 1 | pass |
 | Second-stage OTA gain from the held error, lower of the figures over +/-0.06 V and +/-0.25 V of y2 | ota2_gain | >= 54 | dB | 55.7 | 55.09 | 56.3 | schematic | 1 | pass |
-| Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 6 | 5 | 6 | schematic | 1 | pass |
+| Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 6 | 5 | 5 | schematic | 1 | pass |
 | Last clock from power-up whose end finds an OTA2 output common mode more than 2 mV from its settled value, in either network | integ2_cmfb_settle | <= 8 | clock | 6 | 5 | 6 | schematic | 1 | pass |
 | Comparator decisions that disagree with sign(y) where abs(y) > 5 mV, over 48 clocks of a slow ramp | decisions | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.371 | 1.405 | 1.297 | extracted | 1 | pass |
-| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9974 | 0.9975 | 0.9967 | extracted | 1 | pass |
-| DOUT words that differ from (v1[n] + v2[n] - v2[n-1] + 3)/2 at the combiner's latency | combined_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.5647 | 0.7729 | 1.364 | extracted | 1 | pass |
-| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.757 | 0.7223 | 0.9863 | extracted | 1 | pass |
-| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 13.79 | 1.088 | 26.11 | extracted | 1 | fail |
-| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 11.75 | 7.502 | 26.46 | extracted | 1 | fail |
+| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.37 | 1.403 | 1.297 | extracted | 1 | pass |
+| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9974 | 0.9975 | 0.9966 | extracted | 1 | pass |
+| DOUT words that differ from (v1[n] + v2[n] - v2[n-1] + 3)/2 at the combiner's latency, over clocks 18 to 56 with TEST low | combined_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
+| TEST-mode DOUT words that differ from {V1, V2} of the same clock at the combined words' latency, over clocks 57 to 64 | test_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
+| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.5354 | 0.7352 | 1.35 | extracted | 1 | pass |
+| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7361 | 0.7132 | 0.9922 | extracted | 1 | pass |
+| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 13.75 | 1.095 | 26.1 | extracted | 1 | fail, pending |
+| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 11.79 | 7.437 | 26.52 | extracted | 1 | fail, pending |
 | Shortest non-overlap gap between P1 and P2 | clock_gap | >= 0.8 | ns | 1.225 | 1.588 | 1.031 | schematic | 1 | pass |
 | Longest non-overlap gap between P1 and P2 | clock_gap_max | <= 2 | ns | 1.225 | 1.589 | 1.031 | schematic | 1 | pass |
 | P1D falls after P1 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4959 | 0.6247 | 0.4253 | schematic | 1 | pass |
@@ -111,8 +111,8 @@ The stretch rows are printed and gate nothing.
 
 | Parameter | Row | Limit | Unit | Corner | Figure | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.65 | model | 2 | no report |
-| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -126.7 | model | 2 | no report |
+| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.65 | model | 1 | not in report |
+| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -126.7 | model | 1 | not in report |
 
 ## Mismatch
 
@@ -120,8 +120,8 @@ Each mismatch row is run with fixed seeds, and every sample must meet the row.
 
 | Parameter | Row | Corner | Samples | Limit | Unit | Least | Greatest | Met | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | not measured | not measured | 0 of 30 (30 not measured) | model | none | fail, pending (1) |
-| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 54.68 | 56.2 | 6 of 8 | extracted | 1 | fail |
+| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.33 | 71.65 | 30 of 30 | model | 1 | pass |
+| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.67 | 56.26 | 6 of 8 | extracted | 1 | fail, pending |
 | Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.002 | 2.17 | 30 of 30 | schematic | 1 | pass |
 
 ## Corner crossings
@@ -132,15 +132,15 @@ Each block's shortest bench was also run outside CI by `make crossings`, on the 
 
 ![Output spectrum of the model at -6 dBFS](model_spectrum_tt.png)
 
-Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.68 dB. Block parameters from signoff sim signoff/biome_cascade.toml model --out build/runs/model1. Drawn by doc/model_plots.py.
+Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.68 dB. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against input level](model_sndr_level.png)
 
-SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from signoff sim signoff/biome_cascade.toml model --out build/runs/model1. Drawn by doc/model_plots.py.
+SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against the stage-2 charge ratios](model_sndr_ratio.png)
 
-SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from signoff sim signoff/biome_cascade.toml model --out build/runs/model1. Drawn by doc/model_plots.py.
+SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
 
 ## Open items
 
@@ -148,43 +148,13 @@ The items below are not met yet and stand in [signoff/pending](../signoff/pendin
 
 | Item | Reason |
 |---|---|
-| biome_cascade:spec:model_agreement | the real-number model is not built yet, so top_dc prints no model_gap_pct |
-| biome_cascade:spec:sndr | the real-number model is not built yet |
-| biome_cascade:spec:sndr_mismatch | the real-number model and its 30 mismatch samples are not built yet |
-| biome_cascade:spec:logic_bench | the self-checking logic testbench around the model is not built yet |
-| biome_cascade:spec:logic_reset | the logic testbench is not built yet; the combiner's reset is checked in Icarus by tests/test_combiner.py meanwhile |
-| biome_cascade:spec:logic_setup_slack | the combiner's OpenROAD flow script is not built yet |
-| biome_cascade:spec:logic_hold_slack | the combiner's OpenROAD flow script is not built yet |
-| biome_cascade:spec:logic_route | the combiner's OpenROAD flow script is not built yet |
-| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 50 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (50.66 and 50.49 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md); the locked corners are met |
-| biome_cascade:spec:ota1_gain_mismatch | 2 of 8 fixed-seed samples at ss_cold miss, 54.68 and 54.99 dB against 55, with integ1 extracted; the nominal ss_cold gain of 55.39 dB leaves OTA1 0.4 dB for mismatch (doc/failures/ota-hot-headroom.md on the headroom that limits it) |
+| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 50.5 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (50.69 and 50.51 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
+| biome_cascade:spec:ota1_gain_mismatch | 2 of 8 fixed-seed samples at ss_cold miss, 53.67 and 54.52 dB against 55 (over +/-0.1 V, where the sample's OTA1 offset moves y1 off centre), with integ1 extracted and its fingers merged; the nominal ss_cold gain of 55.39 dB leaves OTA1 0.4 dB for mismatch (doc/failures/ota-hot-headroom.md on the headroom that limits it). The model's 30 samples at ss_cold, whose own gain figures reach down to 54.8 dB, all give 70.3 dB or more |
 | biome_cascade:spec:cm1_level | integ1's settled output common mode is 26.1 mV above VCM at ff_hot, against 20 (1.1 and 13.8 mV at ss_cold and tt): VCMO puts 16 mV of it there by design to keep ota1_gain met at ff_hot over +/-0.3 V, and the rest is the CMFB's own offset (doc/failures/cmfb-startup.md) |
 | biome_cascade:spec:cm2_level | integ2's settled output common mode is 26.5 mV above VCM at ff_hot, against 20 (7.5 and 11.8 mV at ss_cold and tt), for the same reason as cm1_level (doc/failures/cmfb-startup.md) |
-| model | the real-number SystemVerilog model fed from the block benches at each corner and sample is not built yet |
-| stretch_rows | sndr_m3_stretch and leakage_stretch print as not measured until the model and the leakage estimator exist |
-| leakage_estimator | the TEST-mode E1 leakage estimator in Python and its tests are not built yet |
-| datasheet | no datasheet yet; the README carries the schematic results |
-| fault_model | the second circuit fault, which must move a figure of the model, comes with the model |
-| clkgen_margins | every block bench meets its rows at the nine crossings (doc/crossings.md, make crossings, schematic), but clkgen's margins there are still thin and were not widened: gap 0.819 ns against at least 0.8 and P1D lag 0.333 ns against at least 0.3 at ff, -40 C, 1.32 V, and lag 0.760 ns against at most 0.8 at ss, 85 C, 1.08 V |
-| ci_budget | CI took 63.7 minutes on 8 cores and 348 CPU-minutes, without signoff/integ1.toml, against 45 minutes and 150 CPU-minutes, and top_dc takes 44 to 46 CPU-minutes a corner with integ1 extracted against 20 (doc/cpu_budget.md); a 2-core machine would not finish CI within 120 minutes |
+| clkgen_margins | every block bench meets its rows at the nine crossings (doc/crossings.md, make crossings, schematic), but clkgen's margins there stay thin: gap 0.819 ns against at least 0.8 at ff, -40 C, 1.32 V and 1.887 ns against at most 2 at ss, 85 C, 1.08 V, P1D lag 0.333 ns against at least 0.3 and 0.760 ns against at most 0.8. The gate delays that set both spread by 2.3 to 1 over the crossings, against windows of 2.5 and 2.67 to 1, and both sit within 2% of the windows' geometric centres, so retuning only moves the margin from one end to the other; a wider margin needs a delay with less spread over process, supply and temperature |
+| ci_budget | bash .ci/run on a clean clone took 46.5 minutes on 8 cores and 241 CPU-minutes, against 45 and 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 121 minutes against CI's 120. top_dc now takes 1,194 CPU-seconds at ss_cold against 1,200. The model's 33 runs take 47 CPU-minutes, top_dc 66, top_seq 34, integ1_gain 27 and comp_resolve 20, and no further cut was found that keeps their figures |
 
 ## Figures not measured
 
-No run gave these figures:
-
-- model_agreement at tt
-- model_agreement at ss_cold
-- model_agreement at ff_hot
-- logic_bench at tt
-- logic_reset at tt
-- logic_setup_slack at tt
-- logic_hold_slack at tt
-- logic_route at tt
-- sndr_mismatch at ss_cold, samples 1 to 30
-
-These figures were given but are not in the tables above:
-
-- leakage_stretch at ff_hot (run 2): the row does not apply at this corner
-- leakage_stretch at ss_cold (run 2): the row does not apply at this corner
-- sndr_m3_stretch at ff_hot (run 2): the row does not apply at this corner
-- sndr_m3_stretch at ss_cold (run 2): the row does not apply at this corner
+Every row has its figures.
