@@ -31,7 +31,7 @@ repository, and says plainly where that part is not built yet.
        28 ns at ss_cold, so the tail went to 120 uA and the reference and virtual-ground
        switches were doubled (doc/failures/integ1-settling.md).
      - integ1_settle prints kick_mv, slew_ns and settle_ns at every corner. The hot
-       crossing with cap_wcs is not run yet and is listed in signoff/pending.
+       crossings with cap_wcs gave 16.3 to 20.0 ns on the schematic (doc/crossings.md).
    * - R2
      - Folded cascode with every device at L = 0.5 um gives 46 to 52 dB at tt, under
        the 55 dB row.

@@ -152,5 +152,7 @@ tests/test_leakage.py writes captures of 65536 clocks from the generator at test
 generator, for +3%, -1.5%, -3% and +1.5%, and leak_dbfs within 0.5 dB of the generator's own
 figure for that coefficient. The small bad captures are in tests/cases/leakage/.
 
-No capture from the real-number model has been through the estimator yet, because the
-model is not built.
+The model bench runs its TEST-mode capture through the estimator at every corner and sample
+(leak_dbfs, the leakage_stretch row). In the clean-clone CI run at 86bc55f it read -126.7 dBFS
+at tt. At that level the figure is the estimator's own floor rather than a leakage, since the
+model's a1 Cs2/Cf2 is within 0.4% of 1 and its noise moves the coefficient by about 0.3%.
