@@ -153,6 +153,8 @@ generator, for +3%, -1.5%, -3% and +1.5%, and leak_dbfs within 0.5 dB of the gen
 figure for that coefficient. The small bad captures are in tests/cases/leakage/.
 
 The model bench runs its TEST-mode capture through the estimator at every corner and sample
-(leak_dbfs, the leakage_stretch row). In the clean-clone CI run at 86bc55f it read -126.7 dBFS
-at tt. At that level the figure is the estimator's own floor rather than a leakage, since the
-model's a1 Cs2/Cf2 is within 0.4% of 1 and its noise moves the coefficient by about 0.3%.
+(leak_dbfs, the leakage_stretch row). In the clean-clone CI run at 86bc55f it read -126.7,
+-101.5 and -114.1 dBFS at tt, ss_cold and ff_hot, and -95.5 to -143.3 dBFS over the 30 samples
+at ss_cold. Those figures lie below the noise bias described above, so they say that the
+leakage is small, not how small. With the third Cf2 unit of
+tests/faults/integ2_third_cf2_unit.patch the model's capture read -62.2 dBFS at tt.
