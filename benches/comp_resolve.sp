@@ -93,7 +93,8 @@ XSWN VREFN VREFN D 0 sw_refn
 CW D 0 15f                                                                            ; estimated wire load
 .ends decision_load
 
-.tran 0.1n 320n
+* Steps of up to 0.5 ns away from the edges gave the same resolve times to 0.003 ns.
+.tran 0.1n 320n 0 0.5n
 .save v(p1d) v(search) v(srcp) v(srcn) v(inp) v(inn) v(q) v(qb) v(dp) v(dn) i(VDDC)
 
 .control

@@ -30,8 +30,10 @@ XCORE INP INN VREFP VREFN VCM IBIAS CLK V1 V2 VDD VSS mash_core
 XLOGIC CLK RST_N TEST V1 V2 DOUT1 DOUT0 combiner_cosim
 
 * SOLVER
-* reltol stays at the project's 1e-4 for the tight stage-2 check. xtrtol undoes the trtol of 1
-* that ngspice forces for the combiner's XSPICE devices (doc/cpu_budget.md).
+* At reltol 1e-3 the stage-2 step errors moved by 0.015 points at most against 1e-4, and the
+* fitted stage-2 gain by 0.0001, in half the CPU time. xtrtol undoes the trtol of 1 that
+* ngspice forces for the combiner's XSPICE devices (doc/cpu_budget.md).
+.option reltol=1e-3
 .control
 set xtrtol=7
 set num_threads=1

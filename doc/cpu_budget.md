@@ -224,3 +224,21 @@ as a whole does not meet the CI budget of 45 minutes and 180 CPU-minutes. The mo
 left to try: top_seq at a looser tolerance with its stage-2 figures compared against this
 run, comp_resolve with a larger time step away from its decisions, and a shorter hold in the
 model's parameter deck.
+
+## top_seq at reltol 1e-3, comp_resolve with a longer step
+
+After that run, top_seq was run at reltol 1e-3 at the three corners, and comp_resolve with a
+0.5 ns maximum step in place of 0.1 ns, both from copies of the decks by
+`signoff sim ... --corner tt,ss_cold,ff_hot --samples 0 -j 3`. The reference is the CI run at
+86bc55f (reltol 1e-4 and 0.1 ns).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stage2_error_pct, 1e-4 / 1e-3 | 1.370 / 1.384 | 1.403 / 1.413 | 1.297 / 1.302 |
+| stage2_gain, 1e-4 / 1e-3 | 0.99736 / 0.99739 | 0.99746 / 0.99748 | 0.99659 / 0.99651 |
+| decision_errors, dout_errors, test_word_errors | 0, 0, 0 both | 0, 0, 0 both | 0, 0, 0 both |
+| cm1_vcm_mv, 1e-4 / 1e-3 | 13.75 / 13.64 | 1.10 / 1.03 | 26.10 / 25.64 |
+| resolve_ns, 0.1 ns / 0.5 ns | 1.376 / 1.376 | 2.045 / 2.047 | 1.064 / 1.064 |
+
+top_seq took about 330 CPU-seconds a run at reltol 1e-3 against about 680 s, and
+comp_resolve about 32 s against 37 to 42 s. Both decks now use these settings.
