@@ -242,3 +242,27 @@ After that run, top_seq was run at reltol 1e-3 at the three corners, and comp_re
 
 top_seq took about 330 CPU-seconds a run at reltol 1e-3 against about 680 s, and
 comp_resolve about 32 s against 37 to 42 s. Both decks now use these settings.
+
+## CI after those changes
+
+`bash .ci/run` on a clean clone of main with an empty HOME (commit 4740320), on a machine
+with nothing else running, took 37.7 minutes of wall time and 213 CPU-minutes of user time.
+Both configurations ran, signoff/biome_cascade.toml to SIGNOFF OPEN (spec in 1,687 s, faults
+in 285 s) and signoff/integ1.toml to SIGNOFF PASS.
+
+| Bench | Runs | Sum of wall times |
+|---|---|---|
+| top_dc | 3 | 3,798 s (CPU 1,155 s at ss_cold, 1,161 s at tt, 1,275 s at ff_hot, and 207 s in the post steps) |
+| model | 33 (3 corners, 30 samples) | 2,957 s |
+| integ1_gain | 13 | 1,371 s |
+| comp_resolve | 33 | 1,008 s |
+| top_seq | 3 | 939 s |
+| integ1_settle | 3, and 1 in signoff/integ1.toml | 868 s and 202 s |
+| integ2_stage | 3 | 466 s |
+| faults | 3 in this configuration, 1 in signoff/integ1.toml | 447 s and 9 s |
+
+The wall time is now within the 45 minutes, and a 2-core machine would need about 107 of
+CI's 120 minutes. The 213 CPU-minutes are still over the 180 that the plan allows with the
+model. The model takes 49 of them, close to the 50 that the plan gives it. What is left to
+try is a shorter hold in the model's parameter deck and in integ1_gain, whose 13 runs hold
+14 clocks before their pattern.

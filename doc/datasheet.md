@@ -48,7 +48,7 @@ The figures come from the runs below. Where two runs give the same figure, the l
 
 | Run | Made by | signoff's verdict |
 |---|---|---|
-| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 86bc55f) | OPEN |
+| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 4740320) | OPEN |
 
 Each figure comes from one of these:
 
@@ -64,7 +64,7 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 |---|---|---|---|---|---|---|---|---|---|
 | First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.85 | 55.39 | 55.3 | extracted | 1 | pass |
 | First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.68 | 22.57 | 19.15 | extracted | 1 | pass |
-| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.376 | 2.045 | 1.064 | schematic | 1 | pass |
+| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.376 | 2.047 | 1.064 | schematic | 1 | pass |
 | First integrator OTA differential loop phase margin | integ1_pm_dm | >= 60 | deg | 76.43 | 71.56 | 75.99 | schematic | 1 | pass |
 | First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 81.37 | 84.4 | 81.76 | schematic | 1 | pass |
 | Second integrator OTA differential loop phase margin | integ2_pm_dm | >= 60 | deg | 85.25 | 86.4 | 84.47 | schematic | 1 | pass |
@@ -90,14 +90,14 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 | Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 6 | 5 | 5 | schematic | 1 | pass |
 | Last clock from power-up whose end finds an OTA2 output common mode more than 2 mV from its settled value, in either network | integ2_cmfb_settle | <= 8 | clock | 6 | 5 | 6 | schematic | 1 | pass |
 | Comparator decisions that disagree with sign(y) where abs(y) > 5 mV, over 48 clocks of a slow ramp | decisions | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.37 | 1.403 | 1.297 | extracted | 1 | pass |
-| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9974 | 0.9975 | 0.9966 | extracted | 1 | pass |
+| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.384 | 1.413 | 1.302 | extracted | 1 | pass |
+| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9974 | 0.9975 | 0.9965 | extracted | 1 | pass |
 | DOUT words that differ from (v1[n] + v2[n] - v2[n-1] + 3)/2 at the combiner's latency, over clocks 18 to 56 with TEST low | combined_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
 | TEST-mode DOUT words that differ from {V1, V2} of the same clock at the combined words' latency, over clocks 57 to 64 | test_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.5354 | 0.7352 | 1.35 | extracted | 1 | pass |
-| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7361 | 0.7132 | 0.9922 | extracted | 1 | pass |
-| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 13.75 | 1.095 | 26.1 | extracted | 1 | fail, pending |
-| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 11.79 | 7.437 | 26.52 | extracted | 1 | fail, pending |
+| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.6027 | 0.8751 | 1.448 | extracted | 1 | pass |
+| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7452 | 0.6383 | 1.559 | extracted | 1 | pass |
+| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 13.64 | 1.026 | 25.64 | extracted | 1 | fail, pending |
+| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 11.73 | 7.65 | 26.82 | extracted | 1 | fail, pending |
 | Shortest non-overlap gap between P1 and P2 | clock_gap | >= 0.8 | ns | 1.225 | 1.588 | 1.031 | schematic | 1 | pass |
 | Longest non-overlap gap between P1 and P2 | clock_gap_max | <= 2 | ns | 1.225 | 1.589 | 1.031 | schematic | 1 | pass |
 | P1D falls after P1 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4959 | 0.6247 | 0.4253 | schematic | 1 | pass |
@@ -122,7 +122,7 @@ Each mismatch row is run with fixed seeds, and every sample must meet the row.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.33 | 71.65 | 30 of 30 | model | 1 | pass |
 | First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.67 | 56.26 | 6 of 8 | extracted | 1 | fail, pending |
-| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.002 | 2.17 | 30 of 30 | schematic | 1 | pass |
+| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.004 | 2.173 | 30 of 30 | schematic | 1 | pass |
 
 ## Corner crossings
 
@@ -132,15 +132,15 @@ Each block's shortest bench was also run outside CI by `make crossings`, on the 
 
 ![Output spectrum of the model at -6 dBFS](model_spectrum_tt.png)
 
-Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.68 dB. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
+Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.68 dB. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against input level](model_sndr_level.png)
 
-SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
+SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against the stage-2 charge ratios](model_sndr_ratio.png)
 
-SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from bash .ci/run on a clean clone (commit 86bc55f). Drawn by doc/model_plots.py.
+SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
 
 ## Open items
 
@@ -150,10 +150,10 @@ The items below are not met yet and stand in [signoff/pending](../signoff/pendin
 |---|---|
 | biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 50.5 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (50.69 and 50.51 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
 | biome_cascade:spec:ota1_gain_mismatch | 2 of 8 fixed-seed samples at ss_cold miss, 53.67 and 54.52 dB against 55 (over +/-0.1 V, where the sample's OTA1 offset moves y1 off centre), with integ1 extracted and its fingers merged; the nominal ss_cold gain of 55.39 dB leaves OTA1 0.4 dB for mismatch (doc/failures/ota-hot-headroom.md on the headroom that limits it). The model's 30 samples at ss_cold, whose own gain figures reach down to 54.8 dB, all give 70.3 dB or more |
-| biome_cascade:spec:cm1_level | integ1's settled output common mode is 26.1 mV above VCM at ff_hot, against 20 (1.1 and 13.8 mV at ss_cold and tt): VCMO puts 16 mV of it there by design to keep ota1_gain met at ff_hot over +/-0.3 V, and the rest is the CMFB's own offset (doc/failures/cmfb-startup.md) |
-| biome_cascade:spec:cm2_level | integ2's settled output common mode is 26.5 mV above VCM at ff_hot, against 20 (7.5 and 11.8 mV at ss_cold and tt), for the same reason as cm1_level (doc/failures/cmfb-startup.md) |
+| biome_cascade:spec:cm1_level | integ1's settled output common mode is 25.6 mV above VCM at ff_hot, against 20 (1.0 and 13.6 mV at ss_cold and tt): VCMO puts 16 mV of it there by design to keep ota1_gain met at ff_hot over +/-0.3 V, and the rest is the CMFB's own offset (doc/failures/cmfb-startup.md) |
+| biome_cascade:spec:cm2_level | integ2's settled output common mode is 26.8 mV above VCM at ff_hot, against 20 (7.7 and 11.7 mV at ss_cold and tt), for the same reason as cm1_level (doc/failures/cmfb-startup.md) |
 | clkgen_margins | every block bench meets its rows at the nine crossings (doc/crossings.md, make crossings, schematic), but clkgen's margins there stay thin: gap 0.819 ns against at least 0.8 at ff, -40 C, 1.32 V and 1.887 ns against at most 2 at ss, 85 C, 1.08 V, P1D lag 0.333 ns against at least 0.3 and 0.760 ns against at most 0.8. The gate delays that set both spread by 2.3 to 1 over the crossings, against windows of 2.5 and 2.67 to 1, and both sit within 2% of the windows' geometric centres, so retuning only moves the margin from one end to the other; a wider margin needs a delay with less spread over process, supply and temperature |
-| ci_budget | bash .ci/run on a clean clone took 46.5 minutes on 8 cores and 241 CPU-minutes, against 45 and 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 121 minutes against CI's 120. top_dc now takes 1,194 CPU-seconds at ss_cold against 1,200. The model's 33 runs take 47 CPU-minutes, top_dc 66, top_seq 34, integ1_gain 27 and comp_resolve 20, and no further cut was found that keeps their figures |
+| ci_budget | bash .ci/run on a clean clone took 37.7 minutes on 8 cores, within the 45, and 213 CPU-minutes against 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 107 minutes of CI's 120. The model's 33 runs take 49 CPU-minutes, top_dc 63 (1,155 CPU-seconds at ss_cold against its own 1,200), integ1_gain 23, top_seq 16 and comp_resolve 17, and no further cut was found that keeps their figures |
 
 ## Figures not measured
 
