@@ -9,7 +9,7 @@ CROSSING_JOBS ?= 2
 
 .PHONY: all setup test signoff top crossings layout clean
 
-all: $(BUILD)/combiner.vvp $(BUILD)/mash_model.vvp $(GDS) $(EXTRACTED)
+all: $(BUILD)/combiner.vvp $(GDS) $(EXTRACTED)
 
 layout: $(GDS)
 
@@ -26,10 +26,6 @@ $(BUILD)/extracted/%_reduced.spice: $(BUILD)/gds/%.gds layout/reduce_extracted.p
 $(BUILD)/combiner.vvp: rtl/combiner.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
-
-$(BUILD)/mash_model.vvp: benches/model_record.sv rtl/mash_model.sv rtl/combiner.sv
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -q

@@ -125,6 +125,16 @@ def check_clock_span(record, t0, period, first, last, earliest, latest):
         raise RecordError(f"{record.path}: the record starts after clock {first}")
 
 
+def fit(columns, target, what):
+    """Least-squares coefficients of target over the columns, refusing a run that leaves one term unexercised."""
+    matrix = np.column_stack(columns)
+    singular = np.linalg.svd(matrix, compute_uv=False)
+    if singular[-1] <= 1e-6 * singular[0]:
+        raise RecordError(f"the {what} fit is singular: the run does not exercise every term")
+    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return coefficients
+
+
 def run_cli(program, compute):
     """Print figures only when every one of them was computed."""
     try:

@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import RecordError
+from measure import RecordError, fit
+from measure.model import PARAMETERS
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model_params.sp"
 NOISE_DECK = ROOT / "benches" / "model_noise.sp"
 COMMON = ROOT / "benches" / "bench_common.inc"
-VREF = 0.5
 BOLTZMANN = 1.380649e-23
 CS1 = 400e-15
 CS2 = 250e-15
@@ -30,15 +30,10 @@ STAGE1_LEVELS = {8: -0.1, 9: 0.1, 10: 0.3, 11: 0.1, 12: -0.1, 13: -0.3}
 STAGE1_V1 = {8: -1, 9: -1, 10: 1, 11: 1, 12: 1}
 STAGE2_V1 = {7: -1, 8: 1, 9: 1, 10: -1, 11: -1, 12: 1, 13: -1}
 STAGE2_V2 = {7: -1, 8: 1, 9: 1, 10: -1, 11: 1, 12: 1, 13: -1}
-STAGE2_LEVELS = {7: 0.25, 8: -0.0625, 9: -0.25, 10: 0.1875, 11: 0.25, 12: -0.0625, 13: 0.0}
 HELD_FIELDS = ("y1_held", "e1_held", "y1_end2", "y1_back2", "y2_held", "e2_held", "y2_end1", "y2_back1")
 SWING_LIMIT = 0.45  # V from the hold level, differential
 FIT_RESIDUAL = 2e-3  # V rms
 STEP_LEAST = 0.05  # V, a quarter of the 0.2 V stage-1 step
-
-PARAMETERS = ("a1", "gain1_small_db", "gain1_full_db", "settle1_err", "cs2_gain", "cd2_gain", "cf2_gain",
-              "gain2_small_db", "gain2_full_db", "settle2_err", "noise1_uv", "noise2_uv")
-
 
 def read_held(text):
     held = {}
@@ -81,12 +76,9 @@ def check_swing(held, field):
                               f"{(held[clock][field] - start) * 1000:.1f} mV from clock {FIRST_CLOCK}")
 
 
-def fit(matrix, step, what):
-    singular = np.linalg.svd(matrix, compute_uv=False)
-    if singular[-1] <= 1e-6 * singular[0]:
-        raise RecordError(f"model_params: the {what} fit is singular")
-    coefficients, *_ = np.linalg.lstsq(matrix, step, rcond=None)
-    residual = float(np.sqrt(np.mean((matrix @ coefficients - step) ** 2)))
+def charge_fit(columns, step, what):
+    coefficients = fit(columns, step, what)
+    residual = float(np.sqrt(np.mean((np.column_stack(columns) @ coefficients - step) ** 2)))
     if residual > FIT_RESIDUAL:
         raise RecordError(f"model_params: the {what} steps leave {residual * 1000:.2f} mV rms of the charge equation")
     return coefficients
@@ -109,7 +101,7 @@ def stage1(held, vref):
     if np.min(np.abs(step)) < STEP_LEAST:
         raise RecordError(f"model_params: a stage-1 step is {np.min(np.abs(step)) * 1000:.1f} mV, "
                           f"so integ1 did not take its charge")
-    a1_effective, _ = fit(np.column_stack([drive, level]), step, "stage-1")
+    a1_effective, _ = charge_fit([drive, level], step, "stage-1")
     gain = 10 ** (small / 20)
     a1 = a1_effective * (1 + (1 + a1_effective) / gain)
 
@@ -135,16 +127,18 @@ def stage2(held, vref):
     v2 = np.array([STAGE2_V2[clock] * vref for clock in clocks])
     level = np.array([y2[clock - 1] for clock in clocks])
     step = np.array([y2[clock] - y2[clock - 1] for clock in clocks])
-    matrix = np.column_stack([y1, -v1, -v2, np.ones_like(y1), level])
     travel = max(y2.values()) - min(y2.values())
     if travel < STEP_LEAST * 5:
         raise RecordError(f"model_params: y2 travels {travel * 1000:.1f} mV, so integ2 did not take its charge")
-    cs2, cd2, cf2, _, _ = fit(matrix, step, "stage-2")
+    cs2, cd2, cf2, _, _ = charge_fit([y1, -v1, -v2, np.ones_like(y1), level], step, "stage-2")
     gain = 10 ** (small / 20)
     correction = 1 + (1 + cs2 + cd2 + cf2) / gain
 
+    large = [clock for clock in clocks if abs(y2[clock] - y2[clock - 1]) > 0.1]
+    if not large:
+        raise RecordError("model_params: no stage-2 step exceeds 0.1 V, so its settling cannot be taken")
     settle = max(abs(held[clock]["y2_end1"] - held[clock]["y2_back1"]) / abs(y2[clock] - y2[clock - 1])
-                 for clock in clocks if abs(y2[clock] - y2[clock - 1]) > 0.1)
+                 for clock in large)
     return {"cs2_gain": cs2 * correction, "cd2_gain": cd2 * correction, "cf2_gain": cf2 * correction,
             "gain2_small_db": small, "gain2_full_db": full, "settle2_err": settle}
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import CLOCK_PERIOD, RecordError, check_clock_span, check_reset_release, read_record, run_cli
+from measure import CLOCK_PERIOD, RecordError, check_clock_span, check_reset_release, fit, read_record, run_cli
 
 CS2 = 250e-15
 CD2 = 100e-15
@@ -95,15 +95,6 @@ def stage2_error_pct(samples):
     step, y1, v1, v2 = stage2_steps(samples)
     expected = (CS2 * y1 - CD2 * v1 * VREF - CF2 * v2 * VREF) / CI2
     return float(np.max(np.abs(step - expected))) / (CF2 * VREF / CI2) * 100
-
-
-def fit(columns, target, what):
-    matrix = np.column_stack(columns)
-    singular = np.linalg.svd(matrix, compute_uv=False)
-    if singular[-1] <= 1e-6 * singular[0]:
-        raise RecordError(f"the {what} fit is singular: the run does not exercise every term")
-    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    return coefficients
 
 
 # A stage 2 that stops toggling (railed, or fed back with the wrong sign) leaves v2 constant,
