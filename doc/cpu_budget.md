@@ -266,3 +266,7 @@ CI's 120 minutes. The 213 CPU-minutes are still over the 180 that the plan allow
 model. The model takes 49 of them, close to the 50 that the plan gives it. What is left to
 try is a shorter hold in the model's parameter deck and in integ1_gain, whose 13 runs hold
 14 clocks before their pattern.
+
+The same run on a clean clone at a496292, whose changes to the measurement code gave the same
+figures, took 43.7 minutes and 224 CPU-minutes with the same verdicts, so a whole CI run
+varies by about 5% in CPU and 15% in wall time on this machine.
