@@ -36,16 +36,16 @@ X3 bn PH VDD VSS clkgen_driver
 X4 an PHB VDD VSS clkgen_driver
 
 * DELAYED PHASE
-XD1 an d1 VDD VSS clkgen_delay length=0.45u
-XD2 d1 d2 VDD VSS clkgen_delay length=0.45u
-XEP en d2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XEN en d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-X5 en PHD VDD VSS clkgen_driver
-X6 d2 PHDB VDD VSS clkgen_driver
+* The delay starts at the NOR output, in parallel with the an and bn inverters, so that
+* those two gate delays come off the lag.
+XD A dp VDD VSS clkgen_delay length=17.3u
+XEP dn dp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEN dn dp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+X5 dp PHD VDD VSS clkgen_driver
+X6 dn PHDB VDD VSS clkgen_driver
 
 * FEEDBACK
-XF1 PHD f1 VDD VSS clkgen_delay length=0.65u
-XF2 f1 FB VDD VSS clkgen_delay length=0.65u
+XF PHD FB VDD VSS clkgen_delay length=11.6u
 
 .ends clkgen_phase
 
@@ -56,7 +56,13 @@ XOP OUT mid VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.
 XON OUT mid VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends clkgen_driver
 
-.subckt clkgen_delay IN OUT VDD VSS length=0.5u
-XP OUT IN VDD VDD sg13_lv_pmos w=0.3u l={length} as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; long channel sets the delay
-XN OUT IN VSS VSS sg13_lv_nmos w=0.3u l={length} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* RC delay, inverting. The timed edge is IN falling, so that node rc rises through the
+* MOS gate capacitor from its depletion region and OUT falls.
+.subckt clkgen_delay IN OUT VDD VSS length=17.3u
+XCP ch IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; on-resistance small beside R
+XCN ch IN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR ch rc VSS rppd w=0.5u l={length}
+XMC VSS rc VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; gate capacitor, about 50 fF inverted, less at ss and cold
+XRP OUT rc VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; switches near 0.6 VDD, where the capacitor is inverted
+XRN OUT rc VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clkgen_delay
