@@ -101,3 +101,84 @@ CORNER`, on the design as committed with this note unless the row says otherwise
 | stage2_error_pct | | 1.195 | 1.252 | top_seq, VCMO at a sixth of the supply |
 
 The comparator was resized afterwards for a smaller offset (doc/failures/comparator-offset.md).
+
+## Clock generator delays
+
+The delayed phases and the feedback to the other NOR are now timed by an RC element,
+clkgen_delay, in place of the chains of long-channel inverters. An inverter of 2/0.13 um
+devices charges the gate of an NMOS capacitor (2 x 2 um, about 50 fF when inverted)
+through an rppd resistor 0.5 um wide, and an inverter with a 4:1 PMOS to NMOS width ratio
+reads the capacitor node. The timed edge is the input falling, so the capacitor node rises
+from 0 V and the output falls. The cross-coupled NORs, the drivers and the feedback taken
+after the delayed-phase driver are kept.
+
+| Element | Input | rppd length | R at tt | Sets |
+|---|---|---|---|---|
+| XD | NOR output A | 17.3 um | 8.9 kOhm | the fall of PHD after PH |
+| XF | PHD | 11.6 um | 6.0 kOhm | the release of the other NOR after PHD falls |
+
+XD is driven from A, not from an. It runs in parallel with the an and bn inverters of the
+main phase, so their two gate delays come off the lag, while XD's own charging inverter
+and reader add two.
+
+For one element the delay is
+
+    t = t_charge + R * integral from 0 to VM of C(v) / (VDD - v) dv + t_read
+
+which for a constant C is R C ln(VDD / (VDD - VM)), about 0.8 R C with the reader's
+threshold VM near 0.55 VDD. The 4:1 reader switches at 0.52 to 0.57 of VDD over the 12
+corners, so the supply drops out of the RC term, and its threshold is lowest at ss and cold,
+where it shortens the delay.
+
+Why the spread is smaller:
+
+- The rppd sheet resistance moves by 10% either way at its corners and by 170 ppm/K,
+  against the 2.3 to 1 of the gate delays.
+- A cap_cmim capacitor was tried first and gave a wider spread than the inverter chains
+  (doc/failures/clkgen-delays.md). Its corners move with the resistor's, and at the locked
+  corners with the gates as well: ss_cold has both at wcs and ff_hot both at bcs, so the RC
+  product alone spreads 1.49 to 1 in the same direction as the gate delays.
+- The MOS gate capacitor does not follow the cap corner. Its oxide is 4% thicker at ss and
+  4% thinner at ff, and below its threshold it is in depletion and holds little charge
+  (8 fF at 0.2 V at ss_cold, 17 fF at tt and 32 fF at ff_hot). At ss and cold the node
+  spends more of its rise in depletion, so the effective capacitance is smallest where the
+  gates are slowest. At ss_cold it works against the wcs resistor, and at ff_hot against
+  the bcs one.
+- The reader's gate adds about 8 fF below its threshold and more near it, through the
+  Miller effect. It is a MOS capacitance as well and moves the same way. The resistor's
+  own capacitance to the substrate is about 1 fF.
+
+The lag now spreads 1.31 to 1 over the 12 corners, and the supply at ss and -40 C moves it
+most (0.429 ns at 1.32 V, 0.523 ns at 1.08 V). The gap also holds the other phase's NOR,
+its an and bn inverters and its driver, which nothing compensates, and spreads 1.55 to 1.
+Both sit near the windows' geometric centres (0.49 of 0.3 to 0.8 ns, 1.26 of 0.8 to 2 ns).
+
+The figures below are from the schematic. The locked corners were run by
+`signoff sim signoff/biome_cascade.toml clkgen_phases --corner tt,ss_cold,ff_hot -j 2`
+and the crossings by `signoff sim crossings/biome_cascade_crossings.toml clkgen_phases
+--corner ss_cold_hv,ss_cold_lv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_bcs,ff_hot_wcs,ss_hot_lv_capwcs,ff_hot_lv_capwcs -j 2`,
+both with `--samples 0`. The capwcs crossings repeat ss_hot_lv and ff_hot_lv exactly,
+because clkgen no longer holds a cap_cmim.
+
+| Corner | gap_min_ns | gap_max_ns | p1d_lag_ns | p2d_lag_ns | edge_max_ns | clkgen_current_ua |
+|---|---|---|---|---|---|---|
+| tt | 1.162 | 1.163 | 0.4525 | 0.4531 | 0.108 | 27.2 |
+| ss_cold | 1.587 | 1.587 | 0.5624 | 0.5624 | 0.146 | 23.3 |
+| ff_hot | 1.024 | 1.024 | 0.4403 | 0.4397 | 0.087 | 34.0 |
+| ss_cold_hv | 1.104 | 1.104 | 0.4289 | 0.4293 | 0.100 | 29.1 |
+| ss_cold_lv | 1.521 | 1.521 | 0.5227 | 0.5227 | 0.145 | 23.3 |
+| ss_hot_lv | 1.464 | 1.464 | 0.4888 | 0.4886 | 0.158 | 23.4 |
+| ff_hot_lv | 1.224 | 1.225 | 0.4902 | 0.4917 | 0.109 | 26.0 |
+| ff_cold_hv | 1.026 | 1.026 | 0.4540 | 0.4542 | 0.076 | 32.2 |
+| ss_cold_bcs | 1.456 | 1.456 | 0.4827 | 0.4827 | 0.145 | 23.3 |
+| ff_hot_wcs | 1.165 | 1.166 | 0.5255 | 0.5249 | 0.088 | 34.7 |
+| ss_hot_lv_capwcs | 1.464 | 1.464 | 0.4888 | 0.4886 | 0.158 | 23.4 |
+| ff_hot_lv_capwcs | 1.224 | 1.225 | 0.4902 | 0.4917 | 0.109 | 26.0 |
+| limit | at least 0.8 | at most 2 | 0.3 to 0.8 | 0.3 to 0.8 | | |
+
+The whole modulator was run with these phases at tt only, by `signoff sim
+signoff/biome_cascade.toml top_seq --corner tt --samples 0` with integ1 extracted. It gave
+no decision, DOUT or TEST-word errors, a stage-2 step error of 1.382% and a stage-2 gain of
+0.9974. The output common modes settled within 0.84 and 0.87 mV from clock 8 and sat
+13.56 and 11.90 mV from VCM (integ1, integ2). top_seq was not run at ss_cold or ff_hot, and
+the other benches that hold clkgen were run only as noted in doc/failures/clkgen-delays.md.
