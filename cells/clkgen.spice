@@ -38,14 +38,14 @@ X4 an PHB VDD VSS clkgen_driver
 * DELAYED PHASE
 * The delay starts at the NOR output, in parallel with the an and bn inverters, so that
 * those two gate delays come off the lag.
-XD A dp VDD VSS clkgen_delay length=17.3u
+XD A dp VDD VSS clkgen_delay length=17.3u                                            ; lag near 0.49 ns
 XEP dn dp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEN dn dp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 X5 dp PHD VDD VSS clkgen_driver
 X6 dn PHDB VDD VSS clkgen_driver
 
 * FEEDBACK
-XF PHD FB VDD VSS clkgen_delay length=11.6u
+XF PHD FB VDD VSS clkgen_delay length=11.6u                                          ; gap near 1.26 ns with the lag
 
 .ends clkgen_phase
 
@@ -63,6 +63,6 @@ XCP ch IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XCN ch IN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XR ch rc VSS rppd w=0.5u l={length}
 XMC VSS rc VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; gate capacitor, about 50 fF inverted, less at ss and cold
-XRP OUT rc VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; switches near 0.6 VDD, where the capacitor is inverted
+XRP OUT rc VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4:1 for a threshold of 0.52 to 0.57 VDD, lowest at ss
 XRN OUT rc VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clkgen_delay
