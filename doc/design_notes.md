@@ -151,7 +151,12 @@ Why the spread is smaller:
 The lag now spreads 1.31 to 1 over the 12 corners, and the supply at ss and -40 C moves it
 most (0.429 ns at 1.32 V, 0.523 ns at 1.08 V). The gap also holds the other phase's NOR,
 its an and bn inverters and its driver, which nothing compensates, and spreads 1.55 to 1.
-Both sit near the windows' geometric centres (0.49 of 0.3 to 0.8 ns, 1.26 of 0.8 to 2 ns).
+The geometric means of the extremes, 0.491 ns for the lag and 1.275 ns for the gap, lie
+within 1.2% of the windows' geometric centres (0.49 and 1.26 ns).
+
+The supply current is 27.2 uA at tt, against 22.3 uA with the inverter chains, and the
+slowest edge at every corner is faster than before (0.158 ns at worst, against 0.201 ns).
+The four elements hold 58 um of rppd and 16 um2 of gate in all.
 
 The figures below are from the schematic. The locked corners were run by
 `signoff sim signoff/biome_cascade.toml clkgen_phases --corner tt,ss_cold,ff_hot -j 2`
@@ -180,5 +185,17 @@ The whole modulator was run with these phases at tt only, by `signoff sim
 signoff/biome_cascade.toml top_seq --corner tt --samples 0` with integ1 extracted. It gave
 no decision, DOUT or TEST-word errors, a stage-2 step error of 1.382% and a stage-2 gain of
 0.9974. The output common modes settled within 0.84 and 0.87 mV from clock 8 and sat
-13.56 and 11.90 mV from VCM (integ1, integ2). top_seq was not run at ss_cold or ff_hot, and
-the other benches that hold clkgen were run only as noted in doc/failures/clkgen-delays.md.
+13.56 and 11.90 mV from VCM (integ1, integ2). top_seq was not run at ss_cold or ff_hot.
+
+The other benches that hold clkgen were run once each with the new phases, by `signoff sim
+signoff/biome_cascade.toml BENCH --corner C --samples 0`. All their rows were met except
+the open ota1_gain_hot_low_supply.
+
+| Bench | Corners | Figures |
+|---|---|---|
+| comp_resolve | ss_cold, ff_hot | resolve_ns 2.056, 1.067 |
+| integ2_stage | ss_cold, ff_hot | cs2_gain 0.6205, 0.6212; cd2_gain 0.24825, 0.24876; cf2_gain 0.24826, 0.24876; ota2_gain 55.08, 56.30 dB |
+| integ1_settle | ss_cold | settle_ns 22.73; step_edge_mv 300.6; step_centre_mv 400.6 |
+| integ1_gain | ss_cold | gain_db 55.38; at 85 C and 1.08 V, 50.61 (the open row) |
+
+The model bench and top_dc were not run.

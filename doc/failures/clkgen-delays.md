@@ -53,8 +53,8 @@ kit's corner libraries and `.option rshunt=1e12`.
 Several of these variants found no operating point at ss and -40 C ("Transient op
 failed, timestep too small" after gmin and source stepping), which `.option rshunt=1e12`
 cured. The cause was not found. The design below found its operating point at every
-corner of clkgen_phases, in top_seq at tt and in comp_resolve at ss_cold and ff_hot, but
-two of its near variants (readers of 3/0.5 um, and a 6 um PMOS in
+corner of clkgen_phases, in top_seq at tt, in comp_resolve and integ2_stage at ss_cold and
+ff_hot, and in integ1_gain and integ1_settle at ss_cold, but two of its near variants (readers of 3/0.5 um, and a 6 um PMOS in
 the feedback reader) did not at ss_cold_hv.
 
 ### RC delay with a MOS gate capacitor
