@@ -56,7 +56,7 @@ XOP OUT mid VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.
 XON OUT mid VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends clkgen_driver
 
-* RC delay, inverting. The timed edge is IN falling, so that node rc rises through the
+* RC delay, non-inverting. The timed edge is IN falling, so that node rc rises through the
 * MOS gate capacitor from its depletion region and OUT falls.
 .subckt clkgen_delay IN OUT VDD VSS length=17.3u
 XCP ch IN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; on-resistance small beside R
