@@ -21,15 +21,16 @@ CS2 = 250e-15
 CD2 = 100e-15
 CF2 = 100e-15
 
-# The deck holds clocks 6 to 13 (index k = clock - 6). Stage 1 is held at -0.1, +0.1, +0.3,
-# +0.1, -0.1 and -0.3 V in clocks 8 to 13, after the step that clock 7 makes. comp1's raw
-# decision and v2 of each clock from 7 to 13 are the deck's, and so is y2 (+0.25, -0.0625,
+# The deck holds clocks 4 to 11 (index k = clock - 4). Stage 1 is held at -0.1, +0.1, +0.3,
+# +0.1, -0.1 and -0.3 V in clocks 6 to 11, after the step that clock 5 makes. comp1's raw
+# decision and v2 of each clock from 5 to 11 are the deck's, and so is y2 (+0.25, -0.0625,
 # -0.25, +0.1875, +0.25, -0.0625, 0 V).
-FIRST_CLOCK = 6
-STAGE1_LEVELS = {8: -0.1, 9: 0.1, 10: 0.3, 11: 0.1, 12: -0.1, 13: -0.3}
-STAGE1_V1 = {8: -1, 9: -1, 10: 1, 11: 1, 12: 1}
-STAGE2_V1 = {7: -1, 8: 1, 9: 1, 10: -1, 11: -1, 12: 1, 13: -1}
-STAGE2_V2 = {7: -1, 8: 1, 9: 1, 10: -1, 11: 1, 12: 1, 13: -1}
+FIRST_CLOCK = 4
+LAST_CLOCK = 11
+STAGE1_LEVELS = {6: -0.1, 7: 0.1, 8: 0.3, 9: 0.1, 10: -0.1, 11: -0.3}
+STAGE1_V1 = {6: -1, 7: -1, 8: 1, 9: 1, 10: 1}
+STAGE2_V1 = {5: -1, 6: 1, 7: 1, 8: -1, 9: -1, 10: 1, 11: -1}
+STAGE2_V2 = {5: -1, 6: 1, 7: 1, 8: -1, 9: 1, 10: 1, 11: -1}
 HELD_FIELDS = ("y1_held", "e1_held", "y1_end2", "y1_back2", "y2_held", "e2_held", "y2_end1", "y2_back1")
 SWING_LIMIT = 0.45  # V from the hold level, differential
 FIT_RESIDUAL = 2e-3  # V rms
@@ -48,7 +49,7 @@ def read_held(text):
             held[clock] = dict(zip(HELD_FIELDS, (float(field) for field in fields[2:])))
         except ValueError as failure:
             raise RecordError(f"model_params: unreadable line '{line}'") from failure
-    missing = [clock for clock in range(FIRST_CLOCK, 14) if clock not in held]
+    missing = [clock for clock in range(FIRST_CLOCK, LAST_CLOCK + 1) if clock not in held]
     if missing:
         raise RecordError(f"model_params: no held values for clocks {missing}")
     vref = re.search(r"^vref_v = (\S+)", text, re.MULTILINE)
@@ -70,7 +71,7 @@ def gain_db(levels, errors, what):
 # are not held to their aims.
 def check_swing(held, field):
     start = held[FIRST_CLOCK][field]
-    for clock in range(FIRST_CLOCK, 14):
+    for clock in range(FIRST_CLOCK, LAST_CLOCK + 1):
         if abs(held[clock][field] - start) > SWING_LIMIT:
             raise RecordError(f"model_params: {field} of clock {clock} is "
                               f"{(held[clock][field] - start) * 1000:.1f} mV from clock {FIRST_CLOCK}")
@@ -91,8 +92,8 @@ def stage1(held, vref):
     check_swing(held, "y1_held")
     y = {clock: held[clock]["y1_held"] for clock in STAGE1_LEVELS}
     e = {clock: held[clock]["e1_held"] for clock in STAGE1_LEVELS}
-    small = gain_db([y[9] + y[11], y[8] + y[12]], [e[9] + e[11], e[8] + e[12]], "OTA1 over +/-0.1 V")
-    full = gain_db([y[10], y[13]], [e[10], e[13]], "OTA1 over +/-0.3 V")
+    small = gain_db([y[7] + y[9], y[6] + y[10]], [e[7] + e[9], e[6] + e[10]], "OTA1 over +/-0.1 V")
+    full = gain_db([y[8], y[11]], [e[8], e[11]], "OTA1 over +/-0.3 V")
 
     clocks = sorted(STAGE1_V1)
     drive = np.array([-STAGE1_V1[clock] * vref for clock in clocks])
@@ -116,10 +117,10 @@ def stage1(held, vref):
 # the leak of the held level, and frees the gains of OTA2's finite gain as in stage 1.
 def stage2(held, vref):
     check_swing(held, "y2_held")
-    y2 = {clock: held[clock]["y2_held"] for clock in range(FIRST_CLOCK, 14)}
-    e2 = {clock: held[clock]["e2_held"] for clock in range(FIRST_CLOCK, 14)}
-    small = gain_db([y2[13], y2[12]], [e2[13], e2[12]], "OTA2 over 62.5 mV")
-    full = gain_db([y2[11], y2[9]], [e2[11], e2[9]], "OTA2 over +/-0.25 V")
+    y2 = {clock: held[clock]["y2_held"] for clock in range(FIRST_CLOCK, LAST_CLOCK + 1)}
+    e2 = {clock: held[clock]["e2_held"] for clock in range(FIRST_CLOCK, LAST_CLOCK + 1)}
+    small = gain_db([y2[11], y2[10]], [e2[11], e2[10]], "OTA2 over 62.5 mV")
+    full = gain_db([y2[9], y2[7]], [e2[9], e2[7]], "OTA2 over +/-0.25 V")
 
     clocks = sorted(STAGE2_V1)
     y1 = np.array([held[clock - 1]["y1_end2"] for clock in clocks])

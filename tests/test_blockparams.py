@@ -14,28 +14,29 @@ def held_log(a1=0.41, gain1_small=600.0, gain1_full=400.0, cs2=0.63, cd2=0.24, c
     def error1(y):
         return y / (gain1_small if abs(y - offset1) < 0.2 else gain1_full)
 
+    first, last = blockparams.FIRST_CLOCK, blockparams.LAST_CLOCK
     g1 = 1 / (1 + (1 + a1) / gain1_small)
-    y1 = {6: offset1, 7: offset1}
-    drive = {7: (0.5 - 1) * VREF, **{c: -v * VREF for c, v in blockparams.STAGE1_V1.items()}}
-    for clock in range(7, 13):
+    y1 = {first: offset1, first + 1: offset1}
+    drive = {first + 1: (0.5 - 1) * VREF, **{c: -v * VREF for c, v in blockparams.STAGE1_V1.items()}}
+    for clock in range(first + 1, last):
         y1[clock + 1] = y1[clock] + a1 * g1 * drive[clock] - a1 / gain1_small * y1[clock]
 
     g2 = 1 / (1 + (1 + cs2 + cd2 + cf2) / gain2)
-    y2 = {6: offset2}
-    for clock in range(7, 14):
+    y2 = {first: offset2}
+    for clock in range(first + 1, last + 1):
         step = cs2 * y1[clock] - cd2 * blockparams.STAGE2_V1[clock] * VREF \
             - cf2 * v2_sign * blockparams.STAGE2_V2[clock] * VREF
         y2[clock] = y2[clock - 1] + g2 * step - 0.001 * y2[clock - 1]
 
     lines = []
-    for clock in range(6, 14):
+    for clock in range(first, last + 1):
         step1 = y1.get(clock + 1, y1[clock]) - y1[clock]
         step2 = y2[clock] - y2.get(clock - 1, y2[clock])
         end2 = y1.get(clock + 1, y1[clock])
         end1 = y2[clock]
         fields = [y1[clock], error1(y1[clock]), end2, end2 - settle1 * step1,
                   y2[clock], y2[clock] / gain2, end1, end1 - settle2 * step2]
-        lines.append(f"held {clock - 6} " + " ".join(f"{value:.9g}" for value in fields))
+        lines.append(f"held {clock - first} " + " ".join(f"{value:.9g}" for value in fields))
     lines.append(f"vref_v = {VREF}")
     return "\n".join(lines) + "\n"
 

@@ -88,7 +88,7 @@ integ1 comes from its extracted layout and the rest from the schematics at the c
 mismatch sample of the run.
 
 benches/model_params.sp drives integ1 and integ2 with clkgen, bias and the comparators as
-loads for 13 clocks. Clocks 1 to 6 hold while both CMFB loops settle. integ1 then holds y1 at
+loads for 11 clocks. Clocks 1 to 4 hold while both CMFB loops settle. integ1 then holds y1 at
 -0.1, +0.1, +0.3, +0.1, -0.1 and -0.3 V, and integ2 takes a pattern of y1, comp1's raw
 decision and v2 that holds y2 between -0.25 and +0.25 V. From the held levels:
 
