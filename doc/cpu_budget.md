@@ -13,10 +13,11 @@ of both whole-modulator benches.
 
 | Bench | Integration | reltol | trtol | Maximum step | Clocks |
 |---|---|---|---|---|---|
-| top_dc | gear | 2e-3 | 7 (xtrtol) | 2 ns | 386 |
-| top_seq | gear | 1e-4 | 7 (xtrtol) | 0.5 ns | 66 |
+| top_dc | gear | 3e-3 | 7 (xtrtol) | 2 ns | 386 |
+| top_seq | gear | 1e-3 | 7 (xtrtol) | 0.5 ns | 66 |
 
-top_seq keeps the project's reltol of 1e-4, because its stage-2 check is tight (below).
+top_dc ran at reltol 2e-3 until the fourth round, and top_seq kept the project's reltol of
+1e-4 until its stage-2 figures were compared at 1e-3 (below).
 
 ## top_dc against the project's default settings
 
@@ -270,3 +271,249 @@ try is a shorter hold in the model's parameter deck and in integ1_gain, whose 13
 The same run on a clean clone at a496292, whose changes to the measurement code gave the same
 figures, took 43.7 minutes and 224 CPU-minutes with the same verdicts, so a whole CI run
 varies by about 5% in CPU and 15% in wall time on this machine.
+
+## Fourth round: the model's hold and the trials that did not hold
+
+We looked for about 45 CPU-minutes in the model's parameter deck, integ1_gain, comp_resolve
+and top_dc. Every run below was made on this checkout's design, one ngspice thread a run, with
+other projects' simulations sharing the machine, so the CPU seconds carry 10 to 20% of noise.
+The time points (accepted and rejected) and Newton iterations that ngspice printed do not, and
+we judge the cost by them where the seconds disagree.
+
+Variants were screened by running `ngspice -b` on copies of the decks that signoff had written
+into the run folders of the reference runs, with signoff's start-up file
+(SPICE_USERINIT_DIR=build/runs/NAME/spice, PDK=ihp-sg13g2) and one setting changed. The
+parameter decks' figures were read by `python3 -m measure.blockparams --log LOG --noise-log
+NOISE --temp T`. Only the kept change was then run through `signoff sim`.
+
+### Model parameter deck: four hold clocks in place of six (kept)
+
+benches/model_params.sp now holds clocks 1 to 4 in place of 1 to 6 before its pattern, so it
+runs 11 clocks in place of 13. The pattern itself, the solver settings and every measurement
+are as before, and measure/blockparams.py reads clocks 4 to 11 in place of 6 to 13. The
+reference runs were made by
+
+```
+signoff sim signoff/biome_cascade.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/runs/model_old --samples 0
+signoff sim signoff/biome_cascade.toml model --corner tt,ss_cold,ff_hot -j 1 --out build/runs/model_new --samples 0
+```
+
+at the parent commit and with the change. The parameter deck alone, in the screening runs:
+
+| Parameter deck | Hold clocks | reltol | Points tt, ss_cold | Iterations tt, ss_cold | CPU tt, ss_cold |
+|---|---|---|---|---|---|
+| before | 6 | 1e-3 | 4,277, 4,018 | 17,176, 15,843 | 67.7 s, 64.5 s |
+| kept | 4 | 1e-3 | 3,758, 3,537 | 15,069, 13,911 | 54.6 s, 54.2 s |
+| tried | 6 | 2e-3 | 3,277, 3,148 | 12,867, 12,650 | 49.0 s, 58.9 s |
+| tried | 4 | 2e-3 | 2,899, 2,794 | 11,441, 11,086 | 45.2 s, 47.5 s |
+| tried | 2 | 1e-3 | 3,215, 3,025 | 12,733, 11,883 | 43.0 s, 36.6 s |
+
+The noise deck (benches/model_noise.sp) takes 1.1 CPU-seconds and was left alone.
+
+The kept deck saves 12% of the parameter deck's iterations, about 8 CPU-seconds a run. The
+whole model bench took 246 CPU-seconds of user time at the three corners against 258 s
+before (/usr/bin/time on the two commands above), a difference inside the machine's noise,
+since Icarus alone varied between 12 and 17 s a run.
+
+To tell the hold's own effect from the solver's, ff_hot was also run at reltol 1e-4, the
+project's setting, with both holds:
+
+| Parameter at ff_hot | 1e-4, 6 hold | 1e-4, 4 hold | 1e-3, 6 hold (before) | 1e-3, 4 hold (kept) | 2e-3, 6 hold | 2e-3, 4 hold |
+|---|---|---|---|---|---|---|
+| a1 | 0.401992 | 0.401996 | 0.401948 | 0.401956 | 0.401748 | 0.401770 |
+| gain1_small_db | 56.445 | 56.451 | 56.448 | 56.454 | 56.437 | 56.444 |
+| gain1_full_db | 55.897 | 55.913 | 55.906 | 55.937 | 55.778 | 55.796 |
+| cs2_gain | 0.623072 | 0.623078 | 0.623496 | 0.623067 | 0.623207 | 0.623010 |
+| cd2_gain | 0.249444 | 0.249437 | 0.249348 | 0.249445 | 0.249197 | 0.249260 |
+| cf2_gain | 0.249497 | 0.249516 | 0.249626 | 0.249529 | 0.249431 | 0.249370 |
+| gain2_small_db | 56.038 | 56.098 | 56.044 | 56.093 | 56.034 | 56.097 |
+| gain2_full_db | 56.130 | 56.115 | 56.120 | 56.107 | 56.167 | 56.142 |
+
+We read these as follows:
+- At reltol 1e-4 the shorter hold moves the charge gains by 0.008% at most, a1 by 0.001%,
+  OTA1's gains by 0.016 dB and OTA2's small-swing gain by 0.06 dB.
+- reltol 1e-3 on its own puts the bench's charge gains up to 0.07% off the 1e-4 figures, more
+  than the hold does. The kept deck is closer to them than the old one.
+- reltol 2e-3 moves a1 by 0.06% and gain1_full_db by 0.12 dB at ff_hot, so it was dropped,
+  although it would have saved a further 20% of the iterations.
+- Two hold clocks moved cf2_gain at ss_cold by 0.11% against six at 1e-3. The integrator
+  CMFB loops settle by clock 5 or 6, so we kept four clocks and did not pursue two.
+
+The figures of the two bench runs at the corners, before and after:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a1 | 0.40175 / 0.40175 | 0.40131 / 0.40131 | 0.40195 / 0.40196 |
+| gain1_small_db | 56.19 / 56.20 | 55.88 / 55.86 | 56.45 / 56.45 |
+| gain1_full_db | 55.90 / 55.90 | 55.43 / 55.42 | 55.91 / 55.94 |
+| settle1_err | 6.49e-05 / 6.49e-05 | 0.00017 / 0.00017 | 0.00032 / 0.00033 |
+| cs2_gain | 0.62295 / 0.62296 | 0.62275 / 0.62279 | 0.62350 / 0.62307 |
+| cd2_gain | 0.24933 / 0.24933 | 0.24917 / 0.24917 | 0.24935 / 0.24945 |
+| cf2_gain | 0.24939 / 0.24939 | 0.24912 / 0.24912 | 0.24963 / 0.24953 |
+| gain2_small_db | 56.00 / 56.03 | 55.78 / 55.80 | 56.04 / 56.09 |
+| gain2_full_db | 55.88 / 55.90 | 55.54 / 55.54 | 56.12 / 56.11 |
+| settle2_err | 9.84e-06 / 9.14e-06 | 0.000428 / 0.000419 | 0.000114 / 0.00011 |
+| sndr_db | 70.67 / 70.33 | 70.55 / 70.53 | 70.09 / 70.84 |
+| sndr_m3_db | 73.65 / 74.15 | 74.51 / 74.49 | 73.79 / 73.11 |
+| leak_dbfs | -126.7 / -108.2 | -101.5 / -97.4 | -114.1 / -96.9 |
+
+The model's SNDR and leakage figures move more than the parameters would suggest, because
+any change of a parameter, however small, changes the model's bit trajectory and the
+realisation of its noise. With the old parameters at tt, adding 1e-4 dB to gain1_small_db
+moved sndr_db by 0.04 dB and leak_dbfs by 1.6 dB. We therefore ran the model on both
+parameter sets of each corner with the noise seeds 1 to 8 (measure.model.sine_sndr and
+capture_test_mode with their seed argument):
+
+| Corner | sndr_db before, seeds 1 to 8 | Mean | sndr_db kept | Mean | leak_dbfs before | leak_dbfs kept |
+|---|---|---|---|---|---|---|
+| tt | 70.06 to 71.23 | 70.55 | 70.29 to 71.03 | 70.61 | -132.8 to -95.7 | -131.5 to -97.7 |
+| ss_cold | 70.54 to 71.77 | 70.99 | 70.54 to 71.77 | 70.98 | -129.5 to -95.1 | -107.0 to -95.2 |
+| ff_hot | 69.90 to 70.95 | 70.24 | 69.58 to 70.84 | 70.23 | -118.3 to -93.0 | -118.7 to -94.1 |
+
+The seed alone spreads sndr_db over about 1 dB and leak_dbfs over 12 to 37 dB, and the mean
+SNDR agrees within 0.06 dB at every corner. The 0.75 dB that sndr_db moved at ff_hot with
+seed 1, and the leakage figures, moved with the noise of the figure, not with the deck.
+
+Four mismatch samples at ss_cold were run with the kept deck by
+`signoff sim signoff/biome_cascade.toml model --corner ss_cold --samples 4 -j 1 --out build/runs/model_new_mc`,
+and the old deck was run on the same sample folders by hand, with the model on its
+parameters:
+
+| Sample | a1 | gain1_small_db | gain1_full_db | cs2_gain | cf2_gain | sndr_db | leak_dbfs |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.40148 / 0.40150 | 55.48 / 55.48 | 54.92 / 54.92 | 0.62227 / 0.62232 | 0.24915 / 0.24916 | 70.33 / 71.22 | -95.5 / -97.4 |
+| 2 | 0.40170 / 0.40170 | 55.80 / 55.82 | 55.34 / 55.29 | 0.62223 / 0.62218 | 0.24882 / 0.24876 | 70.40 / 70.88 | -95.9 / -110.3 |
+| 3 | 0.40140 / 0.40141 | 56.89 / 56.84 | 56.57 / 56.57 | 0.62181 / 0.62192 | 0.24878 / 0.24884 | 71.32 / 71.69 | -103.7 / -116.1 |
+| 4 | 0.40115 / 0.40117 | 56.00 / 55.98 | 55.57 / 55.56 | 0.62224 / 0.62226 | 0.24918 / 0.24918 | 71.25 / 70.44 | -102.7 / -96.6 |
+
+In the samples the deck moved a1 by 0.004% at most, the charge gains by 0.03% and OTA1's
+gains by 0.06 dB. sndr_db stayed within 70.3 to 71.7 dB (70.33 to 71.65 over the 30 samples of the CI run), and
+moved by as much as the noise seed moves it.
+
+### integ1_gain: shorter hold and shorter idle (dropped)
+
+integ1_gain holds 14 clocks and starts its first clock 0.5 us after the ramps. The screening
+runs changed the number of hold clocks (the step clocks and the pattern moving with it) and
+the start of clock 1, on copies of the run decks of
+`signoff sim signoff/biome_cascade.toml integ1_gain -j 2 --out build/runs/gain_old`:
+
+| Hold clocks, clock 1 at | Points tt, ss_cold | CPU tt, ss_cold | gain_01_db tt, ss_cold | gain_03_db tt, ss_cold |
+|---|---|---|---|---|
+| 14, 1 us (the bench) | 9,391, 9,081 | 89.7 s, 101.1 s | 55.845, 55.387 | 55.970, 55.654 |
+| 6, 1 us | 6,936, 6,731 | 81.9 s, 68.2 s | 55.809, 55.321 | 55.915, 55.560 |
+| 6, 0.6 us | 6,137, 5,934 | 65.4 s, 69.6 s | 55.809, 55.338 | 55.915, 55.544 |
+| 8, 0.6 us | 6,734, 6,551 | 66.7 s, 70.1 s | 55.790, 55.316 | 55.939, 55.583 |
+| 14, 0.6 us | 8,586, 8,285 | 78.7 s, 78.6 s | 55.845, 55.390 | 55.971, 55.648 |
+| 14, 0.6 us, 1 ns maximum step | 6,736, 6,500 | 66.9 s, 71.8 s | 55.849, 55.400 | 55.971, 55.649 |
+
+A hold of 6 or 8 clocks moved the gains by 0.04 to 0.1 dB at both corners, against the
+0.3 dB by which ota1_gain is met at ff_hot, so no shorter hold was taken. The 1 ns maximum
+step raised gain_01_db at ss_cold by 0.014 dB, ten times the move that the third round
+accepted, and was dropped as well.
+
+Starting clock 1 at 0.6 us, as the model's deck does, kept the corner figures, so it was run
+on all 13 cases by the same command with `-j 1 --out build/runs/gain_new`:
+
+| Run | gain_01_db | gain_03_db | gain_db | ota1_offset_mv |
+|---|---|---|---|---|
+| ff_hot | 56.079 / 56.079 | 55.297 / 55.296 | 55.297 / 55.296 | 0.002 / 0.002 |
+| ff_hot_temp_85_vdd_1.08 | 52.872 / 52.872 | 50.514 / 50.514 | 50.514 / 50.514 | -0.001 / -0.001 |
+| ss_cold | 55.386 / 55.390 | 55.654 / 55.648 | 55.386 / 55.390 | 0.018 / 0.018 |
+| ss_cold_sample_1 | 54.525 / 54.522 | 54.861 / 54.861 | 54.525 / 54.522 | 1.000 / 1.000 |
+| ss_cold_sample_2 | 55.977 / 55.985 | 55.712 / 55.695 | 55.712 / 55.695 | 0.199 / 0.200 |
+| ss_cold_sample_3 | 55.421 / 55.424 | 55.825 / 55.817 | 55.421 / 55.424 | -1.369 / -1.369 |
+| ss_cold_sample_4 | 56.476 / 56.478 | 56.261 / 56.257 | 56.261 / 56.257 | 0.364 / 0.364 |
+| ss_cold_sample_5 | 53.673 / 53.757 | 55.216 / 55.136 | 53.673 / 53.757 | -0.360 / -0.354 |
+| ss_cold_sample_6 | 55.377 / 55.297 | 55.481 / 55.488 | 55.377 / 55.297 | 0.551 / 0.550 |
+| ss_cold_sample_7 | 55.521 / 55.487 | 55.186 / 55.189 | 55.186 / 55.189 | -0.224 / -0.225 |
+| ss_cold_sample_8 | 55.361 / 55.364 | 55.487 / 55.483 | 55.361 / 55.364 | -0.362 / -0.362 |
+| ss_cold_temp_85_vdd_1.08 | 52.682 / 52.682 | 50.691 / 50.670 | 50.691 / 50.670 | -0.002 / -0.002 |
+| tt | 55.845 / 55.845 | 55.970 / 55.971 | 55.845 / 55.845 | 0.008 / 0.008 |
+
+The corners and hot low-supply cases stayed within 0.006 dB, except gain_03_db of the
+ss_cold hot low-supply case (0.021 dB). Mismatch samples 5 and 6 moved by 0.08 dB, one up and
+one down, although nothing but the idle stretch before clock 1 had changed. At reltol 1e-3
+the held error of a mismatch sample thus carries about 0.08 dB of numerical scatter, which
+is worth knowing when reading ota1_gain_mismatch. The cut saves 9% of the time points, about
+2 CPU-minutes over the 13 runs (the user time of the two commands, 1,200 s and 1,245 s, is
+inside the machine's noise), and it moves two mismatch figures by more than that. We left
+integ1_gain as it was.
+
+### comp_resolve: window and tolerance (dropped)
+
+The 320 ns of comp_resolve hold no idle stretch. The trip-point search takes its last step
+from 312.2 to 317.2 ns and reads the trip point at 319 ns, and the current is averaged over
+125 ns from 5 ns before the clock-2 decision, up to about 195 ns, just ahead of the fast
+clock at 200 ns. Only the tolerance was left to try. It was screened at the three corners on
+copies of the run decks of
+`signoff sim signoff/biome_cascade.toml comp_resolve --corner tt,ss_cold,ff_hot -j 1 --out build/runs/comp_old --samples 0`
+(92 CPU-seconds for the three runs), with `.option reltol` added:
+
+| reltol | Accepted points tt | CPU tt, ss_cold, ff_hot | resolve_ns tt, ss_cold, ff_hot | comp_current_ua tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| 1e-4 (the bench) | 4,134 | 28.9 s, 26.8 s, 24.5 s | 1.3760, 2.0474, 1.0641 | 6.892, 5.137, 9.506 |
+| 3e-4 | 3,027 | 22.1 s, 19.7 s, 21.5 s | 1.3682, 2.0269, 1.0544 | 6.842, 5.117, 9.399 |
+| 1e-3 | 2,065 | 15.2 s, 14.5 s, 16.4 s | 1.2853, 1.9952, 1.0361 | 6.676, 5.114, 9.215 |
+
+A looser tolerance shortens the resolve time, by 0.02 ns at ss_cold with 3e-4 and 0.09 ns at
+tt with 1e-3, against the 0.003 ns that the 0.5 ns step was allowed, and lowers the current
+by up to 1.1% and 3%. Neither was taken.
+
+### top_dc at reltol 3e-3 (kept)
+
+top_dc was run at reltol 4e-3 and then 3e-3, with the 1 TOhm shunt and the 2 ns maximum step
+as before, by
+
+```
+signoff sim signoff/biome_cascade.toml top_dc --corner tt,ss_cold,ff_hot -j 1 --out build/runs/topdc_r4 --samples 0
+signoff sim signoff/biome_cascade.toml top_dc --corner ff_hot -j 1 --out build/runs/topdc_r3_ff --samples 0
+signoff sim signoff/biome_cascade.toml top_dc --corner tt,ss_cold -j 1 --out build/runs/topdc_r3 --samples 0
+```
+
+At 4e-3 ff_hot stopped on 'timestep too small' in clock 153 (doc/failures/top-dc-reltol4m.md).
+At 3e-3 every corner ran all 386 clocks. The reference is the CI run named in the README
+(reltol 2e-3, commit 4740320, the same design), and at ff_hot also a run of the 2e-3 deck by
+hand beside the 3e-3 runs, since the CI run gives no power there. CPU is ngspice's analysis
+time. The post steps, which now run the shorter parameter deck, come on top.
+
+| Corner | reltol | Accepted points | Iterations | CPU | mean_error_pct | model_gap_pct | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 2e-3 (CI) | | | 1,161 s | 0.3125 | 0.3125 | 0.8349 |
+| tt | 3e-3 | 44,649 | 233,184 | 819 s | 0.3125 | 0.3125 | 0.8351 |
+| tt | 4e-3 | 38,791 | 197,180 | 734 s | 0 | 0 | 0.8354 |
+| ss_cold | 2e-3 (CI) | | | 1,155 s | 0 | 0 | 0.662 (doc/failures/top-dc-timestep.md) |
+| ss_cold | 3e-3 | 44,988 | 244,131 | 876 s | 0.3125 | 0.3125 | 0.6618 |
+| ss_cold | 4e-3 | 38,921 | 213,242 | 754 s | 0 | 0 | 0.6619 |
+| ff_hot | 2e-3 (CI) | | | 1,275 s | 0 | 0 | |
+| ff_hot | 2e-3 (by hand) | 54,842 | 323,095 | 1,151 s | 0 | | 1.0179 |
+| ff_hot | 3e-3 | 44,961 | 265,508 | 958 s | 0 | 0 | 1.0185 |
+| ff_hot | 4e-3 | | | 355 s, stopped | | | |
+
+The DC means move by one step of 0.3125% at most, as divergent trajectories of the loop do at
+any setting (Long runs, above), and the supply power by 0.07% at most. At ff_hot, where both
+settings ran under the same load, 3e-3 takes 18% fewer iterations and 17% less CPU than 2e-3.
+Against the unloaded CI run the three corners took 2,653 CPU-seconds in place of 3,591.
+Note that ff_hot draws 1.02 mW, above the 1 mW of the power row, which the specification
+holds at tt only. `signoff sim --corner ff_hot` judges the row there all the same.
+
+4e-3 stopped at one corner, and 2e-3 stopped once before the shunt was added, so 3e-3 sits
+close to where this deck stops converging. A stop in CI would show as a top_dc run without
+figures, never as a passing figure.
+
+### Estimate for CI
+
+The two kept cuts save about 16 to 21 CPU-minutes of a whole CI run:
+
+| Bench | Runs | Before | Saved |
+|---|---|---|---|
+| top_dc | 3 | 3,591 s of analysis in the CI run at 4740320 | 650 s by the iterations at ff_hot (18%), 940 s by the seconds against CI |
+| model | 33, and 3 in top_dc's post steps | about 65 s a run in the parameter deck | about 8 s a run (12% of its iterations), 290 s in all |
+
+The CI runs at 4740320 and a496292 took 213 and 224 CPU-minutes, so the next clean-clone run
+should take about 192 to 208, still over the 180 of the budget. This estimate has not been
+checked by a whole CI run. The cuts that were tried and dropped would have given about 2
+CPU-minutes in integ1_gain (idle stretch), 6 in comp_resolve (reltol 3e-4) and 6 more in the
+model (reltol 2e-3), and none held its figures. What is left to try: the model's own Icarus
+records (10 to 17 s a run, 33 runs), the idle 0.5 us before clock 1 in integ1_settle and
+top_seq, and a reltol 1e-4 reference for integ1_gain's mismatch samples before anything else
+is cut there.
