@@ -408,7 +408,7 @@ the start of clock 1, on copies of the run decks of
 
 A hold of 6 or 8 clocks moved the gains by 0.04 to 0.1 dB at both corners, against the
 0.3 dB by which ota1_gain is met at ff_hot, so no shorter hold was taken. The 1 ns maximum
-step raised gain_01_db at ss_cold by 0.014 dB, ten times the move that the third round
+step raised gain_01_db at ss_cold by 0.014 dB, over ten times the move that the third round
 accepted, and was dropped as well.
 
 Starting clock 1 at 0.6 us, as the model's deck does, kept the corner figures, so it was run
