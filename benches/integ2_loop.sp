@@ -54,7 +54,7 @@ RCKBBI ckbb_i CKBBI 50
 * Ci2 alone in feedback. The off top-plate switches load the virtual grounds.
 XBH IBH VCM VBTH VBPH VBPCH VBNCH VBNH VDD 0 bias
 XAH GHP GHN OHP OHN CMCH VBTH VBPH VBPCH VBNCH VBNH VDD 0 ota_core k=3
-XFH FHP FHN CMCH VCM VBNH CKAH CKABH CKBH CKBBH VDD 0 ota_cmfb
+XFH FHP FHN CMCH VCM VBNH CKAH CKABH CKBH CKBBH VDD 0 ota_cmfb_vcm
 XCIHP GHN FHP cap_cmim w=12.85u l=12.85u   ; Ci2, 250 fF
 XCIHN GHP FHN cap_cmim w=12.85u l=12.85u
 XZHP GHN FHP RST RSTB VDD 0 sw_tg
@@ -70,7 +70,7 @@ CWHN FHN 0 20f
 * plates on the reference or VCM side. Ci2 in feedback.
 XBI IBI VCM VBTI VBPI VBPCI VBNCI VBNI VDD 0 bias
 XAI GIP GIN OIP OIN CMCI VBTI VBPI VBPCI VBNCI VBNI VDD 0 ota_core k=3
-XFI FIP FIN CMCI VCM VBNI CKAI CKABI CKBI CKBBI VDD 0 ota_cmfb
+XFI FIP FIN CMCI VCM VBNI CKAI CKABI CKBI CKBBI VDD 0 ota_cmfb_vcm
 XCIIP GIN FIP cap_cmim w=12.85u l=12.85u   ; Ci2, 250 fF
 XCIIN GIP FIN cap_cmim w=12.85u l=12.85u
 XZIP GIN FIP RST RSTB VDD 0 sw_tg

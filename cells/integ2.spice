@@ -82,7 +82,7 @@ XCIN8 GP Y2N cap_cmim w=5.72u l=5.72u
 * OTA2, 90 UA TAIL
 * Three units of 30 uA, not the 40 uA of the plan: with less, the stage-2 steps came out
 * short at ss_cold, from settling in P1 and finite gain together.
-XOTA GP GN Y2P Y2N VCM P2 P2B P1 P1B VBT VBP VBPC VBNC VBN VDD VSS ota k=3
+XOTA GP GN Y2P Y2N VCM P2 P2B P1 P1B VBT VBP VBPC VBNC VBN VDD VSS ota_vcm k=3
 
 * ESTIMATED WIRE LOADS
 * Removed once the layout is extracted.

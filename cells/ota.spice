@@ -3,6 +3,13 @@ XCORE INP INN OUTP OUTN CMC VBT VBP VBPC VBNC VBN VDD VSS ota_core k={k}
 XCMFB OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS ota_cmfb
 .ends ota
 
+* OTA2 holds its outputs at VCM itself. Its swing is smaller than OTA1's, so it needs no
+* lift for the NMOS side, and its switch charge needs no dummies (see ota_cmfb_vcm).
+.subckt ota_vcm INP INN OUTP OUTN VCM CKA CKAB CKB CKBB VBT VBP VBPC VBNC VBN VDD VSS k=2
+XCORE INP INN OUTP OUTN CMC VBT VBP VBPC VBNC VBN VDD VSS ota_core k={k}
+XCMFB OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS ota_cmfb_vcm
+.ends ota_vcm
+
 * The core and its CMFB are separate so that a loop probe can sit between them.
 * Every device is a k = 1 unit repeated k times.
 .subckt ota_core INP INN OUTP OUTN CMC VBT VBP VBPC VBNC VBN VDD VSS k=2
@@ -51,6 +58,13 @@ XSB2 CSBP VBN CKB CKBB VDD VSS ota_tg
 XSB3 CSTN VCMO CKB CKBB VDD VSS ota_tg
 XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
 
+* CHARGE DUMMIES
+* XSA2 and XSA4 leave the NMOS channel charge on CMC as they open, which lifts the output
+* common mode for the whole integrating phase. Each dummy forms its channel from CMC while CKB
+* is high and takes back the same charge.
+XDA2 CMC CKB CMC VSS sg13_lv_nmos w=0.35u l=0.3u as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; a third of a half-size dummy, since the off PMOS already returns part
+XDA4 CMC CKB CMC VSS sg13_lv_nmos w=0.35u l=0.3u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+
 * OUTPUT COMMON-MODE REFERENCE
 * VCMO is VCM at 1.08 V and rises by a sixteenth of the supply above that, 16 mV at 1.32 V.
 * Hot NMOS devices need the extra room below the low output, and at 1.32 V the PMOS side
@@ -59,6 +73,26 @@ XRD1 VDD VCMO VSS rhigh w=0.5u l=47u   ; 140 kohm
 XRD2 VCM VCMO VSS rhigh w=0.5u l=3.4u   ; 10 kohm, 9 kohm seen from VCMO recharges both Cs within 4 ns
 XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 .ends ota_cmfb
+
+.subckt ota_cmfb_vcm OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
+* As ota_cmfb, with Cs taking VCM - VBN. The switch charge left on CMC moves the
+* integrating-phase common mode by -8 to +7 mV from ss_cold to ff_hot around the hold
+* level, and a dummy would only shift that range down.
+XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF
+XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
+XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
+XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
+XCSN1 CSTN CSBN cap_cmim w=8.11u l=8.11u
+XCSN2 CSTN CSBN cap_cmim w=8.11u l=8.11u
+XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
+XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
+XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
+XSA4 CSBN CMC CKA CKAB VDD VSS ota_tg
+XSB1 CSTP VCM CKB CKBB VDD VSS ota_tg
+XSB2 CSBP VBN CKB CKBB VDD VSS ota_tg
+XSB3 CSTN VCM CKB CKBB VDD VSS ota_tg
+XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
+.ends ota_cmfb_vcm
 
 .subckt ota_tg A B EN ENB VDD VSS
 * Near VCM at ss_cold both devices sit close to threshold, so they are wide enough to settle

@@ -25,6 +25,7 @@ OTA = {
     "M12": ("nmos", 2.6, 1.0, 2, K, 1),
 }
 TG = {"nmos": (2, 0.3), "pmos": (4, 0.25)}  # CMFB switches, width and length
+DUMMY = (0.35, 0.3)  # charge dummy on CMC
 UNIT_SIDE = 8.11
 
 # P-side nets and their N-side twins
@@ -269,7 +270,9 @@ class Row:
 
         for which, net, px, py in pins:
             ty = self.slot_y(which, net)
-            box("M2", px - 0.145, min(py, ty) - 0.2, px + 0.145, max(py, ty) + 0.2)
+            # An upward strap stops at its pad, so that it clears the gate strap of a short device.
+            below = 0.145 if which == "sd" and ty > py else 0.2
+            box("M2", px - 0.145, min(py, ty) - below, px + 0.145, max(py, ty) + 0.2)
             via(1, px, ty)
             self.extend(which, net, px)
 
@@ -447,10 +450,12 @@ def switch_rows():
     ], ["INP", "BP", "VREFP", "TP", "VCM", "GN", "VDD", "ENPPB", "NORP", "ENPN", "CSTP", "Y1P",
         "CSBP", "CMC", "VBN", "VCMO"],
         ["P1DB", "ENPPB", "P1B", "P2B", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
+    # VSS keeps GN apart from the DAC enables
     n = "nmos"
     swn = Row("swn", n, [], [
         mos("XSB2", n, *TG[n], 1, "CSBP", "VBN", "P2"),
         mos("XSA2", n, *TG[n], 1, "CSBP", "CMC", "P1"),
+        mos("XDA2", n, *DUMMY, 1, "CMC", "CMC", "P2"),
         mos("XSB1", n, *TG[n], 1, "CSTP", "VCMO", "P2"),
         mos("XSA1", n, *TG[n], 1, "CSTP", "Y1P", "P1"),
         mos("NORB", n, 0.5, 0.13, 1, "ENPN", "VSS", "V1"),
@@ -468,7 +473,7 @@ def switch_rows():
         Cap("XCSP1", UNIT_SIDE, "CSTP", "CSBP"),
         Cap("XCSP2", UNIT_SIDE, "CSTP", "CSBP"),
         Cap("XCCP", UNIT_SIDE, "Y1P", "CMC"),
-    ], ["CSTP", "CSBP", "CMC", "Y1P"], [], centre_gap=CENTRE_GAP, gap=1.5)
+    ], ["CSTP", "CSBP", "CMC", "Y1P", "VSS"], [], centre_gap=CENTRE_GAP, gap=1.5)  # VSS shields CMC from P2DB
     # output common-mode reference, one divider for both sides, in two rows to stay narrow
     resa = Row("resa", "cap", [], [], ["VDD", "VCMO", "VCM"], [], single=[
         (Res("XRD1", 0.5, 47, "VDD", "VCMO"), -24.1),
@@ -509,7 +514,7 @@ def ota_rows():
 # SP shares the innermost place with nothing: it starts below the last row that GN reaches.
 SIDE_TRUNKS = [
     ("SP", ["tail.sd", "casca.sd", "cascb.sd", "sinka.sd", "sinkb.sd"]),
-    ("VSS", ["array", "swn.sd", "resb.sd", "pair.sd", "pair.gate", "tail.sd", "tail.gate", "casca.sd",
+    ("VSS", ["array", "swn.sd", "cmfb.sd", "resb.sd", "pair.sd", "pair.gate", "tail.sd", "tail.gate", "casca.sd",
              "cascb.sd", "sinka.sd", "sinkb.sd"]),
     ("GN", ["array", "swp.sd", "swn.sd", "pair.gate"]),
     ("TP", ["array", "swp.sd", "swn.sd"]),

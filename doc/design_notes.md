@@ -46,15 +46,18 @@ the sink reference: CMC must move a long way to correct a small current error, a
 output common mode follows CMC. The bias therefore builds its reference from half an OTA
 unit at zero input: half a folding source, half an input device with its gate at VCM on a
 quarter of the tail, half a cascode and both parts of the sink with their gates on VBN.
-Every node of the replica sits where its twin in the OTA does, and the finger widths are
-equal. The bias cell takes VCM for this.
+The finger widths are equal, and every node of the replica sits where its twin in the OTA
+does except the cascode drains, which sit at VBN rather than at the output common mode. The
+sink drains of the OTA therefore sit 3 to 27 mV above the replica's from ss_cold to ff_hot,
+which the other differences happen to balance: CMC sits 3 to 3.5 mV above VBN at tt and
+ss_cold and within 0.4 mV of it at ff_hot. The bias cell takes VCM for this.
 
-The CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh resistors
-in each OTA set to VCM at 1.08 V and raise by a sixteenth of the supply above that (8 mV
+OTA1's CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh
+resistors set to VCM at 1.08 V and raise by a sixteenth of the supply above that (8 mV
 at 1.2 V, 16 mV at 1.32 V). At ff_hot the NMOS cascode and sink need about 0.4 V below the
 low output, which VCM leaves them only at the edge of the +/-0.3 V swing, while the PMOS
 side has 0.1 V to spare. At 1.08 V the two sides are balanced, so VCMO stays at VCM. The
-dividers draw about 4 uA an OTA. The shift stays within the 20 mV that the common-mode rows
+divider draws about 4 uA. OTA2 holds its outputs at VCM (below). The shift stays within the 20 mV that the common-mode rows
 allow around VCM.
 
 When the CMFB's Cs connects across the outputs at the start of the hold phase, the
@@ -63,6 +66,36 @@ differential output dips and recovers through the OTA within about 15 ns, becaus
 dipped value, about 0.8 of the held one, which has the right sign. The next stage never
 sees the dip, because Cs2 samples y1 at the end of P2, before OTA1's hold phase. top_seq
 judges the held values, so it reads them 20 ns into their phase, after the dip.
+
+## CMFB charge on CMC
+
+In the integrating phase CMC floats, and any charge that lands on it moves the output
+common mode by that charge over Cc, about 5 mV a femtocoulomb. The first layout lost up to
+15 mV there at ff_hot (doc/failures/cmfb-startup.md), from the NMOS channel charge that
+XSA2 and XSA4 leave on CMC as they open, and from the P2DB gate track, which ran beside the
+CMC track of the capacitor row.
+
+- OTA1's CMFB (ota_cmfb) has an NMOS dummy of 0.35/0.3 um on CMC beside each of XSA2 and
+  XSA4, with its gate on CKB. It forms its channel from CMC as the integrating phase starts
+  and so takes back the charge that the switch left. It is a third of the half-size dummy
+  of a plain NMOS switch, because the off PMOS of the gate already returns part of the
+  charge through its overlap. Both scale with the same overdrive, so the correction follows
+  the corners.
+- A VSS track at the top of the CMFB capacitor row shields CMC from the switch rows.
+- OTA2 has its own CMFB (ota_cmfb_vcm), which holds its outputs at VCM, with no dummies. Its
+  switches see no wiring coupling, and their charge moves its integrating-phase level by
+  -8 to +7 mV from ss_cold to ff_hot around its hold level, which dummies would only shift
+  down. OTA2 swings over +/-0.25 V, so it keeps its gain at ff_hot without VCMO's lift.
+
+With integ1 extracted, `signoff sim signoff/biome_cascade.toml top_seq --corner
+tt,ss_cold,ff_hot` gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cm1_vcm_mv, hold / integrating phase end (mV) | 6.4 / 3.9 | -1.8 / -6.2 | 9.5 / 11.8 |
+| cm2_vcm_mv, hold / integrating phase end (mV) | 0.1 / -2.5 | -1.8 / -9.3 | -2.6 / 4.2 |
+| stage2_error_pct | 1.33 | 1.46 | 1.15 |
+| stage2_gain | 0.9972 | 0.9975 | 0.9960 |
 
 ## Stage-2 scaling
 

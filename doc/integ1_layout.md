@@ -71,6 +71,16 @@ Straps reach each source and drain column only near the top of the finger. With 
 along the whole finger the folding node coupled about twice as much to TAIL and to y1
 (26 and 22 fF, against 13 and 12 fF now).
 
+## CMFB
+
+The CMFB capacitor row carries a VSS track above its CMC track. Without it, the lowest gate
+track of the NMOS switch row (P2DB) ran 2.2 um above CMC over about 38 um, 1.0 fF in the
+extraction (0.18 fF now), and moved OTA1's integrating-phase common mode by about 6 mV at
+ff_hot (doc/failures/cmfb-startup.md). The charge dummies on CMC (XDA2, 0.35/0.3 um)
+sit beside XSA2 and its mirror in the NMOS switch row. An upward strap stops at its pad, so
+that it clears the gate strap of so short a device. The tracks of that row keep VSS
+between GN and the DAC enable, which the CMFB nets must not take.
+
 ## Sign-off
 
 `signoff/integ1.toml` (kind analog) runs DRC, LVS and extraction with capacitance only,
@@ -81,7 +91,7 @@ judged on the schematic. Its planted fault,
 tests/faults/integ1_ci_unit_on_cs.patch, draws one Ci1 unit of the P side as a Cs1 unit,
 and LVS reports the changed capacitor areas.
 
-Magic lists every finger of a transistor as a device, 312 in all, against 61 transistors in
+Magic lists every finger of a transistor as a device, 314 in all, against 63 transistors in
 the schematic. `make` therefore runs `signoff extract layout/extract.toml integ1` and
 layout/reduce_extracted.py, which merges the fingers that share gate, bulk, size and both
 diffusion nets into one device with m fingers and drops the shorted dummy capacitors of the
@@ -105,7 +115,7 @@ settling row on the schematic and failed it for that reason alone.
 
 | Item | Result |
 |---|---|
-| Size | 123.5 x 230.4 um, 28,454 um2 |
+| Size | 123.5 x 230.9 um, 28,522 um2 |
 | DRC (KLayout, kit deck) | no violation |
 | LVS | match |
 | Wiring capacitance (integ1.wiring_fF) | 1,874 fF in all |

@@ -54,3 +54,68 @@ ota1_gain over +/-0.3 V at ff_hot fell to 54.2 dB on the schematic (integ1_gain 
 14-clock hold), against the 55 dB row of the specification, so we keep VCMO and list
 cm1_level and cm2_level at ff_hot as unmet. A VCMO that tracks the NMOS saturation voltage
 rather than the supply, or a CMFB with less offset, would serve both rows.
+
+## Level at ff_hot
+
+The level misses came from the integrating phase. top_seq reads the common mode at both
+phase ends, and on the design above the hold-phase level stayed within 5 mV of VCMO at every
+corner, while the integrating-phase level rose above it, by 14.7 mV at ff_hot for OTA1
+(25.6 mV from VCM) and by 7.8 mV for OTA2 (26.8 mV). Figures per phase end, mV from VCM,
+from `signoff sim signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot -j 3
+--samples 0` with integ1 extracted (hold / integrating):
+
+| Design | OTA1 tt | OTA1 ss_cold | OTA1 ff_hot | OTA2 tt | OTA2 ss_cold | OTA2 ff_hot |
+|---|---|---|---|---|---|---|
+| as above | 7.4 / 13.6 | -1.0 / 0.5 | 11.0 / 25.6 | 11.7 / 9.8 | -0.6 / -7.7 | 19.1 / 26.8 |
+| attempt 1 | 6.4 / 2.3 | -1.9 / -6.9 | 9.6 / 9.8 | 10.6 / 0.6 | -1.6 / -13.4 | 17.7 / 12.7 |
+| attempt 2 | 6.5 / 2.6 | -1.8 / -6.7 | 9.8 / 10.0 | 10.6 / 0.3 | -1.6 / -13.6 | 17.8 / 12.4 |
+| attempt 3 | 6.4 / 3.9 | -1.8 / -6.2 | 9.5 / 11.8 | 0.1 / -2.5 | -1.8 / -9.3 | -2.6 / 4.2 |
+
+Cause: we held integ1_gain's deck at ff_hot for 13 clocks with no charge moving, ran it by
+hand with parts of integ1's extracted netlist replaced, and read the nodes at both phase
+ends. CMC sat within 0.4 mV of VBN (3 to 3.5 mV above it at tt and ss_cold), so the replica
+does not cause the ff_hot offset. The output common mode sat 1.3 mV below VCMO at the end of
+P1 and 16.5 mV above it at the end of P2. In P2 the node CMC floats with Cc, the sink gates
+and its wiring, so any charge put on it moves the output common mode by that charge over
+Cc, about 5 mV a femtocoulomb. Two charges did that:
+
+- The NMOS devices of XSA2 and XSA4 open at the end of P1 and leave part of their channel
+  charge on CMC. With every CMFB switch ideal, the P2 level fell from 16.5 to 7.3 mV above
+  VCMO. The PMOS halves of these gates are off at CMC (0.30 to 0.41 V), and their overlap
+  returns part of the charge: NMOS-only switches of half the width raised the P2 level by
+  3.8 mV.
+- The P2DB gate track of the switch rows ran 2.2 um above the CMC track of the CMFB
+  capacitor row over about 38 um, 1.0 fF in the extraction. P2DB falls at the start of
+  P2. Without that capacitor the P2 level fell by 5.9 mV.
+
+The switch charge grows with the NMOS overdrive at CMC, so it is largest at ff_hot and
+small at ss_cold, where the PMOS overlap wins and the P2 level falls below the P1 level. OTA2
+has the same switches without the wiring coupling.
+
+Attempt 1: a VSS track at the top of the CMFB capacitor row shields CMC from the switch rows
+(1.0 fF to 0.18 fF), and an NMOS dummy of 0.35/0.3 um with source and drain on CMC and its
+gate on CKB sits beside each of XSA2 and XSA4, in both OTAs. In the hand-run deck a dummy of
+1/0.3 um moved the P2 level down by 34, 22 and 14 mV at ff_hot, tt and ss_cold and the P1
+level by under 3 mV, so 0.35 um brings the P2 level of OTA1 to the P1 level at ff_hot. The
+same layout also moved VSS to the top of the lower switch row's tracks, against P2DB, which
+took it from between GN and ENPPB. The stage-2 rows then missed (stage2_steps 3.50 to 4.36%,
+stage2_gain 0.961 to 0.979, one decision error at ff_hot): y1 at the end of P2 differed from
+the held y1 by up to 7.2 mV, because the DAC enable now coupled into the virtual ground.
+
+Attempt 2: as 1, with the lower switch row's tracks in their old order. The stage-2 rows are
+back (stage2_steps 1.20 to 1.46%, stage2_gain 0.9961 to 0.9975) and y1 moves by under 1 mV
+from the end of P2 to the hold. OTA1 is within 10 mV at every corner, and OTA2 still misses
+at ff_hot through its hold level, 17.8 mV, which is VCMO's 16 mV. Its dummies pushed its
+ss_cold integrating level from -7.7 to -13.6 mV.
+
+Attempt 3: as 2, with OTA2 on its own CMFB (ota_cmfb_vcm), which takes VCM as its
+reference and has no dummies. OTA2's swing is smaller than OTA1's and ota2_gain has 2 dB
+over its row at ff_hot, so it needs no lift, and without dummies its integrating level
+stays within 7.5 mV of its hold level at every corner. cm1_level is 6.4, 6.2 and 11.8 mV and
+cm2_level 2.5, 9.3 and 4.2 mV at tt, ss_cold and ff_hot. The other top_seq rows hold:
+decisions 0, stage2_steps 1.33, 1.46 and 1.15%, stage2_gain 0.9972, 0.9975 and 0.9960,
+cm1_startup at most 2.2 mV and cm2_startup at most 1.1 mV.
+
+Magic gives the dummy pair the diffusion of its whole node, 8.8 um2 and 74 um of perimeter,
+because both terminals sit on CMC. That is about 15 fF on CMC in the extracted netlist that
+the layout does not have, against some 400 fF on the node.
