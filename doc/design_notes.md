@@ -27,7 +27,7 @@ capacitors of the first cut are gone, because the larger CMFB capacitors now loa
 outputs in the hold phase.
 
 The bias sets the folding sources about 0.2 V from VDD and the sinks about 0.19 V above
-ground at ss_cold, so that at 1.08 V an output can move from about 0.40 to 0.70 V with
+ground at ss_cold (below), so that at 1.08 V an output can move from about 0.40 to 0.70 V with
 every device saturated. Note that the NMOS devices of this kit have an Early voltage of
 only 2 to 3.5 V at 0.25 to 0.3 V across them, whatever their length, so long NMOS devices
 buy little gain where the headroom is short.
@@ -79,23 +79,25 @@ CMC track of the capacitor row.
   XSA4, with its gate on CKB. It forms its channel from CMC as the integrating phase starts
   and so takes back the charge that the switch left. It is a third of the half-size dummy
   of a plain NMOS switch, because the off PMOS of the gate already returns part of the
-  charge through its overlap. Both scale with the same overdrive, so the correction follows
-  the corners.
+  charge through its overlap. The dummy's charge scales with the same NMOS overdrive as the
+  switch's, so the correction is largest at ff_hot, where the switch charge is.
 - A VSS track at the top of the CMFB capacitor row shields CMC from the switch rows.
 - OTA2 has its own CMFB (ota_cmfb_vcm), which holds its outputs at VCM, with no dummies. Its
   switches see no wiring coupling, and their charge moves its integrating-phase level by
   -8 to +7 mV from ss_cold to ff_hot around its hold level, which dummies would only shift
-  down. OTA2 swings over +/-0.25 V, so it keeps its gain at ff_hot without VCMO's lift.
+  down. OTA2 swings over +/-0.25 V, so it keeps its gain at ff_hot without VCMO's lift
+  (ota2_gain 56.02, 55.18 and 56.77 dB at tt, ss_cold and ff_hot, against 55.70, 55.09 and
+  56.30 dB before).
 
-With integ1 extracted, `signoff sim signoff/biome_cascade.toml top_seq --corner
-tt,ss_cold,ff_hot` gives:
+With integ1 extracted and XMN3A at 3.6 um (Bias currents, below), `signoff sim
+signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot` gives:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cm1_vcm_mv, hold / integrating phase end (mV) | 6.4 / 3.9 | -1.8 / -6.2 | 9.5 / 11.8 |
-| cm2_vcm_mv, hold / integrating phase end (mV) | 0.1 / -2.5 | -1.8 / -9.3 | -2.6 / 4.2 |
-| stage2_error_pct | 1.33 | 1.46 | 1.15 |
-| stage2_gain | 0.9972 | 0.9975 | 0.9960 |
+| cm1_vcm_mv, hold / integrating phase end (mV) | 6.3 / 3.8 | -1.8 / -6.2 | 8.6 / 11.1 |
+| cm2_vcm_mv, hold / integrating phase end (mV) | 0.1 / -2.5 | -1.8 / -9.3 | -3.5 / 3.4 |
+| stage2_error_pct | 1.32 | 1.45 | 0.98 |
+| stage2_gain | 0.9973 | 0.9976 | 0.9956 |
 
 ## Stage-2 scaling
 
@@ -115,6 +117,13 @@ The VBNC branch runs at 25 uA, because VBNC drives about 13 pF of NMOS cascode g
 two OTAs and must settle within the supply ramp for the common mode to settle by clock 8.
 The folding-source mirror is 5% wide of nominal, so the folding current stays at least
 1.2 times the tail hot at 1.08 V.
+
+The triode device XMN3A under the VBNC diode sets the sink drain voltage. At 3.6 um it gives
+the sinks 0.193, 0.225 and 0.259 V at ss_cold, tt and ff_hot, 12 to 17 mV more than at 4 um,
+and OTA1 gains 0.06, 0.14 and 0.53 dB (integ1_gain: 55.40, 55.97 and 56.37 dB against
+55.33, 55.83 and 55.84 dB). The gain over +/-0.3 V rose at 85 C and 1.08 V as well, from
+51.0 to 51.4 dB at tt, 51.2 to 51.5 dB at ss and 51.1 to 51.6 dB at ff. At 4.4 um the
+ss_cold gain fell to 55.22 dB.
 
 ## Figures
 

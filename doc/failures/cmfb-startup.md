@@ -70,6 +70,7 @@ from `signoff sim signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot 
 | attempt 1 | 6.4 / 2.3 | -1.9 / -6.9 | 9.6 / 9.8 | 10.6 / 0.6 | -1.6 / -13.4 | 17.7 / 12.7 |
 | attempt 2 | 6.5 / 2.6 | -1.8 / -6.7 | 9.8 / 10.0 | 10.6 / 0.3 | -1.6 / -13.6 | 17.8 / 12.4 |
 | attempt 3 | 6.4 / 3.9 | -1.8 / -6.2 | 9.5 / 11.8 | 0.1 / -2.5 | -1.8 / -9.3 | -2.6 / 4.2 |
+| attempt 3, XMN3A at 3.6 um | 6.3 / 3.8 | -1.8 / -6.2 | 8.6 / 11.1 | 0.1 / -2.5 | -1.8 / -9.3 | -3.5 / 3.4 |
 
 Cause: we held integ1_gain's deck at ff_hot for 13 clocks with no charge moving, ran it by
 hand with parts of integ1's extracted netlist replaced, and read the nodes at both phase
@@ -109,12 +110,18 @@ at ff_hot through its hold level, 17.8 mV, which is VCMO's 16 mV. Its dummies pu
 ss_cold integrating level from -7.7 to -13.6 mV.
 
 Attempt 3: as 2, with OTA2 on its own CMFB (ota_cmfb_vcm), which takes VCM as its
-reference and has no dummies. OTA2's swing is smaller than OTA1's and ota2_gain has 2 dB
-over its row at ff_hot, so it needs no lift, and without dummies its integrating level
+reference and has no dummies. OTA2's swing is smaller than OTA1's, and ota2_gain came out
+55.80, 55.11 and 56.37 dB at tt, ss_cold and ff_hot, so it needs no lift, and without dummies its integrating level
 stays within 7.5 mV of its hold level at every corner. cm1_level is 6.4, 6.2 and 11.8 mV and
 cm2_level 2.5, 9.3 and 4.2 mV at tt, ss_cold and ff_hot. The other top_seq rows hold:
 decisions 0, stage2_steps 1.33, 1.46 and 1.15%, stage2_gain 0.9972, 0.9975 and 0.9960,
 cm1_startup at most 2.2 mV and cm2_startup at most 1.1 mV.
+
+The design as committed adds a narrower XMN3A in bias, which raises the sink drain voltage
+for OTA1's gain (doc/design_notes.md). With it, cm1_level is 6.3, 6.2 and 11.1 mV and
+cm2_level 2.5, 9.3 and 3.5 mV at tt, ss_cold and ff_hot, cm1_startup at most 3.2 mV and
+cm2_startup at most 1.4 mV, stage2_steps 1.32, 1.45 and 0.98%, stage2_gain 0.9973, 0.9976
+and 0.9956, and no decision or word errors. Both rows are met with at least 8.9 mV to spare.
 
 Magic gives the dummy pair the diffusion of its whole node, 8.8 um2 and 74 um of perimeter,
 because both terminals sit on CMC. That is about 15 fF on CMC in the extracted netlist that

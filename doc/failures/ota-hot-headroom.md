@@ -42,3 +42,10 @@ and 53 / 50 dB (OTA2), and the ff_hot noise: 70.0, 69.3 and 69.9 dB at -6 dBFS f
 E1 that leaks through the moved NTF1 zero is small against the thermal noise, so the rows are
 kept as out of reach, with the records of the three attempts in doc/failures/ota-hot-headroom/
 listed in the configuration.
+
+Later changes moved these figures without an attempt aimed at them. With the CMFB charge
+dummies, the shield on CMC and OTA2 at VCM (doc/failures/cmfb-startup.md), the gain over
++/-0.3 V at 85 C and 1.08 V with integ1 extracted was 51.18 dB at ss and 51.10 dB at ff, and
+with XMN3A at 3.6 um (doc/design_notes.md) 51.51 and 51.57 dB (`signoff sim
+signoff/biome_cascade.toml integ1_gain --corner tt,ss_cold,ff_hot`, which runs these cases
+with the locked corners). The rows stay out of reach.
