@@ -123,7 +123,9 @@ the sinks 0.193, 0.225 and 0.259 V at ss_cold, tt and ff_hot, 12 to 17 mV more t
 and OTA1 gains 0.06, 0.14 and 0.53 dB (integ1_gain: 55.40, 55.97 and 56.37 dB against
 55.33, 55.83 and 55.84 dB). The gain over +/-0.3 V rose at 85 C and 1.08 V as well, from
 51.0 to 51.4 dB at tt, 51.2 to 51.5 dB at ss and 51.1 to 51.6 dB at ff. At 4.4 um the
-ss_cold gain fell to 55.22 dB.
+ss_cold gain fell to 55.22 dB. The cost is settling at ff_hot: the centre step of
+integ1_settle took 23.88 ns against 19.90 ns at 4 um (18.79 and 22.62 ns at tt and ss_cold,
+against 18.69 and 22.59 ns), which leaves 1.1 ns of the 25 ns row.
 
 ## Figures
 

@@ -118,11 +118,11 @@ settling row on the schematic and failed it for that reason alone.
 | Size | 123.5 x 230.9 um, 28,522 um2 |
 | DRC (KLayout, kit deck) | no violation |
 | LVS | match |
-| Wiring capacitance (integ1.wiring_fF) | 1,874 fF in all |
+| Wiring capacitance (integ1.wiring_fF) | 1,886 fF in all |
 | integ1_settle settle_ns, tt, before the divider | 18.6 ns (14.5 ns on the schematic, before the 30 fF y1 route was added to the bench) |
 | integ1_settle settle_ns, ss_cold, before the divider | 22.4 ns |
 | integ1_settle settle_ns, ff_hot, before the divider | 20.5 ns |
-| integ1_settle settle_ns, tt, as committed | 18.3 ns (`signoff sim signoff/integ1.toml integ1_settle --corner tt`, row met on the extracted netlist) |
+| integ1_settle settle_ns, tt, as committed | 18.8 ns (`signoff run signoff/integ1.toml`, SIGNOFF PASS, row met on the extracted netlist) |
 | Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
 
 The largest wiring loads are on y1 (about 180 fF a side), on the virtual grounds (about

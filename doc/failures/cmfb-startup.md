@@ -105,24 +105,28 @@ the held y1 by up to 7.2 mV, because the DAC enable now coupled into the virtual
 
 Attempt 2: as 1, with the lower switch row's tracks in their old order. The stage-2 rows are
 back (stage2_steps 1.20 to 1.46%, stage2_gain 0.9961 to 0.9975) and y1 moves by under 1 mV
-from the end of P2 to the hold. OTA1 is within 10 mV at every corner, and OTA2 still misses
+from the end of P2 to the hold. OTA1 is within 10.1 mV at every corner, and OTA2 still misses
 at ff_hot through its hold level, 17.8 mV, which is VCMO's 16 mV. Its dummies pushed its
 ss_cold integrating level from -7.7 to -13.6 mV.
 
 Attempt 3: as 2, with OTA2 on its own CMFB (ota_cmfb_vcm), which takes VCM as its
 reference and has no dummies. OTA2's swing is smaller than OTA1's, and ota2_gain came out
-55.80, 55.11 and 56.37 dB at tt, ss_cold and ff_hot, so it needs no lift, and without dummies its integrating level
-stays within 7.5 mV of its hold level at every corner. cm1_level is 6.4, 6.2 and 11.8 mV and
+55.80, 55.11 and 56.37 dB at tt, ss_cold and ff_hot, so it needs no lift. Without dummies
+its integrating level stays within 7.5 mV of its hold level at every corner. cm1_level is 6.4, 6.2 and 11.8 mV and
 cm2_level 2.5, 9.3 and 4.2 mV at tt, ss_cold and ff_hot. The other top_seq rows hold:
 decisions 0, stage2_steps 1.33, 1.46 and 1.15%, stage2_gain 0.9972, 0.9975 and 0.9960,
-cm1_startup at most 2.2 mV and cm2_startup at most 1.1 mV.
+cm1_startup at most 2.2 mV and cm2_startup at most 1.1 mV. On the same design integ1_settling
+was 18.69, 22.59 and 19.90 ns, ota1_gain 55.83, 55.33 and 55.84 dB, and the loop benches
+gave the phase margins within 0.4 degrees of the earlier design and cmfb_settle_clk 6, 5, 5
+(OTA1) and 5, 5, 5 (OTA2).
 
 The design as committed adds a narrower XMN3A in bias, which raises the sink drain voltage
 for OTA1's gain (doc/design_notes.md). With it, cm1_level is 6.3, 6.2 and 11.1 mV and
 cm2_level 2.5, 9.3 and 3.5 mV at tt, ss_cold and ff_hot, cm1_startup at most 3.2 mV and
 cm2_startup at most 1.4 mV, stage2_steps 1.32, 1.45 and 0.98%, stage2_gain 0.9973, 0.9976
 and 0.9956, and no decision or word errors. Both rows are met with at least 8.9 mV to spare.
+integ1_settling is then 18.79, 22.62 and 23.88 ns.
 
-Magic gives the dummy pair the diffusion of its whole node, 8.8 um2 and 74 um of perimeter,
-because both terminals sit on CMC. That is about 15 fF on CMC in the extracted netlist that
-the layout does not have, against some 400 fF on the node.
+Magic's extraction gives one of the two dummies 8.8 um2 of source diffusion and 74 um of
+perimeter and the other none, where each has 0.12 um2 a side. That puts some 15 fF of
+junction capacitance on CMC in the extracted netlist, against some 400 fF on the node.
