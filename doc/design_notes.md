@@ -99,6 +99,10 @@ signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot` gives:
 | stage2_error_pct | 1.32 | 1.45 | 0.98 |
 | stage2_gain | 0.9973 | 0.9976 | 0.9956 |
 
+OTA2's divider is gone, so top_dc at tt gives 0.830 mW against 0.835 mW, with a mean error
+and a model gap of 0% of full scale (`signoff sim signoff/biome_cascade.toml top_dc --corner
+tt`).
+
 ## Stage-2 scaling
 
 Ci2 is 400 fF a side (eight 50 fF units), not 250 fF, so a2 = Cf2/Ci2 = 0.25 and y2 stays
