@@ -27,7 +27,7 @@ capacitors of the first cut are gone, because the larger CMFB capacitors now loa
 outputs in the hold phase.
 
 The bias sets the folding sources about 0.2 V from VDD and the sinks about 0.19 V above
-ground at ss_cold, so that at 1.08 V an output can move from about 0.40 to 0.70 V with
+ground at ss_cold (below), so that at 1.08 V an output can move from about 0.40 to 0.70 V with
 every device saturated. Note that the NMOS devices of this kit have an Early voltage of
 only 2 to 3.5 V at 0.25 to 0.3 V across them, whatever their length, so long NMOS devices
 buy little gain where the headroom is short.
@@ -46,15 +46,18 @@ the sink reference: CMC must move a long way to correct a small current error, a
 output common mode follows CMC. The bias therefore builds its reference from half an OTA
 unit at zero input: half a folding source, half an input device with its gate at VCM on a
 quarter of the tail, half a cascode and both parts of the sink with their gates on VBN.
-Every node of the replica sits where its twin in the OTA does, and the finger widths are
-equal. The bias cell takes VCM for this.
+The finger widths are equal, and every node of the replica sits where its twin in the OTA
+does except the cascode drains, which sit at VBN rather than at the output common mode. The
+sink drains of the OTA therefore sit 3 to 27 mV above the replica's from ss_cold to ff_hot,
+which the other differences happen to balance: CMC sits 3 to 3.5 mV above VBN at tt and
+ss_cold and within 0.4 mV of it at ff_hot. The bias cell takes VCM for this.
 
-The CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh resistors
-in each OTA set to VCM at 1.08 V and raise by a sixteenth of the supply above that (8 mV
+OTA1's CMFB does not hold the outputs at VCM itself but at VCMO, which three rhigh
+resistors set to VCM at 1.08 V and raise by a sixteenth of the supply above that (8 mV
 at 1.2 V, 16 mV at 1.32 V). At ff_hot the NMOS cascode and sink need about 0.4 V below the
 low output, which VCM leaves them only at the edge of the +/-0.3 V swing, while the PMOS
 side has 0.1 V to spare. At 1.08 V the two sides are balanced, so VCMO stays at VCM. The
-dividers draw about 4 uA an OTA. The shift stays within the 20 mV that the common-mode rows
+divider draws about 4 uA. OTA2 holds its outputs at VCM (below). The shift stays within the 20 mV that the common-mode rows
 allow around VCM.
 
 When the CMFB's Cs connects across the outputs at the start of the hold phase, the
@@ -63,6 +66,42 @@ differential output dips and recovers through the OTA within about 15 ns, becaus
 dipped value, about 0.8 of the held one, which has the right sign. The next stage never
 sees the dip, because Cs2 samples y1 at the end of P2, before OTA1's hold phase. top_seq
 judges the held values, so it reads them 20 ns into their phase, after the dip.
+
+## CMFB charge on CMC
+
+In the integrating phase CMC floats, and any charge that lands on it moves the output
+common mode by that charge over Cc, about 5 mV a femtocoulomb. The first layout lost up to
+15 mV there at ff_hot (doc/failures/cmfb-startup.md), from the NMOS channel charge that
+XSA2 and XSA4 leave on CMC as they open, and from the P2DB gate track, which ran beside the
+CMC track of the capacitor row.
+
+- OTA1's CMFB (ota_cmfb) has an NMOS dummy of 0.35/0.3 um on CMC beside each of XSA2 and
+  XSA4, with its gate on CKB. It forms its channel from CMC as the integrating phase starts
+  and so takes back the charge that the switch left. It is a third of the half-size dummy
+  of a plain NMOS switch, because the off PMOS of the gate already returns part of the
+  charge through its overlap. The dummy's charge scales with the same NMOS overdrive as the
+  switch's, so the correction is largest at ff_hot, where the switch charge is.
+- A VSS track at the top of the CMFB capacitor row shields CMC from the switch rows.
+- OTA2 has its own CMFB (ota_cmfb_vcm), which holds its outputs at VCM, with no dummies. Its
+  switches see no wiring coupling, and their charge moves its integrating-phase level by
+  -8 to +7 mV from ss_cold to ff_hot around its hold level, which dummies would only shift
+  down. OTA2 swings over +/-0.25 V, so it keeps its gain at ff_hot without VCMO's lift
+  (ota2_gain 56.02, 55.18 and 56.77 dB at tt, ss_cold and ff_hot, against 55.70, 55.09 and
+  56.30 dB before).
+
+With integ1 extracted and XMN3A at 3.6 um (Bias currents, below), `signoff sim
+signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot` gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cm1_vcm_mv, hold / integrating phase end (mV) | 6.3 / 3.8 | -1.8 / -6.2 | 8.6 / 11.1 |
+| cm2_vcm_mv, hold / integrating phase end (mV) | 0.1 / -2.5 | -1.8 / -9.3 | -3.5 / 3.4 |
+| stage2_error_pct | 1.32 | 1.45 | 0.98 |
+| stage2_gain | 0.9973 | 0.9976 | 0.9956 |
+
+OTA2's divider is gone, so top_dc at tt gives 0.830 mW against 0.835 mW, with a mean error
+and a model gap of 0% of full scale (`signoff sim signoff/biome_cascade.toml top_dc --corner
+tt`).
 
 ## Stage-2 scaling
 
@@ -82,6 +121,15 @@ The VBNC branch runs at 25 uA, because VBNC drives about 13 pF of NMOS cascode g
 two OTAs and must settle within the supply ramp for the common mode to settle by clock 8.
 The folding-source mirror is 5% wide of nominal, so the folding current stays at least
 1.2 times the tail hot at 1.08 V.
+
+The triode device XMN3A under the VBNC diode sets the sink drain voltage. At 3.6 um it gives
+the sinks 0.193, 0.225 and 0.259 V at ss_cold, tt and ff_hot, 12 to 17 mV more than at 4 um,
+and OTA1 gains 0.06, 0.14 and 0.53 dB (integ1_gain: 55.40, 55.97 and 56.37 dB against
+55.33, 55.83 and 55.84 dB). The gain over +/-0.3 V rose at 85 C and 1.08 V as well, from
+51.0 to 51.4 dB at tt, 51.2 to 51.5 dB at ss and 51.1 to 51.6 dB at ff. At 4.4 um the
+ss_cold gain fell to 55.22 dB. The cost is settling at ff_hot: the centre step of
+integ1_settle took 23.88 ns against 19.90 ns at 4 um (18.79 and 22.62 ns at tt and ss_cold,
+against 18.69 and 22.59 ns), which leaves 1.1 ns of the 25 ns row.
 
 ## Figures
 
