@@ -73,3 +73,22 @@ clkgen_phases --corner ss_cold_hv,ss_cold_lv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_c
 on the schematic. The supply current rose from 22.3 to 27.2 uA at tt. The slowest edge
 fell from 0.201 to 0.158 ns, both at ss_hot_lv. The earlier design's figure there comes
 from the same deck run outside signoff.
+
+### Operating point lost at ss and -40 C
+
+The design review of the RC delays (doc/design_review.rst, G1) found that clkgen_phases
+found no operating point at ss, -40 C, 1.32 V with res_bcs, and in 5 of 60 mismatch seeds
+at ss_cold, with every node voltage NaN after gmin and source stepping. Removing the four
+gate capacitors cured it and an ideal resistor in place of rppd did not. A 2-finger gate
+capacitor of the same area still failed in 4 of 60 seeds, as did PMOS gate capacitors, so
+the cause is not one geometry. The old inverter chains converged in all of those cases.
+
+Fix: every configuration now runs with `rshunt=1e12` among its solver options, which puts
+1 TOhm from each node to ground. With it the operating-point deck of that corner
+converged, and so did all 60 seeds at ss_cold (operating-point decks by the review's
+harness, mos_ss_mismatch and res_wcs_mismatch, -40 C, 1.08 V). 1 TOhm against the 100 fF
+to 1 pF of the floating nodes is a time constant of 0.1 s or more. clkgen_phases gave the
+same figures at tt, ss_cold and ff_hot to the last digit printed. The circuit itself starts
+from a supply ramp with the clock held low at ss and -40 C in both supply cases and in the
+failing seeds (G1), so this is a failure of the simulator's DC solution rather than of the
+cell.
