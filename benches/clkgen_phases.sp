@@ -41,12 +41,21 @@ let lo = 0.1*vsupply
 let hi = 0.9*vsupply
 
 * GAPS AND LAGS
+* Every edge time starts at -1, so that an edge that never happens fails the run in place of
+* leaving a figure of zero.
+foreach edge_time t_p2_fall t_p1_rise t_p2d_fall t_p1_fall t_p2_rise t_p1d_fall
+  let $edge_time = -1
+end
 meas tran t_p2_fall when v(p2)=$&half fall=1 from=70n
 meas tran t_p1_rise when v(p1)=$&half rise=1 from=70n
 meas tran t_p2d_fall when v(p2d)=$&half fall=1 from=70n
 meas tran t_p1_fall when v(p1)=$&half fall=1 from=101n
 meas tran t_p2_rise when v(p2)=$&half rise=1 from=101n
 meas tran t_p1d_fall when v(p1d)=$&half fall=1 from=101n
+if t_p2_fall < 0 | t_p1_rise < 0 | t_p2d_fall < 0 | t_p1_fall < 0 | t_p2_rise < 0 | t_p1d_fall < 0
+  echo "gap_min_ns = failed: a phase edge did not happen"
+  quit 1
+end
 let gap_21 = (t_p1_rise - t_p2_fall)*1e9
 let gap_12 = (t_p2_rise - t_p1_fall)*1e9
 let gap_min_ns = min(gap_12, gap_21)
@@ -57,10 +66,18 @@ let p2d_lag_ns = (t_p2d_fall - t_p2_fall)*1e9
 * EDGES
 let edge = 0
 foreach node p1 p1b p1d p1db p2 p2b p2d p2db
+  let tr_a = -1
+  let tr_b = -1
+  let tf_a = -1
+  let tf_b = -1
   meas tran tr_a when v($node)=$&lo rise=1 from=70n
   meas tran tr_b when v($node)=$&hi rise=1 from=70n
   meas tran tf_a when v($node)=$&hi fall=1 from=70n
   meas tran tf_b when v($node)=$&lo fall=1 from=70n
+  if tr_a < 0 | tr_b < 0 | tf_a < 0 | tf_b < 0
+    echo "edge_max_ns = failed: an edge of $node did not happen"
+    quit 1
+  end
   let edge = max(edge, max(tr_b - tr_a, tf_b - tf_a))
 end
 let edge_max_ns = edge*1e9

@@ -7,7 +7,9 @@ models. A second reading of the plan later added case C1. The first cut was then
 a design review against runs of its benches at the locked corners and at crossings (cases
 F1 to F7), and the second cut of the OTA, its CMFB and bias, and the stage-2 scaling were
 each given to a reviewer who saw only the specification, the plan and the change (cases
-D1 to D6 and E1 onwards). Each case below was checked
+D1 to D6 and E1 onwards). The RC delays of the clock generator (cases G1 to G5) and the
+charge fix of the CMFB with its bias change (cases H1 onwards) went the same way, each
+reviewer running its own ngspice decks on the kit. Each case below was checked
 against the plan, and the plan or the design was fixed where the case held. No limit was
 eased. The last column names the bench, row or test that covers the case in this
 repository, and says plainly where that part is not built yet.
@@ -244,3 +246,45 @@ repository, and says plainly where that part is not built yet.
      - Cosmetic
      - Corrected. Cs2 samples y1 at the end of P2, before OTA1's hold phase.
      - None needed.
+   * - G1
+     - clkgen with the RC delays found no operating point at ss, -40 C, 1.32 V with
+       res_bcs, and in 5 of 60 mismatch seeds at ss_cold (every node NaN after gmin and
+       source stepping). The bench then printed 0 for every figure. The inverter chains
+       converged in all of those cases. From a supply ramp with the clock held low the
+       cell starts and runs normally in the same cases.
+     - Blocks every bench that holds clkgen, where it happens
+     - Every configuration runs with rshunt=1e12 among its solver options. With it the
+       failing corner and all 60 seeds at ss_cold converged, and clkgen_phases gave the
+       same figures at the locked corners (doc/failures/clkgen-delays.md). The cause inside
+       the models was not found.
+     - clkgen_phases at tt, ss_cold and ff_hot, and every mismatch run in CI that holds
+       clkgen (integ1_gain with 8 samples and the model with 30, at ss_cold). The corner
+       ss_cold_hv_resbcs was added to the crossings.
+   * - G2
+     - Over a 40-point grid of MOS, resistor, temperature and supply corners the shortest
+       lag was 0.386 ns (fs, res_bcs, -40 C, 1.32 V) and the shortest gap 0.960 ns (ff, same
+       conditions), outside the design note's 12 corners. The spreads are 1.46 and 1.65 to 1,
+       not 1.31 and 1.55, still inside 0.3 to 0.8 ns and 0.8 to 2 ns.
+     - Costs margin
+     - The corners ff_cold_hv_resbcs and fs_cold_hv_resbcs were added to the crossings. The
+       old chains gave 0.819 to 1.887 ns and 0.333 to 0.760 ns at the same extremes.
+     - The clock rows at the crossings (doc/crossings.md).
+   * - G3
+     - Local mismatch moves the lag by a sigma of 9.5 ps at fs and cold and 17 to 21 ps at
+       ss_cold, and the two gaps apart by up to 48 ps. Every sample stayed inside the windows.
+     - Costs margin, little
+     - None. The inverter chains scattered as much (20 to 25 ps at ss_cold).
+     - Not run in CI. clkgen_phases has no mismatch row.
+   * - G4
+     - The delay element's comment called it inverting, and it is not.
+     - Cosmetic
+     - Corrected.
+     - None needed.
+   * - G5
+     - A run with no transient printed gap_max_ns = 0, which alone would pass its upper
+       limit.
+     - Cosmetic here, since the rows with lower limits fail on the same run
+     - Corrected. clkgen_phases starts every edge time at -1 and fails the run when a phase
+       edge or an edge of any output does not happen.
+     - A copy of the deck with the clock held at 0 V, run once at tt and not kept, failed
+       with 'a phase edge did not happen'.
