@@ -27,12 +27,13 @@ XLOGIC CLK RST_N TEST V1 V2 DOUT1 DOUT0 combiner_cosim
 * SOLVER
 * 386 clocks at the project's reltol of 1e-4 take about 90 minutes at ss_cold. The combiner's
 * XSPICE devices make ngspice force trtol to 1, so xtrtol restores its default of 7. With reltol
-* at 3e-3 and a 2 ns maximum step the run takes about 15 CPU-minutes, and the mean over 320
-* clocks and the supply current need nothing finer (doc/cpu_budget.md). With integ1 extracted,
-* one run at ss_cold stopped on 'timestep too small' at clock 116. A 1 TOhm shunt on every node,
-* 0.5 pA at 0.5 V, carried the same run through (doc/failures/top-dc-timestep.md). At reltol
-* 4e-3 ff_hot stopped in the same way (doc/failures/top-dc-reltol4m.md).
-.option reltol=3e-3 rshunt=1e12
+* at 2e-3 and a 2 ns maximum step the run fits in 20 CPU-minutes, and the mean over 320 clocks
+* and the supply current need nothing finer (doc/cpu_budget.md). With integ1 extracted, one
+* run at ss_cold stopped on 'timestep too small' at clock 116. A 1 TOhm shunt on every node,
+* 0.5 pA at 0.5 V, carried the same run through (doc/failures/top-dc-timestep.md). Looser
+* tolerances stopped in the same way, 4e-3 at ff_hot and 3e-3 at ss_cold
+* (doc/failures/top-dc-reltol4m.md).
+.option reltol=2e-3 rshunt=1e12
 
 .control
 set xtrtol=7

@@ -459,7 +459,7 @@ A looser tolerance shortens the resolve time, by 0.02 ns at ss_cold with 3e-4 an
 tt with 1e-3, against the 0.003 ns that the 0.5 ns step was allowed, and lowers the current
 by up to 1.1% and 3%. Neither was taken.
 
-### top_dc at reltol 3e-3 (kept)
+### top_dc at reltol 3e-3 (dropped after a CI run)
 
 top_dc was run at reltol 4e-3 and then 3e-3, with the 1 TOhm shunt and the 2 ns maximum step
 as before, by
@@ -500,9 +500,15 @@ holds at tt only. `signoff sim --corner ff_hot` judges the row there all the sam
 close to where this deck stops converging. A stop in CI would show as a top_dc run without
 figures, never as a passing figure.
 
+It did. The clean-clone CI run at 876f0a0, on the design with clkgen's RC delays and the
+CMFB charge dummies, stopped top_dc at ss_cold on 'Timestep too small' at 6.285 us, so
+dc_mean and model_agreement gave no value there and the run ended in error. The deck is
+back at reltol 2e-3 (doc/failures/top-dc-reltol4m.md).
+
 ### Estimate for CI
 
-The two kept cuts save about 16 to 21 CPU-minutes of a whole CI run:
+The estimate below was made while both cuts stood. With top_dc back at 2e-3 only the model's
+cut is left, about 5 CPU-minutes.
 
 | Bench | Runs | Before | Saved |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-# top_dc at reltol 4e-3 stopped on 'timestep too small' at ff_hot
+# top_dc at reltol 4e-3 and 3e-3 stopped on 'timestep too small'
 
 To cut the CPU time of top_dc, the deck was run at reltol 4e-3 in place of 2e-3, with the
 1 TOhm shunt and the 2 ns maximum step kept, by
@@ -14,3 +14,9 @@ at two corners says little about the third.
 
 Fix: none at this tolerance. At reltol 3e-3 all three corners ran through with their figures
 held, so the deck takes 3e-3 (doc/cpu_budget.md, fourth round).
+
+The 3e-3 deck then stopped in the clean-clone CI run at 876f0a0, at ss_cold, with "Timestep
+too small; time = 6.28506e-06, timestep = 2.5e-21", on the design with clkgen's RC delays and
+the CMFB charge dummies. The three corners that ran through before were on the earlier
+design. The deck is back at reltol 2e-3, which ran through at all three corners on the
+earlier design in two clean-clone CI runs.
