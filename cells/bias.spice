@@ -27,12 +27,12 @@ XMN2X NB2 VBN VSS VSS sg13_lv_nmos w=1.3u l=1u as=0.442p ad=0.442p ps=3.28u pd=3
 
 * NMOS CASCODE BIAS
 * The lower device runs in triode and sets the sink drain voltage, and the
-* upper one is one OTA cascode unit. The sinks get about 0.19 V at ss_cold, 0.23 V at tt and
-* 0.26 V at ff_hot.
+* upper one is one OTA cascode unit. The sinks get about 0.18 V at ss_cold, 0.21 V at tt and
+* 0.24 V at ff_hot.
 XMP3 PB3 VBP VDD VDD sg13_lv_pmos w=12u l=0.7u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u   ; 25 uA, so VBNC charges about 13 pF of cascode gate within the supply ramp
 XMP3C VBNC VBPC PB3 VDD sg13_lv_pmos w=36u l=0.5u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 XMN3B VBNC VBNC NB3 VSS sg13_lv_nmos w=40u l=3.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=3.6u l=2u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u   ; 12 to 17 mV more on the sinks than at 4 um, 0.06 to 0.5 dB more OTA1 gain
+XMN3A NB3 VBNC VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; 3.6 um gave OTA1 0.1 dB and cost 4 ns of settling at ff_hot
 
 * PMOS CASCODE BIAS
 * Same arrangement. The folding sources get about 0.2 V at 1.08 V, which leaves the

@@ -19,25 +19,26 @@ The configuration is crossings/biome_cascade_crossings.toml, and `make crossings
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 | ss_hot_lv_capwcs | ss | 1.08 V | 85 C | res typ, cap wcs, hbt typ |
 | ff_hot_lv_capwcs | ff | 1.08 V | 85 C | res typ, cap wcs, hbt typ |
+| ss_cold_hv_resbcs | ss | 1.32 V | -40 C | res bcs, cap typ, hbt typ |
+| ff_cold_hv_resbcs | ff | 1.32 V | -40 C | res bcs, cap typ, hbt typ |
+| fs_cold_hv_resbcs | fs | 1.32 V | -40 C | res bcs, cap typ, hbt typ |
 
 ## Results
 
-The figures below come from `make crossings`, on the schematic. A blank cell was not run. The status is signoff's own, over the corners that ran.
+The figures below come from `make crossings (at b028518, with XMN3A of bias at 3.6 um, since returned to 4 um)`, on the schematic. A blank cell was not run. The status is signoff's own, over the corners that ran.
 
-| Row | Limit | Unit | ss_cold_hv | ss_cold_lv | ss_hot_lv | ff_hot_lv | ff_cold_hv | ss_cold_bcs | ff_hot_wcs | ss_hot_lv_capwcs | ff_hot_lv_capwcs | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ota1_gain | >= 55 | dB | 57.87 |  |  |  | 58.12 | 55.59 | 55.76 |  |  | met on the schematic |
-| integ1_settling | <= 25 | ns |  |  |  |  |  | 16.68 | 16.32 | 19.99 | 17.25 | met on the schematic |
-| comp_resolve | <= 5 | ns | 1.487 | 2.045 | 2.095 | 1.34 | 1.015 | 2.045 | 1.064 | 2.095 | 1.34 | met on the schematic |
-| integ1_pm_dm | >= 60 | deg | 75.88 | 71.94 | 77.76 | 77.26 | 74 | 72.42 | 76.8 | 77.78 | 77.66 | met on the schematic |
-| integ1_pm_cm | >= 45 | deg | 80.84 | 83.96 | 83.97 | 82.59 | 79.29 | 83.41 | 79.8 | 84.07 | 81.69 | met on the schematic |
-| integ2_pm_dm | >= 60 | deg | 84.56 | 86.94 | 88.67 | 85.99 | 82.9 | 87.4 | 84.74 | 89.05 | 86.28 | met on the schematic |
-| integ2_pm_cm | >= 45 | deg | 80.99 | 81.15 | 79.46 | 78.15 | 74.41 | 81.45 | 75.87 | 79.06 | 77.62 | met on the schematic |
-| clock_gap | >= 0.8 | ns | 1.043 | 1.588 | 1.887 | 1.355 | 0.8191 | 1.588 | 1.031 | 1.887 | 1.355 | met on the schematic |
-| clock_gap_max | <= 2 | ns | 1.043 | 1.589 | 1.887 | 1.355 | 0.8194 | 1.589 | 1.031 | 1.887 | 1.355 | met on the schematic |
-| clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4083 | 0.6247 | 0.7604 | 0.5574 | 0.333 | 0.6247 | 0.4253 | 0.7604 | 0.5574 | met on the schematic |
-| clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4084 | 0.6244 | 0.7601 | 0.5579 | 0.3328 | 0.6244 | 0.4251 | 0.7601 | 0.5579 | met on the schematic |
-| integ1_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 6 | 5 | 6 | met on the schematic |
-| integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 6 | 6 | 5 | 6 | 5 | 6 | met on the schematic |
-
-The rows integ1_cmfb_settle, integ1_pm_cm, integ1_pm_dm, integ2_cmfb_settle, integ2_pm_cm, integ2_pm_dm come from a later run, `signoff sim crossings/biome_cascade_crossings.toml integ1_loop integ2_loop -j 4 --out build/signoff/biome_cascade_crossings_loops`.
+| Row | Limit | Unit | ss_cold_hv | ss_cold_lv | ss_hot_lv | ff_hot_lv | ff_cold_hv | ss_cold_bcs | ff_hot_wcs | ss_hot_lv_capwcs | ff_hot_lv_capwcs | ss_cold_hv_resbcs | ff_cold_hv_resbcs | fs_cold_hv_resbcs | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ota1_gain | >= 55 | dB | 57.96 |  |  |  | 58.24 | 55.67 | 56.77 |  |  |  |  |  | met on the schematic |
+| integ1_settling | <= 25 | ns |  |  |  |  |  | 16.8 | 16.76 | 20.25 | 17.61 |  |  |  | met on the schematic |
+| comp_resolve | <= 5 | ns | 1.49 | 2.056 | 2.096 | 1.347 | 1.016 | 2.058 | 1.07 | 2.096 | 1.347 | 1.489 | 1.016 | 1.186 | met on the schematic |
+| integ1_pm_dm | >= 60 | deg | 75.93 | 72.01 | 77.88 | 77.36 | 74.05 | 72.49 | 76.9 | 77.9 | 77.75 | 75.93 | 74.05 | 74.57 | met on the schematic |
+| integ1_pm_cm | >= 45 | deg | 81.13 | 84.08 | 84.04 | 83.1 | 78.99 | 83.54 | 80.23 | 84.15 | 82.2 | 81.16 | 78.99 | 81.16 | met on the schematic |
+| integ2_pm_dm | >= 60 | deg | 84.55 | 87.01 | 88.74 | 86.06 | 82.97 | 87.46 | 84.91 | 89.12 | 86.35 | 84.55 | 82.97 | 83.35 | met on the schematic |
+| integ2_pm_cm | >= 45 | deg | 80.61 | 81.18 | 80.18 | 78.73 | 73.85 | 81.49 | 76.32 | 79.78 | 78.21 | 80.61 | 73.85 | 75.61 | met on the schematic |
+| clock_gap | >= 0.8 | ns | 1.104 | 1.521 | 1.464 | 1.224 | 1.026 | 1.456 | 1.165 | 1.464 | 1.224 | 1.047 | 0.9598 | 0.975 | met on the schematic |
+| clock_gap_max | <= 2 | ns | 1.104 | 1.521 | 1.464 | 1.225 | 1.026 | 1.456 | 1.166 | 1.464 | 1.225 | 1.047 | 0.9599 | 0.9756 | met on the schematic |
+| clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4289 | 0.5227 | 0.4888 | 0.4902 | 0.454 | 0.4827 | 0.5255 | 0.4888 | 0.4902 | 0.3944 | 0.4141 | 0.3856 | met on the schematic |
+| clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4293 | 0.5227 | 0.4886 | 0.4917 | 0.4542 | 0.4827 | 0.5249 | 0.4886 | 0.4917 | 0.3947 | 0.4143 | 0.3851 | met on the schematic |
+| integ1_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 6 | 5 | 6 | 5 | 6 | 6 | met on the schematic |
+| integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | met on the schematic |

@@ -89,8 +89,8 @@ CMC track of the capacitor row.
   (ota2_gain 56.02, 55.18 and 56.77 dB at tt, ss_cold and ff_hot, against 55.70, 55.09 and
   56.30 dB before).
 
-With integ1 extracted and XMN3A at 3.6 um (Bias currents, below), `signoff sim
-signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot` gives:
+With integ1 extracted and XMN3A at 3.6 um (Bias currents, below, since returned to 4 um),
+`signoff sim signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot` gave:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -122,14 +122,18 @@ two OTAs and must settle within the supply ramp for the common mode to settle by
 The folding-source mirror is 5% wide of nominal, so the folding current stays at least
 1.2 times the tail hot at 1.08 V.
 
-The triode device XMN3A under the VBNC diode sets the sink drain voltage. At 3.6 um it gives
+The triode device XMN3A under the VBNC diode sets the sink drain voltage, and stays at 4 um.
+We tried 3.6 um. It gives
 the sinks 0.193, 0.225 and 0.259 V at ss_cold, tt and ff_hot, 12 to 17 mV more than at 4 um,
 and OTA1 gains 0.06, 0.14 and 0.53 dB (integ1_gain: 55.40, 55.97 and 56.37 dB against
 55.33, 55.83 and 55.84 dB). The gain over +/-0.3 V rose at 85 C and 1.08 V as well, from
 51.0 to 51.4 dB at tt, 51.2 to 51.5 dB at ss and 51.1 to 51.6 dB at ff. At 4.4 um the
 ss_cold gain fell to 55.22 dB. The cost is settling at ff_hot: the centre step of
 integ1_settle took 23.88 ns against 19.90 ns at 4 um (18.79 and 22.62 ns at tt and ss_cold,
-against 18.69 and 22.59 ns), which leaves 1.1 ns of the 25 ns row.
+against 18.69 and 22.59 ns), which leaves 1.1 ns of the 25 ns row. The review of the change
+(doc/design_review.rst, H1) scaled that onto the hot crossings with larger capacitors and
+found them at or over the row, for 0.07 dB at ss_cold that changes no verdict, so XMN3A went
+back to 4 um. The README's results table has the figures of the design as committed.
 
 ## Figures
 

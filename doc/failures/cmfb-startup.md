@@ -120,8 +120,8 @@ was 18.69, 22.59 and 19.90 ns, ota1_gain 55.83, 55.33 and 55.84 dB, and the loop
 gave the phase margins within 0.4 degrees of the earlier design and cmfb_settle_clk 6, 5, 5
 (OTA1) and 5, 5, 5 (OTA2).
 
-The design as committed adds a narrower XMN3A in bias, which raises the sink drain voltage
-for OTA1's gain (doc/design_notes.md). With it, cm1_level is 6.3, 6.2 and 11.1 mV and
+A narrower XMN3A in bias, which raises the sink drain voltage for OTA1's gain, was tried
+and undone (doc/design_notes.md), so the design as committed is attempt 3. With it, cm1_level is 6.3, 6.2 and 11.1 mV and
 cm2_level 2.5, 9.3 and 3.5 mV at tt, ss_cold and ff_hot, cm1_startup at most 3.2 mV and
 cm2_startup at most 1.4 mV, stage2_steps 1.32, 1.45 and 0.98%, stage2_gain 0.9973, 0.9976
 and 0.9956, and no decision or word errors. Both rows are met with at least 8.9 mV to spare.

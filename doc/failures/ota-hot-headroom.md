@@ -46,7 +46,7 @@ listed in the configuration.
 Later changes moved these figures without an attempt aimed at them. With the CMFB charge
 dummies, the shield on CMC and OTA2 at VCM (doc/failures/cmfb-startup.md), the gain over
 +/-0.3 V at 85 C and 1.08 V with integ1 extracted was 51.18 dB at ss and 51.10 dB at ff, and
-with XMN3A at 3.6 um (doc/design_notes.md) 51.51 and 51.57 dB (`signoff sim
+with XMN3A at 3.6 um (doc/design_notes.md, since undone) 51.51 and 51.57 dB (`signoff sim
 signoff/biome_cascade.toml integ1_gain --corner ss_cold,ff_hot --at temp=85 --at vdd=1.08`;
 the run at tt, ss_cold and ff_hot gives the same cases with the locked corners). The rows
 stay out of reach.
