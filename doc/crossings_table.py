@@ -90,6 +90,7 @@ def main(argv=None):
     parser.add_argument("--rerun", nargs=2, action="append", default=[], metavar=("SPEC", "COMMAND"),
                         help="a later run's spec folder and command, whose rows replace the first run's")
     parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--note", default="", help="a sentence on the design that the run saw, printed after the table")
     args = parser.parse_args(argv)
 
     spec = Path(args.spec)
@@ -117,6 +118,8 @@ def main(argv=None):
     text = document(config, args.config, values, status, args.command)
     for rows, command in reruns:
         text += f"\nThe rows {', '.join(rows)} come from a later run, `{command}`.\n"
+    if args.note:
+        text += f"\n{args.note}\n"
     Path(args.out).write_text(text)
     return 0
 

@@ -288,3 +288,44 @@ repository, and says plainly where that part is not built yet.
        edge or an edge of any output does not happen.
      - A copy of the deck with the clock held at 0 V, run once at tt and not kept, failed
        with 'a phase edge did not happen'.
+   * - H1
+     - With XMN3A at 3.6 um integ1 settled in 23.88 ns at ff_hot (extracted), 1.1 ns inside
+       the row. A settling bench of the reviewer's own, scaled onto that figure, put the hot
+       crossings with cap_wcs and at 1.08 V at 25.0 to 27.7 ns. A projection, not run on the
+       project's bench.
+     - Likely blocks integ1_settling at the crossings
+     - XMN3A is back at 4 um, where ff_hot settled in 19.90 ns. The narrower device had given
+       OTA1 only 0.07 dB at ss_cold and changed no verdict.
+     - integ1_settle at every corner, extracted. The crossings (doc/crossings.md) ran before
+       the return to 4 um and gave 16.8 to 20.3 ns on the schematic.
+   * - H2
+     - The reviewer's DC bench of one OTA gave a gain over +/-0.3 V at ff_hot that falls with
+       the change (55.72 to 55.43 dB) where the notes say it rose.
+     - Costs margin. Not reproduced on integ1_gain
+     - None. integ1_gain prints the +/-0.1 V and +/-0.3 V figures apart, and gain_db is the
+       lower of the two.
+     - ota1_gain at every corner.
+   * - H3
+     - OTA2 on VCM at 1.32 V and 85 C leaves its NMOS cascode 0.154 V at the edge of the
+       +/-0.25 V swing, and the reviewer's bench gave 55.70 dB over the full swing at ff_hot
+       against 56.13 dB with VCMO.
+     - Costs margin
+     - None. ota2_gain is the lower of the +/-0.06 V and +/-0.25 V figures of integ2_stage, and
+       that is the figure the model gets.
+     - ota2_gain at every corner.
+   * - H4
+     - The loop benches were not rerun after the XMN3A change.
+     - A gap, not a fault
+     - XMN3A is back at the 4 um of the loop runs.
+     - integ1_loop and integ2_loop at every corner, and at the crossings.
+   * - H5
+     - The CMC dummies over-correct at ss and cold by 7 to 8 mV in the integrating phase. The
+       worst level found was 14.4 mV from VCM, at ss, -40 C and 1.32 V, mostly VCMO's lift.
+     - Costs margin, no row fails
+     - None.
+     - cm1_level at every corner. top_seq does not run at the crossings.
+   * - H6
+     - The sink drain voltages in the bias comment were those of the 4 um device.
+     - Cosmetic
+     - Corrected with the return to 4 um.
+     - None needed.

@@ -25,7 +25,7 @@ The configuration is crossings/biome_cascade_crossings.toml, and `make crossings
 
 ## Results
 
-The figures below come from `make crossings (at b028518, with XMN3A of bias at 3.6 um, since returned to 4 um)`, on the schematic. A blank cell was not run. The status is signoff's own, over the corners that ran.
+The figures below come from `make crossings`, on the schematic. A blank cell was not run. The status is signoff's own, over the corners that ran.
 
 | Row | Limit | Unit | ss_cold_hv | ss_cold_lv | ss_hot_lv | ff_hot_lv | ff_cold_hv | ss_cold_bcs | ff_hot_wcs | ss_hot_lv_capwcs | ff_hot_lv_capwcs | ss_cold_hv_resbcs | ff_cold_hv_resbcs | fs_cold_hv_resbcs | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -42,3 +42,5 @@ The figures below come from `make crossings (at b028518, with XMN3A of bias at 3
 | clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4293 | 0.5227 | 0.4886 | 0.4917 | 0.4542 | 0.4827 | 0.5249 | 0.4886 | 0.4917 | 0.3947 | 0.4143 | 0.3851 | met on the schematic |
 | integ1_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 6 | 5 | 6 | 5 | 6 | 6 | met on the schematic |
 | integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | met on the schematic |
+
+The run was made at 8429670, where XMN3A of bias was 3.6 um. It went back to 4 um afterwards (doc/design_notes.md), and the crossings were not rerun.
