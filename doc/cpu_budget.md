@@ -523,3 +523,30 @@ model (reltol 2e-3), and none held its figures. What is left to try: the model's
 records (10 to 17 s a run, 33 runs), the idle 0.5 us before clock 1 in integ1_settle and
 top_seq, and a reltol 1e-4 reference for integ1_gain's mismatch samples before anything else
 is cut there.
+
+## CI after the fourth round
+
+`bash .ci/run` on a clean clone of main with an empty HOME (commit 7f2fcbe, top_dc back at
+reltol 2e-3, the model's parameter deck with four hold clocks), on a machine with nothing
+else running, took 31.4 minutes of wall time and 182 CPU-minutes of user time. Both
+configurations ran, signoff/biome_cascade.toml to SIGNOFF OPEN (spec in 1,413 s, faults in
+214 s) and signoff/integ1.toml to SIGNOFF PASS. The run before it, at 876f0a0 with top_dc at
+3e-3, stopped top_dc at ss_cold (above) and took 37.5 minutes with other simulations on the
+machine.
+
+| Bench | Runs | Sum of wall times |
+|---|---|---|
+| top_dc | 3 | 3,302 s (CPU 991 s at tt, 1,031 s at ss_cold, 1,107 s at ff_hot, and 167 s in the post steps) |
+| model | 33 (3 corners, 30 samples) | 2,304 s |
+| integ1_gain | 13 | 1,222 s |
+| comp_resolve | 33 | 991 s |
+| top_seq | 3 | 797 s |
+| integ1_settle | 3 | 764 s |
+| integ2_stage | 3 | 430 s |
+| faults | 3 in this configuration | 815 s |
+
+The 182 CPU-minutes are 2 over the 180 of the budget, and a 2-core machine would need about
+91 of CI's 120 minutes. The model took 38 CPU-minutes against 49 in the run at 4740320, more
+than its shorter hold explains. That run shared the machine with nothing either, so we do not
+know what else moved. top_dc took 11% less CPU than at 4740320 with the same settings, on the
+new design.

@@ -48,7 +48,7 @@ The figures come from the runs below. Where two runs give the same figure, the l
 
 | Run | Made by | signoff's verdict |
 |---|---|---|
-| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 4740320) | OPEN |
+| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 7f2fcbe) | OPEN |
 
 Each figure comes from one of these:
 
@@ -62,46 +62,46 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 
 | Parameter | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|
-| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.85 | 55.39 | 55.3 | extracted | 1 | pass |
-| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.68 | 22.57 | 19.15 | extracted | 1 | pass |
-| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.376 | 2.047 | 1.064 | schematic | 1 | pass |
+| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.83 | 55.33 | 55.85 | extracted | 1 | pass |
+| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.79 | 22.75 | 19.95 | extracted | 1 | pass |
+| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.383 | 2.056 | 1.067 | schematic | 1 | pass |
 | First integrator OTA differential loop phase margin | integ1_pm_dm | >= 60 | deg | 76.43 | 71.56 | 75.99 | schematic | 1 | pass |
-| First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 81.37 | 84.4 | 81.76 | schematic | 1 | pass |
-| Second integrator OTA differential loop phase margin | integ2_pm_dm | >= 60 | deg | 85.25 | 86.4 | 84.47 | schematic | 1 | pass |
-| Second integrator OTA common-mode loop phase margin | integ2_pm_cm | >= 45 | deg | 76.4 | 80.89 | 77.01 | schematic | 1 | pass |
-| Half-scale DC input, combined-output mean error over 320 clocks after 64, typical | dc_mean_typical | <= 2 | %FSR | 0.3125 | n/a | n/a | extracted | 1 | pass |
-| Half-scale DC input, combined-output mean error over 320 clocks after 64 | dc_mean | <= 2 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
-| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.8349 | n/a | n/a | extracted | 1 | pass |
-| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
-| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.67 | 70.55 | 70.09 | model | 1 | pass |
+| First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 81.44 | 84.32 | 81.85 | schematic | 1 | pass |
+| Second integrator OTA differential loop phase margin | integ2_pm_dm | >= 60 | deg | 85.24 | 86.41 | 84.55 | schematic | 1 | pass |
+| Second integrator OTA common-mode loop phase margin | integ2_pm_cm | >= 45 | deg | 76.25 | 80.89 | 76.92 | schematic | 1 | pass |
+| Half-scale DC input, combined-output mean error over 320 clocks after 64, typical | dc_mean_typical | <= 2 | %FSR | 0 | n/a | n/a | extracted | 1 | pass |
+| Half-scale DC input, combined-output mean error over 320 clocks after 64 | dc_mean | <= 2 | %FSR | 0 | 0 | 0 | extracted | 1 | pass |
+| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.8359 | n/a | n/a | extracted | 1 | pass |
+| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | 0 | 0 | 0 | extracted | 1 | pass |
+| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.7 | 70.54 | 71.25 | model | 1 | pass |
 | Self-checking logic bench around the model, failed checks | logic_bench | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
 | Outputs unknown after reset in Icarus | logic_reset | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | logic_setup_slack | >= 0 | ns | 24.96 | n/a | n/a | routed | 1 | pass |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | logic_hold_slack | >= 0 | ns | 0.15 | n/a | n/a | routed | 1 | pass |
 | Detailed-route violations of the logic | logic_route | <= 0 | count | 0 | n/a | n/a | routed | 1 | pass |
-| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 50.69 | 50.51 | extracted | 1 | fail, pending |
-| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.7 | 300.6 | 300.7 | extracted | 1 | pass |
-| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.8 | 400.6 | 401.1 | extracted | 1 | pass |
-| Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6208 | 0.6205 | 0.6212 | schematic | 1 | pass |
-| Stage-2 charge gain of comp1's raw decision times Vref, nominally Cd2/Ci2 = 0.25 | integ2_cd2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2485 | 0.2482 | 0.2488 | schematic | 1 | pass |
-| Stage-2 charge gain of comp2's decision times Vref, nominally Cf2/Ci2 = 0.25 | integ2_cf2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2485 | 0.2483 | 0.2488 | schematic | 1 | pass |
-| Cs2/Cf2 from the charge gains, nominally 1/a1 = 2.5, the ratio that cancels E1 | integ2_input_ratio | >= 2.4625, <= 2.5375 | ratio | 2.498 | 2.499 | 2.497 | schematic | 1 | pass |
-| Second-stage OTA gain from the held error, lower of the figures over +/-0.06 V and +/-0.25 V of y2 | ota2_gain | >= 54 | dB | 55.7 | 55.09 | 56.3 | schematic | 1 | pass |
+| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 51.1 | 51.07 | extracted | 1 | fail, pending |
+| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.5 | 300.4 | 300.5 | extracted | 1 | pass |
+| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.6 | 400.5 | 400.9 | extracted | 1 | pass |
+| Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6209 | 0.6205 | 0.6217 | schematic | 1 | pass |
+| Stage-2 charge gain of comp1's raw decision times Vref, nominally Cd2/Ci2 = 0.25 | integ2_cd2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2482 | 0.2489 | schematic | 1 | pass |
+| Stage-2 charge gain of comp2's decision times Vref, nominally Cf2/Ci2 = 0.25 | integ2_cf2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2483 | 0.2489 | schematic | 1 | pass |
+| Cs2/Cf2 from the charge gains, nominally 1/a1 = 2.5, the ratio that cancels E1 | integ2_input_ratio | >= 2.4625, <= 2.5375 | ratio | 2.498 | 2.499 | 2.498 | schematic | 1 | pass |
+| Second-stage OTA gain from the held error, lower of the figures over +/-0.06 V and +/-0.25 V of y2 | ota2_gain | >= 54 | dB | 55.8 | 55.1 | 56.37 | schematic | 1 | pass |
 | Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 6 | 5 | 5 | schematic | 1 | pass |
-| Last clock from power-up whose end finds an OTA2 output common mode more than 2 mV from its settled value, in either network | integ2_cmfb_settle | <= 8 | clock | 6 | 5 | 6 | schematic | 1 | pass |
+| Last clock from power-up whose end finds an OTA2 output common mode more than 2 mV from its settled value, in either network | integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | schematic | 1 | pass |
 | Comparator decisions that disagree with sign(y) where abs(y) > 5 mV, over 48 clocks of a slow ramp | decisions | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.384 | 1.413 | 1.302 | extracted | 1 | pass |
-| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9974 | 0.9975 | 0.9965 | extracted | 1 | pass |
+| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.333 | 1.456 | 1.184 | extracted | 1 | pass |
+| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9973 | 0.9975 | 0.9962 | extracted | 1 | pass |
 | DOUT words that differ from (v1[n] + v2[n] - v2[n-1] + 3)/2 at the combiner's latency, over clocks 18 to 56 with TEST low | combined_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
 | TEST-mode DOUT words that differ from {V1, V2} of the same clock at the combined words' latency, over clocks 57 to 64 | test_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.6027 | 0.8751 | 1.448 | extracted | 1 | pass |
-| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7452 | 0.6383 | 1.559 | extracted | 1 | pass |
-| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 13.64 | 1.026 | 25.64 | extracted | 1 | fail, pending |
-| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 11.73 | 7.65 | 26.82 | extracted | 1 | fail, pending |
-| Shortest non-overlap gap between P1 and P2 | clock_gap | >= 0.8 | ns | 1.225 | 1.588 | 1.031 | schematic | 1 | pass |
-| Longest non-overlap gap between P1 and P2 | clock_gap_max | <= 2 | ns | 1.225 | 1.589 | 1.031 | schematic | 1 | pass |
-| P1D falls after P1 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4959 | 0.6247 | 0.4253 | schematic | 1 | pass |
-| P2D falls after P2 | clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4961 | 0.6244 | 0.4251 | schematic | 1 | pass |
+| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.5624 | 0.9703 | 2.013 | extracted | 1 | pass |
+| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7149 | 0.6228 | 1.063 | extracted | 1 | pass |
+| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 6.392 | 6.446 | 12.7 | extracted | 1 | pass |
+| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 2.486 | 8.998 | 3.345 | extracted | 1 | pass |
+| Shortest non-overlap gap between P1 and P2 | clock_gap | >= 0.8 | ns | 1.162 | 1.587 | 1.024 | schematic | 1 | pass |
+| Longest non-overlap gap between P1 and P2 | clock_gap_max | <= 2 | ns | 1.163 | 1.587 | 1.024 | schematic | 1 | pass |
+| P1D falls after P1 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4525 | 0.5624 | 0.4403 | schematic | 1 | pass |
+| P2D falls after P2 | clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4531 | 0.5624 | 0.4397 | schematic | 1 | pass |
 
 ota1_gain_hot_low_supply is run at 85 C, 1.08 V in place of its corners' own settings.
 
@@ -111,8 +111,8 @@ The stretch rows are printed and gate nothing.
 
 | Parameter | Row | Limit | Unit | Corner | Figure | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.65 | model | 1 | not in report |
-| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -126.7 | model | 1 | not in report |
+| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.07 | model | 1 | not in report |
+| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -107.9 | model | 1 | not in report |
 
 ## Mismatch
 
@@ -120,9 +120,9 @@ Each mismatch row is run with fixed seeds, and every sample must meet the row.
 
 | Parameter | Row | Corner | Samples | Limit | Unit | Least | Greatest | Met | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.33 | 71.65 | 30 of 30 | model | 1 | pass |
-| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.67 | 56.26 | 6 of 8 | extracted | 1 | fail, pending |
-| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.004 | 2.173 | 30 of 30 | schematic | 1 | pass |
+| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.16 | 71.73 | 30 of 30 | model | 1 | pass |
+| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.64 | 56.7 | 3 of 8 | extracted | 1 | fail, pending |
+| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.026 | 2.247 | 30 of 30 | schematic | 1 | pass |
 
 ## Corner crossings
 
@@ -148,12 +148,9 @@ The items below are not met yet and stand in [signoff/pending](../signoff/pendin
 
 | Item | Reason |
 |---|---|
-| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 50.5 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (50.69 and 50.51 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
-| biome_cascade:spec:ota1_gain_mismatch | 2 of 8 fixed-seed samples at ss_cold miss, 53.67 and 54.52 dB against 55 (over +/-0.1 V, where the sample's OTA1 offset moves y1 off centre), with integ1 extracted and its fingers merged; the nominal ss_cold gain of 55.39 dB leaves OTA1 0.4 dB for mismatch (doc/failures/ota-hot-headroom.md on the headroom that limits it). The model's 30 samples at ss_cold, whose own gain figures reach down to 54.8 dB, all give 70.3 dB or more |
-| biome_cascade:spec:cm1_level | integ1's settled output common mode is 25.6 mV above VCM at ff_hot, against 20 (1.0 and 13.6 mV at ss_cold and tt): VCMO puts 16 mV of it there by design to keep ota1_gain met at ff_hot over +/-0.3 V, and the rest is the CMFB's own offset (doc/failures/cmfb-startup.md) |
-| biome_cascade:spec:cm2_level | integ2's settled output common mode is 26.8 mV above VCM at ff_hot, against 20 (7.7 and 11.7 mV at ss_cold and tt), for the same reason as cm1_level (doc/failures/cmfb-startup.md) |
-| clkgen_margins | every block bench meets its rows at the nine crossings (doc/crossings.md, make crossings, schematic), but clkgen's margins there stay thin: gap 0.819 ns against at least 0.8 at ff, -40 C, 1.32 V and 1.887 ns against at most 2 at ss, 85 C, 1.08 V, P1D lag 0.333 ns against at least 0.3 and 0.760 ns against at most 0.8. The gate delays that set both spread by 2.3 to 1 over the crossings, against windows of 2.5 and 2.67 to 1, and both sit within 2% of the windows' geometric centres, so retuning only moves the margin from one end to the other; a wider margin needs a delay with less spread over process, supply and temperature |
-| ci_budget | bash .ci/run on a clean clone took 37.7 minutes on 8 cores, within the 45, and 213 CPU-minutes against 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 107 minutes of CI's 120. The model's 33 runs take 49 CPU-minutes, top_dc 63 (1,155 CPU-seconds at ss_cold against its own 1,200), integ1_gain 23, top_seq 16 and comp_resolve 17, and no further cut was found that keeps their figures |
+| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 51 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (51.10 and 51.07 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
+| biome_cascade:spec:ota1_gain_mismatch | 5 of 8 fixed-seed samples at ss_cold miss, 53.64, 54.35, 54.78, 54.80 and 54.93 dB against 55 (the gain over +/-0.1 V follows the sample's OTA1 offset, which walks y1 off centre), with integ1 extracted; the nominal ss_cold gain of 55.33 dB leaves OTA1 0.3 dB for mismatch, and no design change aimed at this row has been made yet (doc/failures/ota1-gain-mismatch.md). The model's 30 samples at ss_cold all give 70.0 dB or more |
+| ci_budget | bash .ci/run on a clean clone took 31.4 minutes on 8 cores, within the 45, and 182 CPU-minutes against 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 91 minutes of CI's 120. top_dc takes 55 CPU-minutes with its post steps (1,031 CPU-seconds at ss_cold against its own 1,200), the model's 33 runs 38, integ1_gain 20 and comp_resolve 17, after four rounds of cuts recorded in doc/cpu_budget.md (the solver settings of top_dc and top_seq; the merged-finger netlist with integ1_gain's tolerance and integ1_settle's hold; top_seq's tolerance and comp_resolve's step; the model's hold), each kept only where its figures held; top_dc at reltol 3e-3 stopped at ss_cold in CI and was undone |
 
 ## Figures not measured
 
