@@ -546,7 +546,7 @@ machine.
 | faults | 3 in this configuration | 815 s |
 
 The 182 CPU-minutes are 2 over the 180 of the budget, and a 2-core machine would need about
-91 of CI's 120 minutes. The model took 38 CPU-minutes against 49 in the run at 4740320, more
-than its shorter hold explains. That run shared the machine with nothing either, so we do not
-know what else moved. top_dc took 11% less CPU than at 4740320 with the same settings, on the
+91 of CI's 120 minutes. The model took 38 CPU-minutes against 49 in the run at 4740320, 11 less,
+where its shorter hold accounts for about 5. Both runs had the machine to themselves, and we
+have not found what else moved. top_dc took 11% less CPU than at 4740320 with the same settings, on the
 new design.
