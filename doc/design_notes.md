@@ -204,7 +204,10 @@ The lag now spreads 1.31 to 1 over the 12 corners, and the supply at ss and -40 
 most (0.429 ns at 1.32 V, 0.523 ns at 1.08 V). The gap also holds the other phase's NOR,
 its an and bn inverters and its driver, which nothing compensates, and spreads 1.55 to 1.
 The geometric means of the extremes, 0.491 ns for the lag and 1.275 ns for the gap, lie
-within 1.2% of the windows' geometric centres (0.49 and 1.26 ns).
+within 1.2% of the windows' geometric centres (0.49 and 1.26 ns). The review of the change (doc/design_review.rst, G2)
+found the extremes outside those corners, at 1.32 V, -40 C and res_bcs: a lag of 0.386 ns at
+fs and a gap of 0.960 ns at ff, which make the spreads 1.46 and 1.65 to 1 and put the centres
+5% and 2% low. Those corners are now crossings (doc/crossings.md).
 
 The supply current is 27.2 uA at tt, against 22.3 uA with the inverter chains, and the
 slowest edge at every corner is faster than before (0.158 ns at worst, against 0.201 ns).
