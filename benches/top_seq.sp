@@ -41,6 +41,8 @@ set wr_singlescale
 set wr_vecnames
 save v(INP) v(INN) v(XCORE.Y1P) v(XCORE.Y1N) v(XCORE.Y2P) v(XCORE.Y2N) v(V1) v(V2)
 + v(DOUT1) v(DOUT0) v(RST_N) v(TEST)
++ v(XCORE.XI1.GP) v(XCORE.XI1.GN) v(XCORE.XI2.GP) v(XCORE.XI2.GN)
++ v(XCORE.P1D) v(XCORE.P2D) v(XCORE.DP1) v(XCORE.DN1) v(XCORE.DP2) v(XCORE.DN2)
 let tstop = tfirst + ncycles*tperiod
 tran 0.5n $&tstop 0 0.5n
 let inp = v(INP)
@@ -55,7 +57,22 @@ let dout1 = v(DOUT1)
 let dout0 = v(DOUT0)
 let rst_n = v(RST_N)
 let test = v(TEST)
+
+* VIRTUAL GROUNDS AND RAW DECISIONS
+* Each integrator's common modes are judged against their settled levels at every time point
+* of the judged clocks, and each comparator's delay from its clock to DP or DN.
+let g1p = v(XCORE.XI1.GP)
+let g1n = v(XCORE.XI1.GN)
+let g2p = v(XCORE.XI2.GP)
+let g2n = v(XCORE.XI2.GN)
+let p1d = v(XCORE.P1D)
+let p2d = v(XCORE.P2D)
+let dp1 = v(XCORE.DP1)
+let dn1 = v(XCORE.DN1)
+let dp2 = v(XCORE.DP2)
+let dn2 = v(XCORE.DN2)
 wrdata top_seq.dat inp inn y1p y1n y2p y2n v1 v2 dout1 dout0 rst_n test
++ g1p g1n g2p g2n p1d p2d dp1 dn1 dp2 dn2
 
 * TIME POINTS, ITERATIONS AND CPU
 rusage all

@@ -24,6 +24,8 @@ SETTLED_CLOCKS = 16
 PHASE_END = 1e-9  # sampled this long before the edge that ends the phase
 
 COLUMNS = ("inp", "inn", "y1p", "y1n", "y2p", "y2n", "v1", "v2", "dout1", "dout0", "test")
+# Virtual grounds, comparator clocks and raw decisions, for the figures read at every instant
+INSTANT_COLUMNS = ("g1p", "g1n", "g2p", "g2n", "p1d", "p2d", "dp1", "dn1", "dp2", "dn2")
 
 
 def sign(values):
@@ -130,14 +132,80 @@ def common_mode(record, t0, period, vcm, last, first=STARTUP_CLOCKS, settled=SET
     check_clock_span(record, t0, period, first, last, start[0], start[-1] + period)
     figures = {}
     for stage in (1, 2):
+        level = 0.5 * (record.column(f"y{stage}p") + record.column(f"y{stage}n"))
+        finals = settled_phase_levels(record, level, t0, period, last, settled)
         drift = distance = 0.0
-        for end in (start + 0.5 * period - PHASE_END, start + period - PHASE_END):
-            level = 0.5 * (record.value_at(f"y{stage}p", end) + record.value_at(f"y{stage}n", end))
-            final = float(np.mean(level[-settled:]))
-            drift = max(drift, float(np.max(np.abs(level - final))))
+        for end, final in zip((start + 0.5 * period - PHASE_END, start + period - PHASE_END), finals):
+            drift = max(drift, float(np.max(np.abs(np.interp(end, record.time, level) - final))))
             distance = max(distance, abs(final - vcm))
         figures[f"cm{stage}_settle_mv"] = drift * 1e3
         figures[f"cm{stage}_vcm_mv"] = distance * 1e3
+    return figures
+
+
+# COMMON MODE AT EVERY INSTANT
+# Each output and virtual-ground common mode is compared, at every time point of the judged
+# clocks, with its settled level in the same phase: the mean of that phase's end over the last
+# SETTLED_CLOCKS judged clocks. A time point belongs to p1 in the first half of its clock.
+def settled_phase_levels(record, level, t0, period, last, settled=SETTLED_CLOCKS):
+    clocks = np.arange(last - settled + 1, last + 1)
+    start = t0 + (clocks - 1) * period
+    return tuple(
+        float(np.mean(np.interp(end, record.time, level)))
+        for end in (start + 0.5 * period - PHASE_END, start + period - PHASE_END)
+    )
+
+
+def common_mode_excursions(record, t0, period, first, last, settled=SETTLED_CLOCKS):
+    if last - first + 1 < settled:
+        raise RecordError(f"clocks {first} to {last} are too few to find a settled common mode")
+    begin = t0 + (first - 1) * period
+    end = t0 + last * period
+    check_clock_span(record, t0, period, first, last, begin, end)
+    inside = (record.time >= begin) & (record.time <= end)
+    in_p1 = np.mod(record.time[inside] - t0, period) < 0.5 * period
+    figures = {}
+    for stage in (1, 2):
+        for kind, node in (("out", "y"), ("vg", "g")):
+            level = 0.5 * (record.column(f"{node}{stage}p") + record.column(f"{node}{stage}n"))
+            settled_p1, settled_p2 = settled_phase_levels(record, level, t0, period, last, settled)
+            reference = np.where(in_p1, settled_p1, settled_p2)
+            figures[f"cm{stage}_{kind}_excursion_mv"] = float(np.max(np.abs(level[inside] - reference))) * 1e3
+    return figures
+
+
+# RAW DECISION DELAY
+# From the comparator clock's rise to the first rise of DP or DN, both at half the supply, in
+# every judged clock: comp1 on P1D in the first half of the clock, comp2 on P2D in the second.
+def rising_crossing(record, name, level, begin, end):
+    """First time in [begin, end] at which the column rises through level, or None."""
+    values = record.column(name)
+    time = record.time
+    crossing = np.nonzero((values[:-1] < level) & (values[1:] >= level) & (time[1:] >= begin) & (time[:-1] <= end))[0]
+    for index in crossing:
+        moment = time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+        if begin <= moment <= end:
+            return float(moment)
+    return None
+
+
+def decision_delays(record, t0, period, vdd, first, last):
+    half = 0.5 * vdd
+    figures = {}
+    for stage, clock, offset in ((1, "p1d", 0.0), (2, "p2d", 0.5)):
+        worst = 0.0
+        for number in range(first, last + 1):
+            begin = t0 + (number - 1 + offset) * period
+            end = begin + 0.5 * period
+            edge = rising_crossing(record, clock, half, begin, end)
+            if edge is None:
+                raise RecordError(f"{record.path}: {clock.upper()} does not rise in clock {number}")
+            decisions = [rising_crossing(record, f"{side}{stage}", half, edge, end) for side in ("dp", "dn")]
+            decisions = [moment for moment in decisions if moment is not None]
+            if not decisions:
+                raise RecordError(f"{record.path}: comp{stage} makes no raw decision in clock {number}")
+            worst = max(worst, min(decisions) - edge)
+        figures[f"decide{stage}_ns"] = worst * 1e9
     return figures
 
 
@@ -190,6 +258,8 @@ def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DEC
     figures["dout_errors"] = dout_errors(samples)
     figures["test_word_errors"] = raw_word_errors(samples)
     figures.update(common_mode(record, t0, period, vcm, last))
+    figures.update(common_mode_excursions(record, t0, period, first, last))
+    figures.update(decision_delays(record, t0, period, vdd, first, last))
     return figures
 
 
@@ -198,7 +268,7 @@ def main(argv=None):
         prog="python3 -m measure.topseq",
         description="Decisions, stage-2 charge steps, combined and TEST-mode words from a top_seq record.",
     )
-    parser.add_argument("file", help="wrdata record with time, " + ", ".join(COLUMNS))
+    parser.add_argument("file", help="wrdata record with time, " + ", ".join(COLUMNS + INSTANT_COLUMNS))
     parser.add_argument("--t0", type=float, required=True, help="first rising CLK edge after RST_N release, s")
     parser.add_argument("--vdd", type=float, required=True, help="supply voltage, V")
     parser.add_argument("--vcm", type=float, required=True, help="common-mode reference, V")

@@ -16,6 +16,11 @@ VREF = 0.5
 EDGE = 100e-12
 CLOCKS = 48
 TEST_FIRST = 41  # the last 8 clocks give raw words, as in the bench
+VG1 = 0.50  # virtual-ground levels
+VG2 = 0.47
+CLOCK_LAG = 2.4e-9  # P1D and P2D after their CLK edges
+DECIDE1 = 0.6e-9
+DECIDE2 = 0.8e-9
 
 
 def sign(value):
@@ -65,13 +70,25 @@ def logic(bits, change):
     return points
 
 
+def pulses(times, width):
+    """Logic pulses of the given width starting at the given times."""
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time, 0.0), (time + EDGE, VDD), (time + width, VDD), (time + width + EDGE, 0.0)]
+    return points
+
+
 def write_record(
-    path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0, cm1=(), cm2=(),
+    path, sequence, stop_clock=CLOCKS + 1, swap_y2=False, dout_delay=0, cm1=(), cm2=(), vg1=(), vg2=(),
+    decide=(DECIDE1, DECIDE2), late=None, silent=None,
     test_first=TEST_FIRST, raw_first="test", raw_delay=0, swap_raw=False, wrong_words=(),
 ):
     """Write the record that the transistor run would give for the sequence, in wrdata form.
 
-    cm1 and cm2 are (time, volts) points of each output common mode's distance from VCM.
+    cm1 and cm2 are (time, volts) points of each output common mode's distance from VCM, and
+    vg1 and vg2 those of each virtual-ground common mode from its own level. Each comparator's
+    raw decision follows its clock by decide[stage - 1]; late = (stage, clock, seconds) delays
+    one decision further, and silent = (stage, clock) leaves one out.
     TEST is high for the words of clocks test_first on (None: never), and the words are raw bits
     from clock raw_first on, which follows TEST unless given. The words of the clocks in
     wrong_words have DOUT0 inverted.
@@ -101,6 +118,20 @@ def write_record(
     def side(points, polarity):
         return [(time, VCM + polarity * value / 2) for time, value in points]
 
+    # COMPARATOR CLOCKS AND RAW DECISIONS
+    clock_edges = {1: [start(n) + CLOCK_LAG for n in range(count)],
+                   2: [start(n) + PERIOD / 2 + CLOCK_LAG for n in range(count)]}
+    raw = {}
+    for stage, bits in ((1, sequence["v1"]), (2, sequence["v2"])):
+        moments = {"dp": [], "dn": []}
+        for n, edge in enumerate(clock_edges[stage]):
+            if silent == (stage, n):
+                continue
+            delay = decide[stage - 1] + (late[2] if late and late[:2] == (stage, n) else 0.0)
+            moments["dp" if bits[n] > 0 else "dn"].append(edge + delay)
+        for name, times in moments.items():
+            raw[f"{name}{stage}"] = pulses(times, PERIOD / 2 - decide[stage - 1] - 1e-9)
+
     signals = {
         "rst_n": [(0.0, 0.0), (T0 - 25e-9, 0.0), (T0 - 25e-9 + EDGE, VDD)],
         "inp": [(time, VCM + value * VREF / 2) for time, value in u_wave],
@@ -114,8 +145,15 @@ def write_record(
         "dout1": logic(words >> 1, lambda n: start(n + 1) + 300e-12),
         "dout0": logic(words & 1, lambda n: start(n + 1) + 300e-12),
         "test": logic(test, lambda n: start(n + 1) - 20e-9),
+        "g1p": [(0.0, VG1)],
+        "g1n": [(0.0, VG1)],
+        "g2p": [(0.0, VG2)],
+        "g2n": [(0.0, VG2)],
+        "p1d": pulses(clock_edges[1], PERIOD / 2 - 1e-9),
+        "p2d": pulses(clock_edges[2], PERIOD / 2 - 1e-9),
+        **raw,
     }
-    common = {"y1p": cm1, "y1n": cm1, "y2p": cm2, "y2n": cm2}
+    common = {"y1p": cm1, "y1n": cm1, "y2p": cm2, "y2n": cm2, "g1p": vg1, "g1n": vg1, "g2p": vg2, "g2n": vg2}
     times = {0.0, stop}
     for points in list(signals.values()) + list(common.values()):
         times.update(time for time, _ in points if 0 <= time <= stop)
@@ -366,6 +404,64 @@ def test_common_mode_settled_per_phase_end(tmp_path):
     assert figures["cm1_vcm_mv"] == pytest.approx(6, rel=1e-6)
 
 
+# COMMON MODE AT EVERY INSTANT
+# Bumps in the middle of a phase, which the phase-end figures never see.
+
+
+def test_excursions_known_answer(tmp_path):
+    middle = start(20) + 10e-9
+    cm1 = level(0.0, (middle, -37e-3), (start(30) + 40e-9, 21e-3))
+    vg2 = level(0.0, (start(25) + PERIOD / 2 + 5e-9, 12e-3))
+    figures = measure(tmp_path, mash(), cm1=cm1, vg2=vg2)
+    assert figures["cm1_out_excursion_mv"] == pytest.approx(37, rel=1e-6)
+    assert figures["cm2_vg_excursion_mv"] == pytest.approx(12, rel=1e-6)
+    assert figures["cm1_vg_excursion_mv"] < 1e-6 and figures["cm2_out_excursion_mv"] < 1e-6
+    assert figures["cm1_settle_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, 8e-3), (8e-3, 30e-3)])
+def test_excursions_worst_of_two(tmp_path, first, second):
+    vg1 = level(0.0, (start(12) + 8e-9, first), (start(40) + 45e-9, -second))
+    assert measure(tmp_path, mash(), vg1=vg1)["cm1_vg_excursion_mv"] == pytest.approx(30, rel=1e-6)
+
+
+def test_excursions_from_each_phase_level(tmp_path):
+    # p2 sits 6 mV above p1, which is its settled level; only the time point on each phase edge,
+    # half way up the 0.1 ns step, is off its level, by 3 mV
+    steps = [(0.0, 0.0)]
+    for clock in range(0, CLOCKS + 2):
+        steps += [(start(clock) + PERIOD / 2 - 0.05e-9, 0.0), (start(clock) + PERIOD / 2 + 0.05e-9, 6e-3),
+                  (start(clock + 1) - 0.05e-9, 6e-3), (start(clock + 1) + 0.05e-9, 0.0)]
+    figures = measure(tmp_path, mash(), cm2=steps)
+    assert figures["cm2_out_excursion_mv"] == pytest.approx(3, rel=1e-3)
+    assert figures["cm2_vcm_mv"] == pytest.approx(6, rel=1e-6)
+
+
+def test_excursion_outside_judged_clocks_ignored(tmp_path):
+    cm1 = level(0.0, (start(5) + 10e-9, 80e-3))
+    path = write_record(tmp_path / "seq.dat", mash(), cm1=cm1)
+    figures = topseq.measure(path, T0, VDD, VCM, first=8, last=CLOCKS)
+    assert figures["cm1_out_excursion_mv"] < 1e-6
+
+
+# RAW DECISION DELAY
+
+
+def test_decision_delays_known_answer(tmp_path):
+    figures = measure(tmp_path, mash())
+    assert figures["decide1_ns"] == pytest.approx(DECIDE1 * 1e9, rel=1e-6)
+    assert figures["decide2_ns"] == pytest.approx(DECIDE2 * 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("stage, clock", [(1, 15), (2, 31)])
+def test_decision_delay_worst_clock(tmp_path, stage, clock):
+    figures = measure(tmp_path, mash(), late=(stage, clock, 0.9e-9))
+    expected = (DECIDE1, DECIDE2)[stage - 1] + 0.9e-9
+    assert figures[f"decide{stage}_ns"] == pytest.approx(expected * 1e9, rel=1e-6)
+    other = 3 - stage
+    assert figures[f"decide{other}_ns"] == pytest.approx((DECIDE1, DECIDE2)[other - 1] * 1e9, rel=1e-6)
+
+
 def test_cli_prints_figures(tmp_path):
     path = write_record(tmp_path / "seq.dat", mash())
     result = run_cli(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
@@ -374,6 +470,8 @@ def test_cli_prints_figures(tmp_path):
     assert set(lines) == {
         "decision_errors", "stage2_error_pct", "a1_fit", "stage2_gain", "cd2_ratio", "stage2_offset_mv",
         "dout_errors", "test_word_errors", "cm1_settle_mv", "cm1_vcm_mv", "cm2_settle_mv", "cm2_vcm_mv",
+        "cm1_out_excursion_mv", "cm1_vg_excursion_mv", "cm2_out_excursion_mv", "cm2_vg_excursion_mv",
+        "decide1_ns", "decide2_ns",
     }
     assert float(lines["stage2_gain"]) == pytest.approx(1.0, rel=1e-5)
 
@@ -396,11 +494,24 @@ def test_missing_column(tmp_path):
     assert "y2n" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
 
 
-def test_missing_test_column(tmp_path):
-    path = write_record(tmp_path / "seq.dat", mash())
+def drop_column(path, name):
     lines = [line.split() for line in path.read_text().splitlines()]
-    path.write_text("\n".join(" ".join(fields[:-1]) for fields in lines) + "\n")
-    assert "'test'" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+    index = lines[0].index(f"v({name})")
+    path.write_text("\n".join(" ".join(fields[:index] + fields[index + 1 :]) for fields in lines) + "\n")
+
+
+@pytest.mark.parametrize("name", ["test", "g2n", "p1d", "dn2"])
+def test_missing_later_column(tmp_path, name):
+    path = write_record(tmp_path / "seq.dat", mash())
+    drop_column(path, name)
+    assert f"'{name}'" in assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+
+
+@pytest.mark.parametrize("silent", [(1, 20), (2, 33)])
+def test_missing_raw_decision_fails(tmp_path, silent):
+    path = write_record(tmp_path / "seq.dat", mash(), silent=silent)
+    message = assert_cli_fails(path, "--t0", T0, "--vdd", VDD, "--vcm", VCM)
+    assert f"comp{silent[0]} makes no raw decision in clock {silent[1]}" in message
 
 
 def test_garbled_line():
