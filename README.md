@@ -192,5 +192,4 @@ of the pair (v1[n], v2[n]) is registered at the rising edge that ends period n.
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review table, simulation budget, design notes and the logic note |
-| solver/ | copies of top_dc and top_seq that compare solver settings (doc/cpu_budget.md) |
 | crossings/ | the block benches at the corner crossings, run by `make crossings` outside CI (doc/crossings.md) |

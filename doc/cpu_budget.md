@@ -24,7 +24,8 @@ top_dc ran at reltol 2e-3 until the fourth round, and top_seq kept the project's
 The reference is the [spice] options of signoff/biome_cascade.toml alone (gear, reltol
 1e-4), where ngspice forces trtol to 1. The decks are copies of benches/top_dc.sp cut to 64
 clocks, which also record v1 and v2 (solver/top_dc64_*.sp, configured in
-solver/solver.toml). Every figure is from the schematic. Each run was made by
+solver/solver.toml). These copies and their comparison script have since left the tree and
+can still be read at commit 2f95051. Every figure is from the schematic. Each run was made by
 
 ```
 signoff sim solver/solver.toml BENCH --corner CORNER -j 1 --out build/solver/BENCH_CORNER
@@ -96,7 +97,7 @@ budget at ss_cold.
 top_seq judges every stage-2 step against its charge equation within 2% of Cf2 Vref/Ci2,
 so it keeps reltol at 1e-4 and takes only xtrtol. The runs were made by
 `signoff sim signoff/biome_cascade.toml top_seq --corner CORNER -j 1`, and at ss_cold also
-with a copy of the deck without xtrtol (solver/top_seq_default.sp, by
+with a copy of the deck without xtrtol (solver/top_seq_default.sp at commit 2f95051, by
 `signoff sim solver/solver.toml top_seq_default --corner ss_cold -j 1`). A run covers 82
 clocks (the ramp and 66 clocks).
 
