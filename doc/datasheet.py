@@ -36,6 +36,8 @@ PLOTS = (
     ("model_spectrum_tt.png", "Output spectrum of the model at -6 dBFS"),
     ("model_sndr_level.png", "SNDR of the model against input level"),
     ("model_sndr_ratio.png", "SNDR of the model against the stage-2 charge ratios"),
+    ("integ1_layout.png", "integ1 as drawn"),
+    ("top_seq_tt.png", "Integrator outputs over a slow input ramp at tt"),
 )
 
 DESCRIPTION = """\
@@ -461,7 +463,7 @@ def _volts(value):
 
 
 def plot_caption(path):
-    """The caption that doc/model_plots.py stored in the PNG."""
+    """The caption that the script which drew the PNG stored in it."""
     from PIL import Image
 
     with Image.open(path) as image:
@@ -573,7 +575,7 @@ def plots_section(plot_folder, figures):
             lines += [f"![{alt}]({name})", "", caption, ""]
         else:
             lines += [f"{alt}: doc/{name} is not drawn, or carries no caption.", ""]
-            figures.problems.append(f"doc/{name} is missing or has no caption from doc/model_plots.py")
+            figures.problems.append(f"doc/{name} is missing or has no caption from the script that draws it")
     return lines
 
 

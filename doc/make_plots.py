@@ -39,7 +39,10 @@ def top_seq_plot(runs, corner, out, netlist, run):
         fontsize=8,
     )
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    caption = (f"Differential outputs of both integrators in top_seq at {corner}, {netlist}, over the slow input "
+               f"ramp, with the judged clocks 17 to 64 shaded and TEST high for the last eight. Run: {run}. "
+               "Drawn by doc/make_plots.py.")
+    figure.savefig(out, dpi=100, metadata={"Title": "Integrator outputs over a slow input ramp", "Description": caption})
     plt.close(figure)
 
 

@@ -1,3 +1,6 @@
+import struct
+import zlib
+
 import klayout.db as db
 import klayout.lay as lay
 
@@ -28,4 +31,19 @@ box = layout.top_cell().dbbox().enlarged(2, 2)
 height = int(WIDTH * box.height() / box.width())
 view.zoom_box(box)
 view.save_image(PNG, WIDTH, height)
+
+
+# CAPTION
+# save_image takes no caption, so the one that the datasheet reads goes in as a text chunk after IHDR.
+def add_caption(path, text):
+    data = open(path, "rb").read()
+    body = b"Description\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    end_of_header = 8 + 4 + 4 + 13 + 4
+    open(path, "wb").write(data[:end_of_header] + chunk + data[end_of_header:])
+
+
+name = layout.top_cell().name
+add_caption(PNG, f"{name} as drawn by layout/{name}.py, from {GDS}: active, poly, Metal1 to Metal5, TopMetal1, "
+                 f"MIM and n-well, with the pin labels. Drawn by layout/plot_layout.py.")
 print(f"wrote {PNG} ({WIDTH} x {height})")

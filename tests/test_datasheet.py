@@ -197,6 +197,23 @@ def test_plot_caption_from_png(tmp_path):
     assert "doc/model_sndr_level.png is not drawn" in plots
 
 
+@pytest.mark.parametrize("name", ["integ1_layout.png", "top_seq_tt.png"])
+def test_layout_and_waveform_plots(tmp_path, name):
+    from PIL import Image
+    from PIL.PngImagePlugin import PngInfo
+
+    info = PngInfo()
+    info.add_text("Description", f"Caption of {name}.")
+    Image.new("L", (4, 4)).save(tmp_path / name, pnginfo=info)
+    Image.new("L", (4, 4)).save(tmp_path / "model_spectrum_tt.png")
+    _, text = write(tmp_path, (CASES / "known", "signoff run demo"))
+    plots = section(text, "Plots")
+    assert f"]({name})\n\nCaption of {name}." in plots
+    assert "doc/model_spectrum_tt.png is not drawn, or carries no caption" in plots
+    other = ({"integ1_layout.png", "top_seq_tt.png"} - {name}).pop()
+    assert f"doc/{other} is not drawn" in plots
+
+
 # PROJECT CONFIGURATION
 def test_every_row_of_the_project(tmp_path):
     out = tmp_path / "datasheet.md"
