@@ -10,17 +10,33 @@ ss_cold --samples 8 -j 3`, with integ1 extracted.
 | CMFB dummies, shield and OTA2 at VCM | 55.33 | 54.94, 53.92, 55.21, 56.11, 54.81, 55.27, 55.36, 55.22 | 3 |
 | XMN3A at 3.6 um, since undone | 55.40 | 55.01, 53.99, 55.28, 56.18, 54.88, 55.32, 55.45, 55.27 | 2 |
 
-Cause: the gain over +/-0.1 V follows the sample's input offset. In the second run it rose
-from 53.92 dB at -1.22 mV (sample 2) and 54.81 dB at -0.61 mV (sample 5) to 56.96 dB at
-+1.09 mV (sample 4), with the other samples, within 0.7 mV of zero, at 55.17 to 55.88 dB.
-The 14 clocks of the bench's hold walk y1 off centre by a1 times the offset each clock, so
-the held levels sit on one side of the swing, where the sample's gain is lower or higher.
-Sample 1 misses over +/-0.3 V (54.94 dB). With 0.3 to 0.4 dB of nominal margin, an offset
-of half a millivolt of the wrong sign is enough to miss. The narrower XMN3A, since undone, raised
-every sample by 0.05 to 0.09 dB, which brought sample 1 back over the row (55.01 dB) and
-left samples 2 and 5 under it. The clock generator's RC delays changed the devices that the
-fixed seeds draw for, so the samples of later runs differ from these (the README's results
-section has the run of the design as committed).
+The cause first given here was that the gain over +/-0.1 V follows the sample's input offset,
+which walks y1 off centre during the bench's hold. It does not hold. The design as committed
+at 2f95051 was run again with `signoff sim signoff/biome_cascade.toml integ1_gain --corner
+ss_cold --samples 8 -j 2` (integ1 extracted), with the figures of the clean-clone CI run to
+the digits printed:
 
-Fix: none yet. No change was aimed at this row. A larger nominal gain at ss_cold, or a gain
-that varies less across the middle of the swing, would serve it.
+| Sample | Offset (mV) | Gain over +/-0.1 V (dB) | Gain over +/-0.3 V (dB) | gain_db |
+|---|---|---|---|---|
+| nominal | +0.02 | 55.33 | 55.68 | 55.33 |
+| 1 | -0.97 | 56.70 | 56.85 | 56.70 |
+| 2 | +0.72 | 55.40 | 55.32 | 55.32 |
+| 3 | +0.76 | 56.54 | 54.35 | 54.35 |
+| 4 | -0.26 | 53.64 | 55.06 | 53.64 |
+| 5 | +0.42 | 55.62 | 55.55 | 55.55 |
+| 6 | -0.51 | 54.93 | 55.27 | 54.93 |
+| 7 | -0.05 | 54.80 | 54.78 | 54.78 |
+| 8 | +1.05 | 55.38 | 54.80 | 54.80 |
+
+The largest offset of either sign gives the highest gain (sample 1) or a middling one
+(sample 8), and the lowest gain comes with an offset of a quarter of a millivolt (sample 4).
+A rerun of the nominal case and samples 1 to 4 at reltol 1e-4, recorded with finding G3 of the
+design review, gave the same gains within 0.01 dB, so the spread is not the solver's. What the figures do show is that each sample's gain changes with the part of the
+swing it is read over, by up to 2.2 dB and in either direction (samples 3 and 4), while the
+nominal device changes by 0.35 dB. The gain is set by output devices that sit at the edge of
+saturation at ss_cold, 1.08 V, so a few millivolts of threshold mismatch in the cascodes,
+folding sources or sinks move it at one end of the swing or the other. The nominal ss_cold
+gain leaves 0.33 dB for that, which five of the eight samples use up.
+
+Fix: none yet. No change was aimed at this row. A gain with margin at every point of the
+swing, which regulated cascodes give, would serve it.
