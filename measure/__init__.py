@@ -7,6 +7,23 @@ import numpy as np
 
 CLOCK_PERIOD = 62.5e-9
 
+# Block parameters of the real-number model, in the order that the parameter decks print them.
+# Both measure.blockparams and measure.model take them from here, so that neither imports the other.
+PARAMETERS = (
+    "a1",
+    "gain1_small_db",
+    "gain1_full_db",
+    "settle1_err",
+    "cs2_gain",
+    "cd2_gain",
+    "cf2_gain",
+    "gain2_small_db",
+    "gain2_full_db",
+    "settle2_err",
+    "noise1_uv",
+    "noise2_uv",
+)
+
 
 class RecordError(Exception):
     pass

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import RecordError, fit
-from measure.model import PARAMETERS
+from measure import PARAMETERS, RecordError, fit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model_params.sp"

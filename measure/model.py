@@ -10,26 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import PARAMETERS
 from measure.sndr import RECORD_CLOCKS, SpectrumError, read_words, sndr
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("benches/model_record.sv", "rtl/mash_model.sv", "rtl/combiner.sv")
 PROGRAM = "mash_model.vvp"
-
-PARAMETERS = (
-    "a1",
-    "gain1_small_db",
-    "gain1_full_db",
-    "settle1_err",
-    "cs2_gain",
-    "cd2_gain",
-    "cf2_gain",
-    "gain2_small_db",
-    "gain2_full_db",
-    "settle2_err",
-    "noise1_uv",
-    "noise2_uv",
-)
 
 # 200 dB stands for an ideal OTA.
 IDEAL = {
