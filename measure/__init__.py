@@ -14,6 +14,7 @@ PARAMETERS = (
     "gain1_small_db",
     "gain1_full_db",
     "settle1_err",
+    "hold1_step_mv",
     "cs2_gain",
     "cd2_gain",
     "cf2_gain",

@@ -28,6 +28,7 @@ FIRST_CLOCK = 4
 LAST_CLOCK = 11
 STAGE1_LEVELS = {6: -0.1, 7: 0.1, 8: 0.3, 9: 0.1, 10: -0.1, 11: -0.3}
 STAGE1_V1 = {6: -1, 7: -1, 8: 1, 9: 1, 10: 1}
+HOLD_V1 = {4: 1, 5: 1, **STAGE1_V1, 11: 1}  # v1 of clocks 4 to 11
 STAGE2_V1 = {5: -1, 6: 1, 7: 1, 8: -1, 9: -1, 10: 1, 11: -1}
 STAGE2_V2 = {5: -1, 6: 1, 7: 1, 8: -1, 9: 1, 10: 1, 11: -1}
 HELD_FIELDS = ("y1_held", "e1_held", "y1_end2", "y1_back2", "y2_held", "e2_held", "y2_end1", "y2_back1")
@@ -107,7 +108,22 @@ def stage1(held, vref):
 
     settle = max(abs(held[clock]["y1_end2"] - held[clock]["y1_back2"]) / abs(y[clock + 1] - y[clock])
                  for clock in clocks)
-    return {"a1": a1, "gain1_small_db": small, "gain1_full_db": full, "settle1_err": settle}
+    return {"a1": a1, "gain1_small_db": small, "gain1_full_db": full, "settle1_err": settle,
+            "hold1_step_mv": hold_step(held)}
+
+
+# y1 moves from the value that Cs2 takes at the end of p2 of clock n - 1 to the value held in
+# p1 of clock n by a step that follows the v1 of that p2. The fit also takes comp1's own v1 of
+# clock n, an offset and the level, and only the first is passed on.
+def hold_step(held):
+    clocks = range(FIRST_CLOCK + 1, LAST_CLOCK + 1)
+    move = np.array([held[clock]["y1_held"] - held[clock - 1]["y1_end2"] for clock in clocks])
+    columns = [np.array([HOLD_V1[clock - 1] for clock in clocks], dtype=float),
+               np.array([HOLD_V1[clock] for clock in clocks], dtype=float),
+               np.ones(len(move)),
+               np.array([held[clock]["y1_held"] for clock in clocks])]
+    step, _, _, _ = charge_fit(columns, move, "hold-phase")
+    return step * 1e3
 
 
 # STAGE 2
@@ -163,13 +179,18 @@ def noise_estimate(text, temp_c):
     return {"noise1_uv": math.sqrt(stage1) * 1e6, "noise2_uv": math.sqrt(stage2) * 1e6}
 
 
-def parameters(text, noise_text, temp_c):
+def charge_parameters(text):
     held, vref = read_held(text)
     if not 0.45 < vref < 0.55:
         raise RecordError(f"model_params: VREFP - VREFN is {vref} V")
     result = {}
     result.update(stage1(held, vref))
     result.update(stage2(held, vref))
+    return result
+
+
+def parameters(text, noise_text, temp_c):
+    result = charge_parameters(text)
     result.update(noise_estimate(noise_text, temp_c))
     return result
 
@@ -229,6 +250,11 @@ def run_parameter_deck(directory):
     text = run_deck(directory, DECK)
     noise_text = run_deck(directory, NOISE_DECK)
     return parameters(text, noise_text, float(temp))
+
+
+# Every parameter but the noise, for a comparison with transistors in transient, which are silent.
+def run_charge_deck(directory):
+    return charge_parameters(run_deck(Path(directory), DECK))
 
 
 def main():

@@ -23,6 +23,7 @@ IDEAL = {
     "gain1_small_db": 200.0,
     "gain1_full_db": 200.0,
     "settle1_err": 0.0,
+    "hold1_step_mv": 0.0,
     "cs2_gain": 0.625,
     "cd2_gain": 0.25,
     "cf2_gain": 0.25,
@@ -90,22 +91,30 @@ def compile_model(directory):
 
 
 # Icarus takes a garbled real plusarg as 0 with only a warning, so anything on stderr fails the run.
-def run_record(program, params, path, first, clocks, test=False, dbfs=None, dc=None, seed=NOISE_SEED):
+# levels is a file of one input level a clock in volts, and trace a file for the states of every clock.
+def run_record(program, params, path, first, clocks, test=False, dbfs=None, dc=None, seed=NOISE_SEED,
+               levels=None, trace=None):
     params = check_parameters(params)
     arguments = [f"+{name}={value!r}" for name, value in params.items()]
     arguments += [f"+seed={seed}", f"+first={first}", f"+clocks={clocks}", f"+test={int(test)}", f"+out={path}"]
-    if dc is not None:
+    if levels is not None:
+        arguments.append(f"+input_file={levels}")
+    elif dc is not None:
         arguments.append(f"+input_dc={float(dc)!r}")
     elif dbfs is not None:
         arguments += [f"+input_dbfs={float(dbfs)!r}", f"+input_bin={SIGNAL_BIN}", f"+input_record={RECORD_CLOCKS}"]
     else:
-        raise ModelError("run_record needs a sine level or a DC level")
+        raise ModelError("run_record needs a sine level, a DC level or a file of levels")
+    if trace is not None:
+        Path(trace).unlink(missing_ok=True)
+        arguments.append(f"+trace={trace}")
 
     path = Path(path)
     path.unlink(missing_ok=True)
     result = call(["vvp", "-n", str(program), *arguments])
     if result.returncode != 0 or result.stderr.strip():
-        raise ModelError(f"vvp failed (exit {result.returncode}): {result.stderr.strip()}")
+        reason = result.stderr.strip() or " ".join(result.stdout.split()[-24:])
+        raise ModelError(f"vvp failed (exit {result.returncode}): {reason}")
     if not path.is_file():
         raise ModelError(f"vvp wrote no record {path}")
     return path

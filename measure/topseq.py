@@ -174,7 +174,7 @@ def raw_word_errors(samples):
     return int(np.sum(samples["dout"][test] != expected))
 
 
-def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_DELAY):
+def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DECIDE_DELAY, model_directory=None):
     if last - first < 4:
         raise RecordError("at least five clocks are needed")
     if not np.isfinite(vcm) or not 0 < vcm < vdd:
@@ -187,6 +187,11 @@ def measure(path, t0, vdd, vcm, period=CLOCK_PERIOD, first=1, last=48, delay=DEC
         "stage2_error_pct": stage2_error_pct(samples),
     }
     figures.update(stage_fits(samples))
+    if model_directory is not None:
+        from measure import modelseq
+
+        figures.update(modelseq.stage2_gain_gap(record, t0, period, first, last, figures["stage2_gain"],
+                                                stage_fits, model_directory))
     figures["dout_errors"] = dout_errors(samples)
     figures["test_word_errors"] = raw_word_errors(samples)
     figures.update(common_mode(record, t0, period, vcm, last))
@@ -206,10 +211,13 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=1, help="first clock judged")
     parser.add_argument("--last", type=int, default=48, help="last clock judged")
     parser.add_argument("--delay", type=float, default=DECIDE_DELAY, help="y1, y2 sampled this long after the edge, s")
+    parser.add_argument("--model", metavar="DIR", help="run the model's charge deck and the model on the same input "
+                        "in DIR, and print its stage2_gain and the gap to the transistors'")
     args = parser.parse_args(argv)
     return run_cli(
         "topseq",
-        lambda: measure(args.file, args.t0, args.vdd, args.vcm, args.period, args.first, args.last, args.delay),
+        lambda: measure(args.file, args.t0, args.vdd, args.vcm, args.period, args.first, args.last, args.delay,
+                        args.model),
     )
 
 

@@ -26,6 +26,7 @@ module mash_model (
     real gain1_small_db = 200.0;
     real gain1_full_db = 200.0;
     real settle1_err = 0.0;       // share of the p2 step left unsettled
+    real hold1_step_mv = 0.0;     // move of y1 into p1 per unit of the v1 of that p2
     real cs2_gain = 0.625;        // Cs2/Ci2
     real cd2_gain = 0.25;         // Cd2/Ci2
     real cf2_gain = 0.25;         // Cf2/Ci2
@@ -44,6 +45,8 @@ module mash_model (
     integer input_record = 65536;
     real input_dc = 0.0;
     bit dc_input = 1'b0;
+    string input_file;
+    integer input_fd = 0;  // one level a clock, in volts, from clock 1 on
 
     real inverse1_small, inverse1_full, inverse2_small, inverse2_full;  // 1/A
     real amplitude;                                                     // V
@@ -53,6 +56,7 @@ module mash_model (
         void'($value$plusargs("gain1_small_db=%f", gain1_small_db));
         void'($value$plusargs("gain1_full_db=%f", gain1_full_db));
         void'($value$plusargs("settle1_err=%f", settle1_err));
+        void'($value$plusargs("hold1_step_mv=%f", hold1_step_mv));
         void'($value$plusargs("cs2_gain=%f", cs2_gain));
         void'($value$plusargs("cd2_gain=%f", cd2_gain));
         void'($value$plusargs("cf2_gain=%f", cf2_gain));
@@ -66,6 +70,12 @@ module mash_model (
         void'($value$plusargs("input_bin=%d", input_bin));
         void'($value$plusargs("input_record=%d", input_record));
         dc_input = $value$plusargs("input_dc=%f", input_dc);
+
+        if ($value$plusargs("input_file=%s", input_file)) begin
+            input_fd = $fopen(input_file, "r");
+            if (input_fd == 0)
+                $fatal(1, "mash_model: cannot read %s", input_file);
+        end
 
         if (a1 <= 0.0 || cs2_gain <= 0.0 || cd2_gain <= 0.0 || cf2_gain <= 0.0)
             $fatal(1, "mash_model: capacitor ratios must be positive");
@@ -116,7 +126,7 @@ module mash_model (
     // STATE
     real q1 = 0.0, y1 = 0.0;  // stage 1 charge and held output, V
     real q2 = 0.0, y2 = 0.0;
-    real y1_sampled;          // Cs2's sample of y1, with stage-2 noise
+    real y1_sampled;          // Cs2's sample of y1 at the end of p2, with stage-2 noise
     real u;                   // input sampled by Cs1, with stage-1 noise
     real drive1, drive2;
     logic v1_raw;
@@ -128,14 +138,16 @@ module mash_model (
     end
 
     // P1: COMP1 DECIDES, STAGE 2 INTEGRATES
-    // Cs2 took y1 at the end of p2, which is the value comp1 decides on now. Cd2 follows the
-    // raw decision of this edge and Cf2 the v2 latched in the previous period.
+    // comp1 decides on the held y1. Cs2 took y1 at the end of p2, before the output moved by
+    // hold1_step_mv times the v1 still latched from that p2, so the move is taken off again.
+    // Cd2 follows the raw decision of this edge and Cf2 the v2 latched in the previous period.
     always @(posedge clk) begin
         clock = clock + 1;
+        y1_sampled = y1 - hold1_step_mv * 1.0e-3 * bipolar(v1)
+                     + noise2_uv * MICROVOLT * $dist_normal(seed, 0, GAUSS_SIGMA) / GAUSS_SIGMA;
         v1_raw = y1 > 0.0;
         v1 <= #LATCH_DELAY v1_raw;
 
-        y1_sampled = y1 + noise2_uv * MICROVOLT * $dist_normal(seed, 0, GAUSS_SIGMA) / GAUSS_SIGMA;
         drive2 = cs2_gain * y1_sampled - cd2_gain * bipolar(v1_raw) * VREF - cf2_gain * bipolar(v2) * VREF;
         q2 = integrate(q2, drive2, cs2_gain + cd2_gain + cf2_gain, settle2_err,
                        inverse2_small, inverse2_full, STAGE2_SMALL_SWING, STAGE2_FULL_SWING);
@@ -146,7 +158,10 @@ module mash_model (
     always @(negedge clk) begin
         v2 <= #LATCH_DELAY (y2 > 0.0);
 
-        if (dc_input)
+        if (input_fd != 0) begin
+            if ($fscanf(input_fd, "%f", u) != 1)
+                $fatal(1, "mash_model: %s holds no level for clock %0d", input_file, clock);
+        end else if (dc_input)
             u = input_dc * VREF;
         else
             u = amplitude * $sin(2.0 * PI * input_bin * (clock % input_record) / input_record);

@@ -1,16 +1,21 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import RecordError, blockparams
+from measure import PARAMETERS, RecordError, blockparams
 
 VREF = 0.5
 
 
 def held_log(a1=0.41, gain1_small=600.0, gain1_full=400.0, cs2=0.63, cd2=0.24, cf2=0.26, gain2=500.0,
-             offset1=0.008, offset2=0.02, settle1=2e-4, settle2=1e-4, v2_sign=1):
-    """A model_params log from the charge equations, with a known answer."""
+             offset1=0.008, offset2=0.02, settle1=2e-4, settle2=1e-4, v2_sign=1, hold1=0.0):
+    """A model_params log from the charge equations, with a known answer.
+
+    y1 moves by hold1 times the v1 of each p2 from the end of that p2 into the next hold, so Cs2
+    takes the held level less that move.
+    """
     def error1(y):
         return y / (gain1_small if abs(y - offset1) < 0.2 else gain1_full)
 
@@ -22,9 +27,12 @@ def held_log(a1=0.41, gain1_small=600.0, gain1_full=400.0, cs2=0.63, cd2=0.24, c
         y1[clock + 1] = y1[clock] + a1 * g1 * drive[clock] - a1 / gain1_small * y1[clock]
 
     g2 = 1 / (1 + (1 + cs2 + cd2 + cf2) / gain2)
+    def end2(clock):
+        return y1.get(clock + 1, y1[clock]) - hold1 * blockparams.HOLD_V1[clock]
+
     y2 = {first: offset2}
     for clock in range(first + 1, last + 1):
-        step = cs2 * y1[clock] - cd2 * blockparams.STAGE2_V1[clock] * VREF \
+        step = cs2 * end2(clock - 1) - cd2 * blockparams.STAGE2_V1[clock] * VREF \
             - cf2 * v2_sign * blockparams.STAGE2_V2[clock] * VREF
         y2[clock] = y2[clock - 1] + g2 * step - 0.001 * y2[clock - 1]
 
@@ -32,9 +40,8 @@ def held_log(a1=0.41, gain1_small=600.0, gain1_full=400.0, cs2=0.63, cd2=0.24, c
     for clock in range(first, last + 1):
         step1 = y1.get(clock + 1, y1[clock]) - y1[clock]
         step2 = y2[clock] - y2.get(clock - 1, y2[clock])
-        end2 = y1.get(clock + 1, y1[clock])
         end1 = y2[clock]
-        fields = [y1[clock], error1(y1[clock]), end2, end2 - settle1 * step1,
+        fields = [y1[clock], error1(y1[clock]), end2(clock), end2(clock) - settle1 * step1,
                   y2[clock], y2[clock] / gain2, end1, end1 - settle2 * step2]
         lines.append(f"held {clock - first} " + " ".join(f"{value:.9g}" for value in fields))
     lines.append(f"vref_v = {VREF}")
@@ -55,6 +62,23 @@ def test_known_block_parameters():
     assert values["gain2_small_db"] == pytest.approx(20 * math.log10(500), abs=0.05)
     assert values["settle1_err"] == pytest.approx(2e-4, rel=0.01)
     assert values["settle2_err"] == pytest.approx(1e-4, rel=0.01)
+    assert abs(values["hold1_step_mv"]) < 1e-6
+
+
+@pytest.mark.parametrize("hold1", [-0.5e-3, 0.3e-3])
+def test_hold_step(hold1):
+    values = blockparams.parameters(held_log(hold1=hold1), NOISE, 27.0)
+    assert values["hold1_step_mv"] == pytest.approx(hold1 * 1e3, rel=1e-4)
+    assert values["a1"] == pytest.approx(0.41, rel=2e-4)
+    assert values["cs2_gain"] == pytest.approx(0.63, rel=2e-3)
+    assert values["cf2_gain"] == pytest.approx(0.26, rel=2e-3)
+
+
+def test_charge_parameters_leave_out_the_noise():
+    values = blockparams.charge_parameters(held_log())
+    assert set(values) == set(PARAMETERS) - {"noise1_uv", "noise2_uv"}
+    assert values == {name: value for name, value in blockparams.parameters(held_log(), NOISE, 27.0).items()
+                      if name in values}
 
 
 @pytest.mark.parametrize("small, full", [(600.0, 300.0), (300.0, 600.0)])
@@ -127,3 +151,14 @@ def test_model_ratio_agrees_with_top_seq_fit():
         deck = runs["model"][corner]
         ratio = deck["a1"] * deck["cs2_gain"] / deck["cf2_gain"]
         assert ratio == pytest.approx(fitted, rel=0.01), corner
+
+
+# measure.model reaches the deck only through its command, so the import runs one way.
+def test_blockparams_does_not_import_the_model():
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-c", "import sys, measure.blockparams; print('measure.model' in sys.modules)"],
+                            capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"

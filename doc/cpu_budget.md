@@ -550,3 +550,22 @@ The 182 CPU-minutes are 2 over the 180 of the budget, and a 2-core machine would
 where its shorter hold accounts for about 5. Both runs had the machine to themselves, and we
 have not found what else moved. top_dc took 11% less CPU than at 4740320 with the same settings, on the
 new design.
+
+## The model in top_seq's post
+
+For the stage2_gain_model row, top_seq's post runs the charge deck (benches/model_params.sp)
+at its corner and sample and then the model on top_seq's input. It leaves out the noise deck,
+since the model runs without noise against transistors that are silent in transient. At
+ss_cold the post took 36 and 46 CPU-seconds in two runs, the second with about 14 simulations
+sharing the 8 cores. The deck alone, timed beside the second, took 46 s, and the model's
+compile, run and fit take 0.3 s. top_seq's own simulation took 200 s and
+228 s of ngspice analysis time in the same two runs. The times come from /usr/bin/time on the
+post's command and on ngspice with the deck, run on copies of the folders of
+`signoff sim signoff/biome_cascade.toml top_seq --corner ss_cold`.
+
+Over the three corners the post adds about 2 CPU-minutes to CI, which puts the last run's 182
+at about 184 against the budget of 180. Benches share no results, so the deck runs once more
+beside top_dc's post and the model bench, and it is the cheapest run that measures the
+parameters of the same corner. A looser copy of it (reltol 2e-3, 7 to 9 s less a run) would
+save under half a CPU-minute, and the deck's own figures moved at that tolerance (fourth round,
+above), so none was made.
