@@ -242,10 +242,11 @@ prints nan for the gap.
 ### Why the deck's ratio is not top_seq's gain
 
 The deck's a1 Cs2/Cf2 (1.0034 at tt) and top_seq's stage2_gain (0.9973) differ by 0.6%, for
-three reasons. The figures below are at tt, from the runs of the table at the end.
+three reasons. The figures below are at tt, from the runs of the table at the end, and the
+model's are those of its record without the hold step.
 
-- The deck gives a1 free of OTA1's finite gain, and the model applies that gain on top. In
-  the closed loop a1 is 0.4009, where the deck gives 0.40166.
+- The deck gives a1 free of OTA1's finite gain, and the model applies that gain on top. The
+  model's fitted a1 is 0.4009, where the deck gives 0.40166.
 - top_seq's stage-2 fit has no column for the leak of the held y2 through OTA2's finite gain,
   (1 + cs2_gain + cd2_gain + cf2_gain)/A2 of y2 each clock. Because v2 = sign(y2), the leak is
   taken as Cf2 charge, and the model's fitted Cs2/Cf2 is 2.4938 where the deck gives 2.4982.
@@ -291,8 +292,8 @@ of 2.4943 in place of 2.4891, within 0.02% of the model's 2.4938.
 Transistor figures are from integ1's extracted layout and the other blocks' schematics,
 model figures from the model on the charge deck of the same corner. All come from
 `signoff sim signoff/biome_cascade.toml top_seq --corner tt,ss_cold,ff_hot -j 2`. The column
-without the hold step is the same post's command run on those records with the model as it
-was before.
+without the hold step comes from the same post's command with the model as it was before, run
+on earlier top_seq records of the same design, whose transistor figures are those of the table.
 
 | Corner | stage2_gain, transistors | model_stage2_gain | stage2_gain_gap_pct | Gap without the hold step |
 |---|---|---|---|---|
