@@ -550,3 +550,12 @@ The 182 CPU-minutes are 2 over the 180 of the budget, and a 2-core machine would
 where its shorter hold accounts for about 5. Both runs had the machine to themselves, and we
 have not found what else moved. top_dc took 11% less CPU than at 4740320 with the same settings, on the
 new design.
+
+## Comparator mismatch on its own bench
+
+comp_resolve_mismatch now takes its 30 samples from benches/comp_offset.sp, which simulates
+the comparator alone with its output loads and a clock driver, not clkgen and the switch
+loads. One run at ss_cold took 7 to 10 s of ngspice user time, with other simulations on the
+machine, against 32 to 38 s for comp_resolve. comp_resolve keeps its three corners. The 33 comp_offset runs
+cost about 5 CPU-minutes, where comp_resolve's 30 samples cost 15 to 19. No CI run has
+been made with the change.

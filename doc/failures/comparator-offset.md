@@ -3,7 +3,8 @@
 The comparator is a StrongARM latch with an NMOS input pair (XM1, XM2), a cross-coupled
 NMOS pair (XM3, XM4) and PMOS load (XM5, XM6), followed by the DP/DN inverters and a NAND
 SR latch. Its offset is untrimmed, so comp_resolve_mismatch asks every one of 30 fixed-seed
-samples at ss_cold to resolve a 5 mV input of either sign within 5 ns.
+samples at ss_cold to resolve a 5 mV input of either sign within 5 ns. The row was first run on
+comp_resolve and now runs on the short bench benches/comp_offset.sp (section "Short bench and the kickback neutraliser").
 
 ## Symptom
 
@@ -93,3 +94,47 @@ Settling is 0.8 to 0.9 ns slower, and integ1_settling (25 ns) and both step rows
 met. The kick on y1 at the comparator edge grows most at ff_hot (17.8 to 72.0 mV).
 integ1_settle was not run at tt, and top_seq, which reads y1 and y2 10 ns into each hold
 phase, was not run with this comparator.
+
+## Short bench and the kickback neutraliser
+
+The 30 samples now run on benches/comp_offset.sp, which drives the comparator through the same
+5 kOhm and 20 fF a side and prints each sample's trip point (comp_offset_mv, from an
+eight-step search that ends within 0.125 mV) beside its resolve time. Its samples draw their
+mismatch for the comparator alone, so they differ from those of comp_resolve, where clkgen is
+in the netlist too. The earlier comparator gives 1.215 mV on them against 1.38 mV on
+comp_resolve's.
+
+The kickback neutraliser (note "Comparator kickback on the integrator common modes") sits
+behind switches on the inputs, and the latch is unchanged. The input pair was lengthened from
+40/0.6 to 40/0.65 um (26 um2, 1.08 mV for the pair), because with the 0.6 um pair the
+neutralised comparator gave 1.266 mV on these samples. All figures are on the schematic, from
+`signoff sim signoff/biome_cascade.toml comp_offset --corner ss_cold --samples 30 -j 2`, the
+earlier comparator from the same command in a copy of the tree with the previous
+cells/comp.spice:
+
+| | Before | After |
+|---|---|---|
+| Samples that resolve both signs | 30 of 30 | 30 of 30 |
+| resolve_ns over the samples | 2.048 to 2.177 ns | 2.119 to 2.238 ns |
+| Offset mean | +0.17 mV | +0.17 mV |
+| Offset standard deviation | 1.215 mV | 1.236 mV |
+| Offset range | -1.63 to 2.37 mV | -1.63 to 2.37 mV |
+
+The sigma is 0.014 mV inside the 1.25 mV target. With the 0.6 um pair the
+neutralised comparator put nine of the 30 samples one search step (0.25 mV) from the earlier
+comparator's trip point, which is most of the 0.05 mV that it gave up. A sigma this close to
+the limit depends on those steps, so a finer last step or a larger pair would be needed for a
+real margin.
+
+With no mismatch the trip point is within the search's 0.125 mV of zero at every corner
+(comp_systematic_offset holds it within 0.5 mV at tt), so the neutraliser and its phases add no
+measurable asymmetry.
+
+A neutraliser drive that rose in step with the pair, about 0.3 ns after the clock at
+ss_cold, gave a sigma of 1.614 mV and offsets from -2.88 to 3.62 mV on the same samples
+(0.6 um pair). Its switches are near threshold at 0.55 V, so their mismatch sets how fast each
+side's charge arrives, and while the pair integrates that difference reads as input. The
+drive now rises about 0.5 ns after the clock, once the pair has drawn most of its charge.
+
+One comp_offset run at ss_cold takes 7 to 10 s of CPU, so the 30-sample row costs about
+4 CPU-minutes against about 20 on comp_resolve.
