@@ -570,3 +570,12 @@ beside top_dc's post and the model bench, and it is the cheapest run that measur
 parameters of the same corner. A looser copy of it (reltol 2e-3, 7 to 9 s less a run) would
 save under half a CPU-minute, and the deck's own figures moved at that tolerance (fourth round,
 above), so none was made.
+
+## Comparator mismatch on its own bench
+
+comp_resolve_mismatch now takes its 30 samples from benches/comp_offset.sp, which simulates
+the comparator alone with its output loads and a clock driver, not clkgen and the switch
+loads. One run at ss_cold took 7 to 10 s of ngspice user time, with other simulations on the
+machine, against 32 to 38 s for comp_resolve. comp_resolve keeps its three corners. The 33 comp_offset runs
+cost about 5 CPU-minutes, where comp_resolve's 30 samples cost 15 to 19. No CI run has
+been made with the change.
