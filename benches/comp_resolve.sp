@@ -1,152 +1,224 @@
-comp_resolve: comparator decision time for a 5 mV input after a decision of the other sign
+comp_resolve: both comparators on their integrators, 5 to 6 mV of each sign from the far end of the range
+.include bench_common.inc
+.include ../cells/mash_core.spice
 
-.include ../cells/scswitch.spice
+* CLOCK
+VCLK clk_board 0 pulse(0 {vdd} {tstart} 0.5n 0.5n {tper/2 - 0.5n} {tper})
+RCLK clk_board CLK 50
 
-.csparam vsupply={vdd}
+* SEQUENCE
+* The modulator runs closed loop, with comp1 and comp2 making every decision. The input is
+* steered clock by clock so that y1, held in P1 of the next clock, reaches a target, or so
+* that y2, held in P2 of the next clock, does. y1 comes within 5.0 to 6.0 mV of zero from
+* -0.3 V and +0.3 V, and y2 from -0.18 V and +0.18 V, the most that one stage-2 step from
+* near zero reaches with both decisions kept 35 mV from zero. Each of these four steps runs
+* twice. The first run measures how far its held value lands from 5.5 mV, and the second
+* aims that much the other way and is the one judged. Away from those steps y1 and y2 stay at
+* least 35 mV from zero, so every other decision is certain.
+*
+* | Step | Held from          | Held at          | Clocks, first run | Clocks, judged run |
+* | A    | y1 = -0.3 V        | y1 = +5.5 mV     | 14, 15            | 27, 28             |
+* | B    | y1 = +0.3 V        | y1 = -5.5 mV     | 17, 18            | 31, 32             |
+* | C    | y2 = -0.18 V       | y2 = +5.5 mV     | 21, 22            | 35, 36             |
+* | D    | y2 = +0.18 V       | y2 = -5.5 mV     | 24, 25            | 38, 39             |
+*
+* Clocks 1 to 12 keep y1 within +/-0.18 V and y2 within +/-0.15 V while the bias and both
+* CMFB loops settle.
+*
+* target[n] is y1[n + 1] where kind[n] = 0. Elsewhere target[n] is y2[n + 1], and kind[n] is
+* the sign of the y1[n + 1] that should carry it there; where that sign cannot, the other is
+* taken. Steering y2 in every clock where y1 needs no precision takes out the integrators'
+* state at power-up. pwl() extrapolates, so each table spans every clock, and both change 5 ns
+* before each clock starts, while Cs1's input switches are open.
+.param nclocks = 40
+BCLOCK clock 0 V = max(1, floor((time - {tstart} + 5n)/{tper}) + 1)
+BTARGET target 0 V = pwl(v(clock), 1,0.0406, 2,-0.0719, 3,0.0906, 4,-0.0844, 5,0.1156, 6,-0.0875,
++ 7,0.1094, 8,-0.0812, 9,0.075, 10,-0.1, 11,0.0781, 12,-0.1438, 13,-0.3, 14,0.0055, 15,0.1409,
++ 16,0.3, 17,-0.0055, 18,-0.13, 19,0.0419, 20,-0.18, 21,0.0055, 22,-0.0383, 23,0.18, 24,-0.0055,
++ 25,0.0507, 26,-0.3, 27,0.0055, 28,-0.0521, 29,0.155, 30,0.3, 31,-0.0055, 32,-0.1109, 33,0.045,
++ 34,-0.18, 35,0.0055, 36,-0.0383, 37,0.18, 38,-0.0055, 39,0.1, 40,0.1)
+BKIND kind 0 V = pwl(v(clock), 1,1, 2,-1, 3,-1, 4,1, 5,-1, 6,1, 7,-1, 8,1, 9,-1, 10,1, 11,-1, 12,1,
++ 13,0, 14,0, 15,-1, 16,0, 17,0, 18,1, 19,-1, 20,1, 21,-1, 22,-1, 23,-1, 24,1, 25,1, 26,0, 27,0,
++ 28,-1, 29,-1, 30,0, 31,0, 32,1, 33,-1, 34,1, 35,-1, 36,-1, 37,-1, 38,1, 39,1, 40,1)
 
-* SUPPLIES
-VDD vdd 0 {vdd}
-VDDC vddc 0 {vdd}                                     ; comparator's own supply, for its current
-VCM vcm 0 {vcm}
-VREFP vrefp 0 {vrefp}
-VREFN vrefn 0 {vrefn}
-
-* CLOCK THROUGH THE CLOCK GENERATOR
-* Three clocks at 16 MHz for the decisions, then six at 50 MHz for the trip-point search.
-VCLK clkslow 0 PULSE(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n 3)
-VCLKF clksrc clkslow PULSE(0 {vdd} 200n 0.3n 0.3n 9.7n 20n 6)
-RCLK clksrc clk 50
-XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
-X1 p1 vcm nswitch_load
-X2 p1d vcm nswitch_load
-X3 p2 vcm nswitch_load
-X4 p2d vcm nswitch_load
-X5 p1b vcm vdd pswitch_load
-X6 p1db vcm vdd pswitch_load
-X7 p2b vcm vdd pswitch_load
-X8 p2db vcm vdd pswitch_load
+* CORRECTIONS
+* Each first run's miss is held from 18 to 22 ns into the phase that holds its landing, and
+* the second run of the same step adds it to its target.
+.param tland_a = 'tstart + 14*tper'
+.param tland_b = 'tstart + 17*tper'
+.param tland_c = 'tstart + 21*tper + tper/2'
+.param tland_d = 'tstart + 24*tper + tper/2'
+BMISSA missa 0 V = 0.0055 - v(y1)
+BMISSB missb 0 V = -0.0055 - v(y1)
+BMISSC missc 0 V = 0.0055 - v(y2)
+BMISSD missd 0 V = -0.0055 - v(y2)
+VHOLDA holda 0 pwl(0 0 {tland_a + 18n} 0 {tland_a + 18.1n} 1 {tland_a + 22n} 1 {tland_a + 22.1n} 0)
+VHOLDB holdb 0 pwl(0 0 {tland_b + 18n} 0 {tland_b + 18.1n} 1 {tland_b + 22n} 1 {tland_b + 22.1n} 0)
+VHOLDC holdc 0 pwl(0 0 {tland_c + 18n} 0 {tland_c + 18.1n} 1 {tland_c + 22n} 1 {tland_c + 22.1n} 0)
+VHOLDD holdd 0 pwl(0 0 {tland_d + 18n} 0 {tland_d + 18.1n} 1 {tland_d + 22n} 1 {tland_d + 22.1n} 0)
+SHA missa corra holda 0 hold_switch
+SHB missb corrb holdb 0 hold_switch
+SHC missc corrc holdc 0 hold_switch
+SHD missd corrd holdd 0 hold_switch
+CHA corra 0 1p
+CHB corrb 0 1p
+CHC corrc 0 1p
+CHD corrd 0 1p
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
+* A node voltage carries the solver's rounding, so the clock is matched within half a count.
+BCORR corr 0 V = (abs(v(clock) - 27) < 0.5)*v(corra) + (abs(v(clock) - 31) < 0.5)*v(corrb)
++ + (abs(v(clock) - 35) < 0.5)*v(corrc) + (abs(v(clock) - 38) < 0.5)*v(corrd)
 
 * INPUT
-* The sign flips in the middle of every reset phase, so each decision follows one of the other sign.
-* The 5 kOhm per side stands for the first integrator's closed-loop output resistance, about
-* 1/(beta gm) = 3 kOhm, rounded up. Only wire load sits on the node, so kickback is not damped.
-VINP srcp0 0 PWL(0 {vcm-2.5m} 57n {vcm-2.5m} 58n {vcm+2.5m} 119.5n {vcm+2.5m} 120.5n {vcm-2.5m}
-+ 170n {vcm-2.5m} 171n {vcm})
-VINN srcn0 0 PWL(0 {vcm+2.5m} 57n {vcm+2.5m} 58n {vcm-2.5m} 119.5n {vcm-2.5m} 120.5n {vcm+2.5m}
-+ 170n {vcm+2.5m} 171n {vcm})
-ESEARCHP srcp srcp0 search 0 0.5
-ESEARCHN srcn srcn0 search 0 -0.5
+* u = v1 + (y1 target - y1)/(a1 Vref), clipped to full scale. A y2 target becomes a y1 target
+* through y2[n + 1] = y2[n] + (Cs2 y1[n + 1] - Cd2 v1[n + 1] Vref - Cf2 v2[n] Vref)/Ci2, with
+* y2[n] as OTA2 settles it in the same P1 and v2[n] its sign. Signs and the choice between the
+* two y1 targets are taken through tanh, since hard switches in these sources chatter near
+* zero and stall the time step. The input rests at VCM until the clock starts.
+.param vref = 'vrefp - vrefn'
+BY1 y1 0 V = v(XCORE.Y1P) - v(XCORE.Y1N)
+BY2 y2 0 V = v(XCORE.Y2P) - v(XCORE.Y2N)
+BSIGN2 sign2 0 V = tanh(v(y2)/1m)
+BFIRST first 0 V = (v(target) + v(corr) - v(y2) + 0.25*{vref}*(v(kind) + v(sign2)))/0.625
+BOTHER other 0 V = (v(target) + v(corr) - v(y2) + 0.25*{vref}*(v(sign2) - v(kind)))/0.625
+BPICK pick 0 V = 0.5 + 0.5*tanh(v(kind)*v(first)/2m)
+BAIM aim 0 V = abs(v(kind)) < 0.5 ? v(target) + v(corr) : v(pick)*v(first) + (1 - v(pick))*v(other)
+BU u 0 V = time < {tstart - 5n} ? 0 :
++ max(-1, min(1, tanh((v(V1) - {vdd/2})/50m) + (v(aim) - v(y1))/(0.4*{vref})))
+BINP inp_board 0 V = {vcm} + 0.5*{vref}*v(u)
+BINN inn_board 0 V = {vcm} - 0.5*{vref}*v(u)
+RINP inp_board INP 1k
+RINN inn_board INN 1k
 
-* TRIP-POINT SEARCH
-* After each fast-clock decision the differential input moves against it by 8, 4, 2, 1, 0.5
-* and 0.25 mV, so it ends within 0.25 mV of the trip point, over a span of +/-15.75 mV.
-* Each step is charge from a window source into CSEARCH while the latch holds the decision.
-VSTEP step 0 PWL(0 0 212n 0 212.2n 8m 217n 8m 217.2n 0 232n 0 232.2n 4m 237n 4m 237.2n 0
-+ 252n 0 252.2n 2m 257n 2m 257.2n 0 272n 0 272.2n 1m 277n 1m 277.2n 0
-+ 292n 0 292.2n 0.5m 297n 0.5m 297.2n 0 312n 0 312.2n 0.25m 317n 0.25m 317.2n 0)
-BSEARCH search 0 I = v(step)*0.2m*(v(q) - v(qb))/{vdd}
-CSEARCH search 0 1p
-RSEARCH search 0 1t
-RSP srcp inp 5k
-RSN srcn inn 5k
-CWP inp 0 20f                                         ; estimated wire load
-CWN inn 0 20f                                         ; estimated wire load
+* MODULATOR
+XCORE INP INN VREFP VREFN VCM IBIAS CLK V1 V2 VDD VSS mash_core
+XL1 V1 VDD logic_load
+XL2 V2 VDD logic_load
 
-XDUT inp inn p1d q qb dp dn vddc 0 comp
-
-* OUTPUT LOADS
-X11 q vdd logic_load
-X12 qb vdd logic_load
-X13 dp vrefp vrefn vdd decision_load
-X14 dn vrefp vrefn vdd decision_load
-
-.subckt nswitch_load G VCM
-XM VCM G VCM 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u     ; NMOS switch gates in situ
-CW G 0 40f                                                                            ; estimated wire load
-.ends nswitch_load
-
-.subckt pswitch_load G VCM VDD
-XM VCM G VCM VDD sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u     ; PMOS switch gates in situ
-CW G 0 40f                                                                            ; estimated wire load
-.ends pswitch_load
-
-* four switch-control gates and one combiner input
+* combiner input
 .subckt logic_load IN VDD
-XP1 o1 IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN1 o1 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP2 o2 IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN2 o2 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP3 o3 IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN3 o3 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP4 o4 IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN4 o4 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP5 o5 IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XN5 o5 IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-CW IN 0 5f                                                                            ; estimated wire load
+XP o IN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN o IN 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends logic_load
 
-* Cd2 drive in integ2: an inverter to a VREFP switch, a VREFN switch gate and the wire across
-.subckt decision_load D VREFP VREFN VDD
-XINV D DB VDD 0 sw_inv
-XSWP VREFP VREFP DB VDD sw_refp
-XSWN VREFN VREFN D 0 sw_refn
-CW D 0 15f                                                                            ; estimated wire load
-.ends decision_load
-
-* Steps of up to 0.5 ns away from the edges gave the same resolve times to 0.003 ns.
-.tran 0.1n 320n 0 0.5n
-.save v(p1d) v(search) v(srcp) v(srcn) v(inp) v(inn) v(q) v(qb) v(dp) v(dn) i(VDDC)
-
+.csparam tfirst = {tstart}
+.csparam tperiod = {tper}
+.csparam ncycles = {nclocks}
 .control
 set num_threads=1
-run
-let half = vsupply/2
+save v(y1) v(y2) v(XCORE.P1D) v(XCORE.P2D) v(V1) v(XCORE.V1B) v(V2) v(XCORE.V2B) v(corr)
+let tstop = tfirst + ncycles*tperiod
+tran 0.1n $&tstop 0 0.5n
+let half = 0.5*maximum(v(V1))
+let p1d = v(XCORE.P1D)
+let p2d = v(XCORE.P2D)
+let q1 = v(V1)
+let qb1 = v(XCORE.V1B)
+let q2 = v(V2)
+let qb2 = v(XCORE.V2B)
 
-* POSITIVE DECISION (CLOCK 2)
-meas tran t_clk1 when v(p1d)=$&half rise=2
-let end1 = t_clk1 + 30n
-meas tran t_q1 when v(q)=$&half rise=1 from=$&t_clk1 to=$&end1
-meas tran t_qb1 when v(qb)=$&half fall=1 from=$&t_clk1 to=$&end1
-let resolve_pos_ns = (max(t_q1, t_qb1) - t_clk1)*1e9
+* JUDGED DECISIONS
+* Each second run's held value is read 20 ns into its phase, as top_seq reads it, and the
+* value at the decision edge where its comparator clock crosses half the supply. The time to
+* resolve runs from that edge to the later of the two SR latch outputs at half the supply.
+let land = vector(4)
+let land[0] = tfirst + 27*tperiod
+let land[1] = tfirst + 31*tperiod
+let land[2] = tfirst + 35*tperiod + tperiod/2
+let land[3] = tfirst + 38*tperiod + tperiod/2
+let sense = vector(4)
+let sense[0] = 1
+let sense[1] = -1
+let sense[2] = 1
+let sense[3] = -1
+let resolve = vector(4)
+let held = vector(4)
+let edge = vector(4)
+let k = 0
+while k < 4
+  let tfrom = land[k]
+  let tto = tfrom + tperiod/2
+  let tread = tfrom + 20n
+  let tclk = -1
+  if k < 2
+    meas tran tclk when p1d=$&half rise=1 from=$&tfrom to=$&tto
+    meas tran yheld find v(y1) at=$&tread
+    meas tran yedge find v(y1) at=$&tclk
+  else
+    meas tran tclk when p2d=$&half rise=1 from=$&tfrom to=$&tto
+    meas tran yheld find v(y2) at=$&tread
+    meas tran yedge find v(y2) at=$&tclk
+  end
+  if tclk < tfrom
+    echo "resolve_ns = failed: no comparator clock edge in step $&k"
+    quit 1
+  end
+  let held[k] = yheld*1e3
+  let edge[k] = yedge*1e3
+  let inside = sense[k]*held[k]
+  if inside < 5 or inside > 6
+    let held_mv = held[k]
+    echo "resolve_ns = failed: step $&k holds $&held_mv mV, outside 5.0 to 6.0 mV of its sign"
+    quit 1
+  end
 
-* NEGATIVE DECISION (CLOCK 3)
-meas tran t_clk2 when v(p1d)=$&half rise=3
-let end2 = t_clk2 + 30n
-meas tran t_q2 when v(q)=$&half fall=1 from=$&t_clk2 to=$&end2
-meas tran t_qb2 when v(qb)=$&half rise=1 from=$&t_clk2 to=$&end2
-let resolve_neg_ns = (max(t_q2, t_qb2) - t_clk2)*1e9
+  * The latch held the other sign from the step before, so a missed edge is a missed decision.
+  let tlimit = tclk + 30n
+  let tq = -1
+  let tqb = -1
+  if sense[k] > 0
+    if k < 2
+      meas tran tq when q1=$&half rise=1 from=$&tclk to=$&tlimit
+      meas tran tqb when qb1=$&half fall=1 from=$&tclk to=$&tlimit
+    else
+      meas tran tq when q2=$&half rise=1 from=$&tclk to=$&tlimit
+      meas tran tqb when qb2=$&half fall=1 from=$&tclk to=$&tlimit
+    end
+  else
+    if k < 2
+      meas tran tq when q1=$&half fall=1 from=$&tclk to=$&tlimit
+      meas tran tqb when qb1=$&half rise=1 from=$&tclk to=$&tlimit
+    else
+      meas tran tq when q2=$&half fall=1 from=$&tclk to=$&tlimit
+      meas tran tqb when qb2=$&half rise=1 from=$&tclk to=$&tlimit
+    end
+  end
+  if tq < tclk or tqb < tclk
+    echo "resolve_ns = failed: no decision of the right sign in step $&k"
+    quit 1
+  end
+  let resolve[k] = (max(tq, tqb) - tclk)*1e9
+  let k = k + 1
+end
+let resolve_ns = maximum(resolve)
 
-let resolve_ns = max(resolve_pos_ns, resolve_neg_ns)
-
-* TRIP POINT
-meas tran v_trip find v(search) at=319n
-let comp_offset_mv = v_trip*1e3
-
-* KICKBACK THROUGH THE SOURCE RESISTORS
-let kick = abs(v(inp) - v(srcp))
-meas tran kick_max max kick from=$&t_clk1 to=$&end1
-let kickback_mv = kick_max*1e3
-let kick_p = (v(srcp) - v(inp))/5k
-let kick_n = (v(srcn) - v(inn))/5k
-let kick_end = t_clk1 + 5n
-meas tran kick_charge_p integ kick_p from=$&t_clk1 to=$&kick_end
-meas tran kick_charge_n integ kick_n from=$&t_clk1 to=$&kick_end
-let kickback_fc = abs(kick_charge_p + kick_charge_n)*0.5e15
-let kickback_diff_fc = abs(kick_charge_p - kick_charge_n)*1e15
-
-* COMPARATOR CURRENT OVER TWO CLOCKS
-let start = t_clk1 - 5n
-let stop = start + 125n
-meas tran i_comp avg i(VDDC) from=$&start to=$&stop
-let comp_current_ua = -i_comp*1e6
-
-echo "resolve_pos_ns = $&resolve_pos_ns"
-echo "resolve_neg_ns = $&resolve_neg_ns"
 echo "resolve_ns = $&resolve_ns"
-echo "kickback_mv = $&kickback_mv"
-echo "kickback_fc = $&kickback_fc"
-echo "kickback_diff_fc = $&kickback_diff_fc"
-echo "comp_current_ua = $&comp_current_ua"
-echo "comp_offset_mv = $&comp_offset_mv"
+let resolve_a = resolve[0]
+let held_a = held[0]
+let edge_a = edge[0]
+let resolve_b = resolve[1]
+let held_b = held[1]
+let edge_b = edge[1]
+let resolve_c = resolve[2]
+let held_c = held[2]
+let edge_c = edge[2]
+let resolve_d = resolve[3]
+let held_d = held[3]
+let edge_d = edge[3]
+echo "resolve_a_ns = $&resolve_a"
+echo "held_a_mv = $&held_a"
+echo "edge_a_mv = $&edge_a"
+echo "resolve_b_ns = $&resolve_b"
+echo "held_b_mv = $&held_b"
+echo "edge_b_mv = $&edge_b"
+echo "resolve_c_ns = $&resolve_c"
+echo "held_c_mv = $&held_c"
+echo "edge_c_mv = $&edge_c"
+echo "resolve_d_ns = $&resolve_d"
+echo "held_d_mv = $&held_d"
+echo "edge_d_mv = $&edge_d"
+
+* TIME POINTS, ITERATIONS AND CPU
+rusage all
 .endc
 .end
