@@ -42,13 +42,15 @@ XM12 SN CMC VSS VSS sg13_lv_nmos w=2.6u l=1u ng=2 m={k} as=0.884p ad=0.494p ps=6
 
 .subckt ota_cmfb OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
 * Cs sits across OUT and CMC while CKA is high and takes VCMO - VBN while CKB is high.
-* Cs at twice Cc leaves a third of a common-mode error after each clock.
-XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF, about 1.5 times the gate load on CMC of four units
-XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
-XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
-XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
-XCSN1 CSTN CSBN cap_cmim w=8.11u l=8.11u
-XCSN2 CSTN CSBN cap_cmim w=8.11u l=8.11u
+* Cs at twice Cc leaves a third of a common-mode error after each clock. Both are 50 fF
+* units, so the uncharged Cs that joins the outputs as the hold phase starts takes half the
+* charge it took at 100 fF units.
+XCCP OUTP CMC cap_cmim w=5.72u l=5.72u   ; 50 fF
+XCCN OUTN CMC cap_cmim w=5.72u l=5.72u
+XCSP1 CSTP CSBP cap_cmim w=5.72u l=5.72u   ; 2 x 50 fF
+XCSP2 CSTP CSBP cap_cmim w=5.72u l=5.72u
+XCSN1 CSTN CSBN cap_cmim w=5.72u l=5.72u
+XCSN2 CSTN CSBN cap_cmim w=5.72u l=5.72u
 XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
 XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
 XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
@@ -58,19 +60,19 @@ XSB2 CSBP VBN CKB CKBB VDD VSS ota_tg
 XSB3 CSTN VCMO CKB CKBB VDD VSS ota_tg
 XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
 
-* CHARGE DUMMIES
+* CHARGE DUMMY
 * XSA2 and XSA4 leave the NMOS channel charge on CMC as they open, which lifts the output
-* common mode for the whole integrating phase. Each dummy forms its channel from CMC while CKB
-* is high and takes back the same charge.
-XDA2 CMC CKB CMC VSS sg13_lv_nmos w=0.35u l=0.3u as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; a third of a half-size dummy, since the off PMOS already returns part
-XDA4 CMC CKB CMC VSS sg13_lv_nmos w=0.35u l=0.3u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* common mode for the whole integrating phase. The dummy forms its channel from CMC while CKB
+* is high and takes back the same charge. One device serves both switches, because 0.175 um
+* halves cannot be drawn with the row's gate strap.
+XDA CMC CKB CMC VSS sg13_lv_nmos w=0.35u l=0.3u as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; a third of a half-size dummy for each of the two switches, since the off PMOS already returns part
 
 * OUTPUT COMMON-MODE REFERENCE
 * VCMO is VCM at 1.08 V and rises by a sixteenth of the supply above that, 16 mV at 1.32 V.
 * Hot NMOS devices need the extra room below the low output, and at 1.32 V the PMOS side
 * has it to spare. The three resistors are one material, so only their ratio matters.
 XRD1 VDD VCMO VSS rhigh w=0.5u l=47u   ; 140 kohm
-XRD2 VCM VCMO VSS rhigh w=0.5u l=3.4u   ; 10 kohm, 9 kohm seen from VCMO recharges both Cs within 4 ns
+XRD2 VCM VCMO VSS rhigh w=0.5u l=3.4u   ; 10 kohm, 9 kohm seen from VCMO recharges both Cs within 2 ns
 XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 .ends ota_cmfb
 
@@ -78,12 +80,12 @@ XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 * As ota_cmfb, with Cs taking VCM - VBN. The switch charge left on CMC moves the
 * integrating-phase common mode by -8 to +7 mV from ss_cold to ff_hot around the hold
 * level, and a dummy would only shift that range down.
-XCCP OUTP CMC cap_cmim w=8.11u l=8.11u   ; 100 fF
-XCCN OUTN CMC cap_cmim w=8.11u l=8.11u
-XCSP1 CSTP CSBP cap_cmim w=8.11u l=8.11u   ; 2 x 100 fF
-XCSP2 CSTP CSBP cap_cmim w=8.11u l=8.11u
-XCSN1 CSTN CSBN cap_cmim w=8.11u l=8.11u
-XCSN2 CSTN CSBN cap_cmim w=8.11u l=8.11u
+XCCP OUTP CMC cap_cmim w=5.72u l=5.72u   ; 50 fF
+XCCN OUTN CMC cap_cmim w=5.72u l=5.72u
+XCSP1 CSTP CSBP cap_cmim w=5.72u l=5.72u   ; 2 x 50 fF
+XCSP2 CSTP CSBP cap_cmim w=5.72u l=5.72u
+XCSN1 CSTN CSBN cap_cmim w=5.72u l=5.72u
+XCSN2 CSTN CSBN cap_cmim w=5.72u l=5.72u
 XSA1 CSTP OUTP CKA CKAB VDD VSS ota_tg
 XSA2 CSBP CMC CKA CKAB VDD VSS ota_tg
 XSA3 CSTN OUTN CKA CKAB VDD VSS ota_tg
@@ -96,7 +98,8 @@ XSB4 CSBN VBN CKB CKBB VDD VSS ota_tg
 
 .subckt ota_tg A B EN ENB VDD VSS
 * Near VCM at ss_cold both devices sit close to threshold, so they are wide enough to settle
-* 200 fF within a few nanoseconds.
-XMN A EN B VSS sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 6 kohm worst with the PMOS
-XMP A ENB B VDD sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 100 fF within a few nanoseconds. Their channel charge on CMC scales with Cc, and the
+* slower join keeps part of the hold-phase dip off comp1's decision edge.
+XMN A EN B VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 12 kohm worst with the PMOS
+XMP A ENB B VDD sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ota_tg

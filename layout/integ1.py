@@ -24,9 +24,10 @@ OTA = {
     "M11": ("nmos", 20, 4.0, 4, K, 2),
     "M12": ("nmos", 2.6, 1.0, 2, K, 1),
 }
-TG = {"nmos": (2, 0.3), "pmos": (4, 0.25)}  # CMFB switches, width and length
-DUMMY = (0.35, 0.3)  # charge dummy on CMC
+TG = {"nmos": (1, 0.3), "pmos": (2, 0.25)}  # CMFB switches, width and length
+DUMMY = (0.35, 0.3)  # charge dummy on CMC, one for both sides
 UNIT_SIDE = 8.11
+CMFB_SIDE = 5.72  # 50 fF units of Cc and Cs
 
 # P-side nets and their N-side twins
 TWIN = {}
@@ -452,10 +453,11 @@ def switch_rows():
         ["P1DB", "ENPPB", "P1B", "P2B", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
     # VSS keeps GN apart from the DAC enables
     n = "nmos"
+    # the dummy sits on the centre line, under the trunks
+    dummy = mos("XDA", n, *DUMMY, 1, "CMC", "CMC", "P2")
     swn = Row("swn", n, [], [
         mos("XSB2", n, *TG[n], 1, "CSBP", "VBN", "P2"),
         mos("XSA2", n, *TG[n], 1, "CSBP", "CMC", "P1"),
-        mos("XDA2", n, *DUMMY, 1, "CMC", "CMC", "P2"),
         mos("XSB1", n, *TG[n], 1, "CSTP", "VCMO", "P2"),
         mos("XSA1", n, *TG[n], 1, "CSTP", "Y1P", "P1"),
         mos("NORB", n, 0.5, 0.13, 1, "ENPN", "VSS", "V1"),
@@ -468,11 +470,12 @@ def switch_rows():
         mos("XSP", n, 4, 0.3, 1, "INP", "BP", "P1D"),
     ], ["INP", "BP", "VREFN", "TP", "VCM", "GN", "VSS", "ENPPB", "NANDP", "ENPN", "CSTP", "Y1P",
         "CSBP", "CMC", "VBN", "VCMO"],
-        ["P1D", "ENPN", "P1", "P2", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP)
+        ["P1D", "ENPN", "P1", "P2", "P2D", "V1", "P2DB"], centre_gap=CENTRE_GAP,
+        single=[(dummy, -dummy.width / 2)])
     cmfb = Row("cmfb", "cap", [], [
-        Cap("XCSP1", UNIT_SIDE, "CSTP", "CSBP"),
-        Cap("XCSP2", UNIT_SIDE, "CSTP", "CSBP"),
-        Cap("XCCP", UNIT_SIDE, "Y1P", "CMC"),
+        Cap("XCSP1", CMFB_SIDE, "CSTP", "CSBP"),
+        Cap("XCSP2", CMFB_SIDE, "CSTP", "CSBP"),
+        Cap("XCCP", CMFB_SIDE, "Y1P", "CMC"),
     ], ["CSTP", "CSBP", "CMC", "Y1P", "VSS"], [], centre_gap=CENTRE_GAP, gap=1.5)  # VSS shields CMC from P2DB
     # output common-mode reference, one divider for both sides, in two rows to stay narrow
     resa = Row("resa", "cap", [], [], ["VDD", "VCMO", "VCM"], [], single=[
