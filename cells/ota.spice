@@ -78,7 +78,7 @@ XRD3 VCMO VSS VSS rhigh w=0.5u l=49u   ; 146 kohm
 
 .subckt ota_cmfb_vcm OUTP OUTN CMC VCM VBN CKA CKAB CKB CKBB VDD VSS
 * As ota_cmfb, with Cs taking VCM - VBN. The switch charge left on CMC moves the
-* integrating-phase common mode by -8 to +7 mV from ss_cold to ff_hot around the hold
+* integrating-phase common mode by -6 to +7 mV from ss_cold to ff_hot around the hold
 * level, and a dummy would only shift that range down.
 XCCP OUTP CMC cap_cmim w=5.72u l=5.72u   ; 50 fF
 XCCN OUTN CMC cap_cmim w=5.72u l=5.72u

@@ -34,12 +34,14 @@ buy little gain where the headroom is short.
 
 ## CMFB
 
-Each sense capacitor Cc is 100 fF and each switched capacitor Cs is 2 x 100 fF, so a
+Each sense capacitor Cc is 50 fF and each switched capacitor Cs is 2 x 50 fF, so a
 common-mode error falls to a third every clock. The CMC node drives only the short sink
-devices, about 120 fF of gate in OTA1, so the sense divider is about 0.6. The first cut
+devices, about 120 fF of gate in OTA1, so the sense divider is about 0.45. The first cut
 drove half of each long sink from 50 fF, a divider of about 4%. The switches are
-transmission gates of 2/0.3 um and 4/0.25 um, because near VCM at ss_cold the first cut's
-minimum devices were close to threshold and Cs did not recharge within a phase.
+transmission gates of 1/0.3 um and 2/0.25 um. The first cut's minimum devices were close to
+threshold near VCM at ss_cold and did not recharge Cs within a phase, and these still
+recharge 100 fF within about 2 ns there. Until the change described under CMFB at the start
+of the hold phase, Cc and Cs were 100 fF units with switches of twice the width.
 
 A small share of the sink on CMC makes the output common mode sensitive to any error of
 the sink reference: CMC must move a long way to correct a small current error, and the
@@ -60,26 +62,106 @@ side has 0.1 V to spare. At 1.08 V the two sides are balanced, so VCMO stays at 
 divider draws about 4 uA. OTA2 holds its outputs at VCM (below). The shift stays within the 20 mV that the common-mode rows
 allow around VCM.
 
-When the CMFB's Cs connects across the outputs at the start of the hold phase, the
-differential output dips and recovers through the OTA within about 15 ns, because Cs
-(200 fF a side) is large against the hold-phase load. The comparators decide on the
-dipped value, about 0.8 of the held one, which has the right sign. The next stage never
-sees the dip, because Cs2 samples y1 at the end of P2, before OTA1's hold phase. top_seq
-judges the held values, so it reads them 20 ns into their phase, after the dip.
+## CMFB at the start of the hold phase
+
+While CKB is high, Cs takes VCMO - VBN on both sides, so it carries no differential
+voltage when CKA connects it across OUT and CMC at the start of the hold phase. CMC is a
+virtual ground for the differential signal, so each Cs must take Cs y/2 of charge from
+its output before it matches Cc. The output holds about 0.75 pF in the hold phase (Ci1 in
+series with the virtual ground, Cc, the drains and the wiring), and 200 fF pulled y1 by
+about a fifth at once. OTA1 restores the held value within about 15 ns, but comp1 decides
+on P1D, 0.45 ns after P1 rises. The next stage never sees the dip, because Cs2 samples y1
+at the end of P2. top_seq judges the held values, so it reads them 20 ns into their phase.
+
+Both capacitors are now 50 fF units. The first charge step halves, and the half-width
+switches (about 12 kOhm at ss_cold) spread it over about 1 ns, so less of it has happened
+at the decision edge. The common-mode correction depends only on Cs/Cc. The CM loop holds
+CMC where the sinks need it, so the charge that Cs brings sets the voltage across Cc, and
+the error left after each clock is Cc/(Cc + Cs), a third, as before. The gate load on CMC
+sets how fast the loop gets there within the phase, not the fraction. Start-up therefore
+takes no more clocks than before.
+
+The channel charge that the switches and the dummy leave on CMC scales with their width,
+and its effect on the output common mode with 1/Cc, so the switches and the dummy were
+halved with the capacitors. In the copy of top_seq with quiet comparators (below) integ1's
+levels at ff_hot moved from 10.8 and 9.7 mV above VCM (hold, integrating) to 9.5 and
+8.5 mV. With the real comparators cm1_level at ff_hot rose from 12.7 to 17.0 mV, so the
+rise comes with their kickback, and it leaves 3 mV of the 20 mV row. The hold-phase load
+is 150 fF a side in place of 300 fF, so the hold network crosses over higher and its phase
+margin falls by about 5 degrees. OTA2's CMFB (ota_cmfb_vcm) has the same capacitors and
+switches.
+
+We tried Cs equal to Cc and two banks that take turns on the outputs. Both missed
+(failure notes "Smaller CMFB capacitors: start-up and phase levels" and "Two CMFB banks
+raised the common-mode excursions").
+
+The figures below compare the design before and after the change, with integ1 extracted.
+The common-mode figures come from a copy of top_seq kept outside the repository. In it,
+ideal unity buffers (E-sources) drive both comparators' inputs from the integrator outputs,
+so that the comparators' kickback cannot show, and the virtual grounds and P1D and P2D are
+saved. It was run by `signoff sim` at each corner with `--samples 0`. An excursion is the
+largest distance, at any time point of clocks 17 to 64, of a common mode from its settled
+level in the same phase, as measure.topseq computes it for top_seq. The decision gain is the slope of y at the rising edge of P1D
+(y1) or P2D (y2) against y 20 ns into the same phase, fitted over the clocks with |y| above
+20 mV.
+
+| Figure | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cm1_out_excursion_mv, buffered | extracted | 22.9 / 25.0 | 16.3 / 17.7 | 26.9 / 28.1 |
+| cm1_vg_excursion_mv, buffered | extracted | 35.3 / 36.2 | 27.9 / 28.6 | 39.8 / 40.5 |
+| cm2_out_excursion_mv, buffered | extracted | 9.1 / 9.2 | 11.4 / 9.3 | 14.5 / 14.4 |
+| cm2_vg_excursion_mv, buffered | extracted | 11.8 / 12.1 | 10.4 / 10.4 | 14.2 / 14.0 |
+| y1 decision gain, buffered | extracted | 0.896 / 0.938 | 0.947 / 0.972 | 0.876 / 0.923 |
+| y2 decision gain, buffered | extracted | 0.824 / 0.894 | 0.911 / 0.951 | 0.792 / 0.875 |
+| integ1_cmfb_settle (clock) | schematic | 6 / 5 | 5 / 4 | 5 / 5 |
+| integ2_cmfb_settle (clock) | schematic | 5 / 5 | 5 / 5 | 5 / 5 |
+| cm1_startup (mV) | extracted | 0.56 / 1.29 | 0.97 / 1.54 | 2.01 / 2.43 |
+| cm2_startup (mV) | extracted | 0.71 / 0.77 | 0.62 / 0.97 | 1.06 / 1.08 |
+| cm1_level (mV) | extracted | 6.4 / 8.1 | 6.4 / 2.3 | 12.7 / 17.0 |
+| cm2_level (mV) | extracted | 2.5 / 4.5 | 9.0 / 9.2 | 3.3 / 2.5 |
+| integ1_pm_dm (deg) | schematic | 76.4 / 71.0 | 71.6 / 66.4 | 76.0 / 71.7 |
+| integ1_pm_cm (deg) | schematic | 81.4 / 76.9 | 84.3 / 76.9 | 81.9 / 75.7 |
+| integ2_pm_dm (deg) | schematic | 85.2 / 81.7 | 86.4 / 78.9 | 84.6 / 81.9 |
+| integ2_pm_cm (deg) | schematic | 76.3 / 79.6 | 80.9 / 81.1 | 76.9 / 81.1 |
+| ota1_gain (dB) | extracted | 55.83 / 55.76 | 55.33 / 55.24 | 55.85 / 56.12 |
+| integ1_settling (ns) | extracted | 18.79 / 18.00 | 22.75 / 22.32 | 19.95 / 18.16 |
+| stage2_steps (%) | extracted | 1.33 / 1.35 | 1.46 / 1.43 | 1.18 / 1.16 |
+| stage2_gain | extracted | 0.9973 / 0.9975 | 0.9975 / 0.9980 | 0.9962 / 0.9966 |
+
+Each cell gives the figure before and after the change. The figures before the change
+of the rows come from the clean-clone run named in the README, and the buffered ones from
+the copy of top_seq on the design before the change. The others come from
+`signoff sim signoff/biome_cascade.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on
+the committed design (with the copy of top_seq for the buffered rows). top_seq had no
+decision, DOUT or TEST-word errors at any corner, and integ2_stage's rows moved by under
+0.001 in ratio and 0.12 dB.
+
+ota1_gain at ss_cold fell from 55.33 to 55.24 dB on the extracted netlist, which leaves
+0.24 dB. On the schematic it is unchanged (55.60 and 55.62 dB, `signoff sim
+signoff/biome_cascade.toml integ1_gain --corner ss_cold --samples 0 --schematic`), and the
+couplings on integ1's signal nets in the extraction moved by under 1 fF, so the cause of
+the 0.09 dB was not found.
+
+With quiet comparators the largest excursions of integ1 come at the start of P2 and grow
+with the y1 step, from the DAC's bottom plates, not from the CMFB (failure note "integ1
+common mode dips at the start of the integrating phase"). They miss the 10 mV aimed for at
+every corner. The part at the start of the hold phase, which the CMFB sets, fell from about
+8.5 to 6.5 mV at the output and from 6.2 to 4.7 mV at the virtual ground at tt.
 
 ## CMFB charge on CMC
 
 In the integrating phase CMC floats, and any charge that lands on it moves the output
-common mode by that charge over Cc, about 5 mV a femtocoulomb. The first layout lost up to
+common mode by that charge over Cc, about 10 mV a femtocoulomb at 50 fF. The first layout lost up to
 15 mV there at ff_hot (doc/failures/cmfb-startup.md), from the NMOS channel charge that
 XSA2 and XSA4 leave on CMC as they open, and from the P2DB gate track, which ran beside the
 CMC track of the capacitor row.
 
-- OTA1's CMFB (ota_cmfb) has an NMOS dummy of 0.35/0.3 um on CMC beside each of XSA2 and
-  XSA4, with its gate on CKB. It forms its channel from CMC as the integrating phase starts
-  and so takes back the charge that the switch left. It is a third of the half-size dummy
-  of a plain NMOS switch, because the off PMOS of the gate already returns part of the
-  charge through its overlap. The dummy's charge scales with the same NMOS overdrive as the
+- OTA1's CMFB (ota_cmfb) has one NMOS dummy of 0.35/0.3 um on CMC for XSA2 and XSA4
+  together, with its gate on CKB. It forms its channel from CMC as the integrating phase
+  starts and so takes back the charge that the switches left. It is a third of the
+  half-size dummy of a plain NMOS switch for each of the two 1 um switches, because the off
+  PMOS of the gate already returns part of the charge through its overlap. With the 2 um
+  switches there was a 0.35 um dummy for each. The dummy's charge scales with the same NMOS overdrive as the
   switch's, so the correction is largest at ff_hot, where the switch charge is.
 - A VSS track at the top of the CMFB capacitor row shields CMC from the switch rows.
 - OTA2 has its own CMFB (ota_cmfb_vcm), which holds its outputs at VCM, with no dummies. Its

@@ -73,12 +73,18 @@ along the whole finger the folding node coupled about twice as much to TAIL and 
 
 ## CMFB
 
-The CMFB capacitor row carries a VSS track above its CMC track. Without it, the lowest gate
+The CMFB capacitor row holds Cc and the two Cs units of each side as 50 fF squares of
+5.72 um, the P side mirrored to the N side. Its CMFB switches are 1/0.3 um (NMOS) and
+2/0.25 um (PMOS), one finger each, in the two switch rows.
+
+The capacitor row carries a VSS track above its CMC track. Without it, the lowest gate
 track of the NMOS switch row (P2DB) ran 2.2 um above CMC over about 38 um, 1.0 fF in the
-extraction (0.18 fF now), and moved OTA1's integrating-phase common mode by about 6 mV at
-ff_hot (doc/failures/cmfb-startup.md). The charge dummies on CMC (XDA2, 0.35/0.3 um)
-sit beside XSA2 and its mirror in the NMOS switch row. An upward strap stops at its pad, so
-that it clears the gate strap of so short a device. The tracks of that row keep VSS
+extraction, and moved OTA1's integrating-phase common mode by about 6 mV at ff_hot
+(failure note "Output common modes settle long after clock 8"). The single charge dummy
+on CMC (XDA, 0.35/0.3 um) sits on the centre line of the NMOS switch row, under the
+trunks, because half-width dummies beside each switch broke the spacing to the row's gate
+strap (failure note "Half-width CMFB dummies failed DRC"). An upward strap stops at its
+pad, so that it clears the gate strap of so short a device. The tracks of that row keep VSS
 between GN and the DAC enable, which the CMFB nets must not take.
 
 ## Sign-off
@@ -106,33 +112,34 @@ The 30 fF route from y1 to integ2 and comp1 belongs to the level above and is in
 cells/mash_core.spice.
 
 ## Results
-Size, DRC, LVS, wiring capacitance and the planted fault are from
-`signoff run signoff/integ1.toml --only drc,lvs,pex,faults` on the drawing as committed.
-The settling figures come from the extracted layout as drawn before the VCMO divider came
-in from the main branch (CMFB switches on VCM), from `signoff run signoff/integ1.toml -j 2`.
-That run still listed the bench's other blocks as cells without a layout, so it judged the
-settling row on the schematic and failed it for that reason alone.
+
+Size, DRC, LVS, wiring capacitance, the settling row at tt and the planted fault come from
+`signoff run signoff/integ1.toml` on the drawing as committed, which ended in SIGNOFF PASS.
+The settling figures at ss_cold and ff_hot come from the same extracted netlist, by `signoff
+sim signoff/biome_cascade.toml integ1_settle --corner ss_cold,ff_hot --samples 0`.
 
 | Item | Result |
 |---|---|
-| Size | 123.5 x 230.9 um, 28,522 um2 |
+| Size | 123.5 x 228.5 um, 28,227 um2 |
 | DRC (KLayout, kit deck) | no violation |
 | LVS | match |
-| Wiring capacitance (integ1.wiring_fF) | 1,886 fF in all |
-| integ1_settle settle_ns, tt, before the divider | 18.6 ns (14.5 ns on the schematic, before the 30 fF y1 route was added to the bench) |
-| integ1_settle settle_ns, ss_cold, before the divider | 22.4 ns |
-| integ1_settle settle_ns, ff_hot, before the divider | 20.5 ns |
-| integ1_settle settle_ns, tt, as committed | 18.8 ns (`signoff run signoff/integ1.toml`, SIGNOFF PASS, row met on the extracted netlist) |
+| Wiring capacitance (integ1.wiring_fF) | 1,873 fF in all |
+| integ1_settle settle_ns, tt | 18.0 ns |
+| integ1_settle settle_ns, ss_cold | 22.3 ns |
+| integ1_settle settle_ns, ff_hot | 18.2 ns |
 | Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
 
-The largest wiring loads are on y1 (about 180 fF a side), on the virtual grounds (about
-150 fF a side) and on the folding nodes (about 85 fF a side). The couplings that add to
+With 100 fF CMFB units the block was 123.5 x 230.9 um (28,522 um2) and settled in 18.8,
+22.8 and 20.0 ns.
+
+The largest wiring loads are on y1 (about 185 fF a side), on the virtual grounds (about
+150 fF a side) and on the folding nodes (about 90 fF a side). The couplings that add to
 the capacitor ratio are about 7.5 fF from BP to TP a side, 1.9% of Cs1, and 10.5 fF from
 GN to Y1P, 1.05% of Ci1, so Cs1/Ci1 in the extracted netlist is about 0.85% above the
 unit count. Most of the latter is the fringe of each unit's own top plate to its bottom
 plate, about 1 fF a unit in both groups. These figures are sums of the extracted coupling
 capacitors in build/signoff/integ1/netlists/integ1.spice.
 
-Each step takes, on this machine: `make layout` 6 s, `signoff extract` 3 s, DRC 11 to
-17 s, LVS 3 to 5 s, the planted fault 13 s, and one extracted integ1_settle run 15 to
-20 minutes with other simulations running beside it.
+Each step takes, on this machine: `make layout` 6 s, `signoff extract` 3 s, DRC 10 to
+19 s, LVS 2 to 5 s, the planted fault 7 to 13 s, and the extracted integ1_settle run of the
+sign-off 173 s with other simulations running beside it.
