@@ -75,11 +75,11 @@ at the end of P2. top_seq judges the held values, so it reads them 20 ns into th
 
 Both capacitors are now 50 fF units. The first charge step halves, and the half-width
 switches (about 12 kOhm at ss_cold) spread it over about 1 ns, so less of it has happened
-at the decision edge. The common-mode correction depends only on Cs/Cc. The CM loop holds
-CMC where the sinks need it, so the charge that Cs brings sets the voltage across Cc, and
-the error left after each clock is Cc/(Cc + Cs), a third, as before. The gate load on CMC
-sets how fast the loop gets there within the phase, not the fraction. Start-up therefore
-takes no more clocks than before.
+at the decision edge. The common-mode correction depends only on Cs/Cc. The common-mode
+loop holds CMC where the sinks need it, so the charge that Cs brings sets the voltage
+across Cc, and the error left after each clock is Cc/(Cc + Cs), a third, as before. The
+gate load on CMC sets how fast the loop gets there within the phase, not the fraction.
+Start-up therefore takes no more clocks than before.
 
 The channel charge that the switches and the dummy leave on CMC scales with their width,
 and its effect on the output common mode with 1/Cc, so the switches and the dummy were
@@ -95,15 +95,16 @@ We tried Cs equal to Cc and two banks that take turns on the outputs. Both misse
 (failure notes "Smaller CMFB capacitors: start-up and phase levels" and "Two CMFB banks
 raised the common-mode excursions").
 
-The figures below compare the design before and after the change, with integ1 extracted.
-The common-mode figures come from a copy of top_seq kept outside the repository. In it,
-ideal unity buffers (E-sources) drive both comparators' inputs from the integrator outputs,
-so that the comparators' kickback cannot show, and the virtual grounds and P1D and P2D are
+The figures below compare the design before and after the change. The loop benches hold no
+integ1, so their rows are schematic, and every other row has integ1 extracted. The
+common-mode figures come from a copy of top_seq kept outside the repository. In it, ideal
+unity buffers (E-sources) drive both comparators' inputs from the integrator outputs, so
+that the comparators' kickback cannot show, and the virtual grounds and P1D and P2D are
 saved. It was run by `signoff sim` at each corner with `--samples 0`. An excursion is the
 largest distance, at any time point of clocks 17 to 64, of a common mode from its settled
-level in the same phase, as measure.topseq computes it for top_seq. The decision gain is the slope of y at the rising edge of P1D
-(y1) or P2D (y2) against y 20 ns into the same phase, fitted over the clocks with |y| above
-20 mV.
+level in the same phase, as measure.topseq computes it for top_seq. The decision gain is
+the slope of y at the rising edge of P1D (y1) or P2D (y2) against y 20 ns into the same
+phase, fitted over the clocks with |y| above 20 mV.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -135,6 +136,14 @@ the copy of top_seq on the design before the change. The others come from
 the committed design (with the copy of top_seq for the buffered rows). top_seq had no
 decision, DOUT or TEST-word errors at any corner, and integ2_stage's rows moved by under
 0.001 in ratio and 0.12 dB.
+
+top_seq itself, with the real comparators, gives after the change cm1_out_excursion_mv
+108, 77 and 140, cm1_vg_excursion_mv 74, 55 and 92, cm2_out_excursion_mv 201, 146 and 260
+and cm2_vg_excursion_mv 125, 99 and 153 at tt, ss_cold and ff_hot, all from the
+comparators' kickback. decide1_ns is 0.77, 1.23 and 0.61, decide2_ns 0.53, 0.92 and 0.41,
+and stage2_gain_gap_pct 0.04, 0.09 and 0.19 (`signoff sim signoff/biome_cascade.toml
+top_seq --corner tt,ss_cold,ff_hot --samples 0`). Before the change the same run at tt
+gave 111, 75, 197 and 123 mV, decide1_ns 0.77, decide2_ns 0.53 and a gap of 0.04%.
 
 ota1_gain at ss_cold fell from 55.33 to 55.24 dB on the extracted netlist, which leaves
 0.24 dB. On the schematic it is unchanged (55.60 and 55.62 dB, `signoff sim

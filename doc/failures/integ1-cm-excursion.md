@@ -1,13 +1,13 @@
 # integ1 common mode dips at the start of the integrating phase
 
-With the comparator inputs taken through ideal unity buffers, integ1's output and virtual-
-ground common modes still leave their settled levels by up to 25 and 36 mV at tt, against
-the 10 mV aimed for. The largest excursions come at the start of P2, OTA1's integrating
-phase, and grow with the step of y1. The hold phase, where the CMFB's Cs joins the
-outputs, gives 6 to 7 mV at the output and 4 to 5 mV at the virtual ground at every step
-size. Figures from the extracted integ1 at tt, in the buffered-comparator copy of top_seq
-(design notes, CMFB at the start of the hold phase), per clock and each against the common
-mode 1 ns before the end of its own half clock:
+With the comparator inputs taken through ideal unity buffers, integ1's output and
+virtual-ground common modes still leave their settled levels by up to 25 and 36 mV at tt,
+against the 10 mV aimed for. The largest excursions come at the start of P2, OTA1's
+integrating phase, and grow with the step of y1. The hold phase, where the CMFB's Cs joins
+the outputs, gives 6 to 7 mV at the output and 4 to 5 mV at the virtual ground at every
+step size. Figures from the extracted integ1 at tt, in the buffered-comparator copy of
+top_seq (design notes, CMFB at the start of the hold phase), per clock and each against
+the common mode 1 ns before the end of its own half clock:
 
 | y1 step in P2 | Output, P1 / P2 (mV) | Virtual ground, P1 / P2 (mV) |
 |---|---|---|
