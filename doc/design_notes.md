@@ -85,8 +85,9 @@ The channel charge that the switches and the dummy leave on CMC scales with thei
 and its effect on the output common mode with 1/Cc, so the switches and the dummy were
 halved with the capacitors. In the copy of top_seq with quiet comparators (below) integ1's
 levels at ff_hot moved from 10.8 and 9.7 mV above VCM (hold, integrating) to 9.5 and
-8.5 mV. With the real comparators cm1_level at ff_hot rose from 12.7 to 17.0 mV, so the
-rise comes with their kickback, and it leaves 3 mV of the 20 mV row. The hold-phase load
+8.5 mV. With the comparators of that time cm1_level at ff_hot rose from 12.7 to 17.0 mV,
+so the rise came with their kickback. With the neutralised comparator it is 9.8 mV
+(below). The hold-phase load
 is 150 fF a side in place of 300 fF, so the hold network crosses over higher and its phase
 margin falls by about 5 degrees. OTA2's CMFB (ota_cmfb_vcm) has the same capacitors and
 switches.
@@ -137,13 +138,35 @@ the committed design (with the copy of top_seq for the buffered rows). top_seq h
 decision, DOUT or TEST-word errors at any corner, and integ2_stage's rows moved by under
 0.001 in ratio and 0.12 dB.
 
-top_seq itself, with the real comparators, gives after the change cm1_out_excursion_mv
-108, 77 and 140, cm1_vg_excursion_mv 74, 55 and 92, cm2_out_excursion_mv 201, 146 and 260
-and cm2_vg_excursion_mv 125, 99 and 153 at tt, ss_cold and ff_hot, all from the
-comparators' kickback. decide1_ns is 0.77, 1.23 and 0.61, decide2_ns 0.53, 0.92 and 0.41,
-and stage2_gain_gap_pct 0.04, 0.09 and 0.19 (`signoff sim signoff/biome_cascade.toml
-top_seq --corner tt,ss_cold,ff_hot --samples 0`). Before the change the same run at tt
-gave 111, 75, 197 and 123 mV, decide1_ns 0.77, decide2_ns 0.53 and a gap of 0.04%.
+top_seq itself, with the comparators before the kickback neutraliser, gave after the
+change cm1_out_excursion_mv 108, 77 and 140, cm1_vg_excursion_mv 74, 55 and 92,
+cm2_out_excursion_mv 201, 146 and 260 and cm2_vg_excursion_mv 125, 99 and 153 at tt,
+ss_cold and ff_hot, all from the comparators' kickback, against 111, 75, 197 and 123 mV
+before the change at tt. The table's top_seq rows come from those runs.
+
+With the neutralised comparator, `signoff sim signoff/biome_cascade.toml top_seq --corner
+tt,ss_cold,ff_hot --samples 0` gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cm1_out_excursion_mv | 58.7 / 60.5 | 53.3 | 55.5 / 56.9 |
+| cm1_vg_excursion_mv | 42.6 / 44.4 | 39.6 | 39.2 / 40.7 |
+| cm2_out_excursion_mv | 89.5 / 93.4 | 85.8 | 100.4 / 101.4 |
+| cm2_vg_excursion_mv | 59.7 / 62.6 | 59.9 | 63.2 / 63.7 |
+| decide1_ns | 0.837 / 0.835 | 1.301 | 0.668 / 0.669 |
+| decide2_ns | 0.565 / 0.570 | 1.036 | 0.462 / 0.466 |
+| stage2_gain_gap_pct | 0.061 / 0.058 | 0.070 | 0.045 / 0.060 |
+| cm1_level (mV) | 6.96 / 6.36 | 7.42 | 10.65 / 9.76 |
+| cm2_level (mV) | 1.32 / 2.48 | 8.08 | 4.84 / 3.60 |
+| cm1_startup (mV) | 0.50 / 1.41 | 2.20 | 1.88 / 2.69 |
+| cm2_startup (mV) | 0.64 / 0.88 | 0.93 | 1.23 / 0.91 |
+| stage2_steps (%) | 1.37 / 1.36 | 1.37 | 1.42 / 1.38 |
+| stage2_gain | 0.9971 / 0.9974 | 0.9973 | 0.9966 / 0.9969 |
+
+The cells give the figure before and after the CMFB change, and ss_cold after it only.
+There were no decision, DOUT or TEST-word errors. cm1_out and both of integ2's excursions
+stay above the 40 mV of the common-mode budget at every corner, cm1_vg sits at about 40 mV,
+and none moves by more than 4 mV with the CMFB.
 
 ota1_gain at ss_cold fell from 55.33 to 55.24 dB on the extracted netlist, which leaves
 0.24 dB. On the schematic it is unchanged (55.60 and 55.62 dB, `signoff sim
