@@ -168,8 +168,17 @@ There were no decision, DOUT or TEST-word errors. cm1_out and both of integ2's e
 stay above the 40 mV of the common-mode budget at every corner, cm1_vg sits at about 40 mV,
 and none moves by more than 4 mV with the CMFB.
 
-ota1_gain at ss_cold fell from 55.33 to 55.24 dB on the extracted netlist, which leaves
-0.24 dB. On the schematic it is unchanged (55.60 and 55.62 dB, `signoff sim
+With the neutralised comparator in integ1_gain and integ1_settle, `signoff sim
+signoff/biome_cascade.toml integ1_gain integ1_settle --corner tt,ss_cold,ff_hot --samples
+0` gives ota1_gain 55.72, 55.01 and 54.63 dB at tt, ss_cold and ff_hot, and
+integ1_settling 18.33 and 22.60 ns at tt and ss_cold. With the 100 fF CMFB and the same
+comparator, ota1_gain is 55.22 dB at ss_cold and 54.40 dB at ff_hot (the figure over
++/-0.3 V), and integ1_settling 22.96 ns at ss_cold. ota1_gain therefore misses at ff_hot
+with either CMFB once the neutralised comparator is in, and holds 0.01 dB at ss_cold with
+the 50 fF CMFB.
+
+With the earlier comparator, ota1_gain at ss_cold fell from 55.33 to 55.24 dB on the
+extracted netlist, which leaves 0.24 dB. On the schematic it is unchanged (55.60 and 55.62 dB, `signoff sim
 signoff/biome_cascade.toml integ1_gain --corner ss_cold --samples 0 --schematic`), and the
 couplings on integ1's signal nets in the extraction moved by under 1 fF, so the cause of
 the 0.09 dB was not found.

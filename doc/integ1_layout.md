@@ -114,9 +114,10 @@ cells/mash_core.spice.
 ## Results
 
 Size, DRC, LVS, wiring capacitance, the settling row at tt and the planted fault come from
-`signoff run signoff/integ1.toml` on the drawing as committed, which ended in SIGNOFF PASS.
-The settling figures at ss_cold and ff_hot come from the same extracted netlist, by `signoff
-sim signoff/biome_cascade.toml integ1_settle --corner ss_cold,ff_hot --samples 0`.
+`signoff run signoff/integ1.toml` on the drawing as committed, with the neutralised
+comparator in the bench, which ended in SIGNOFF PASS. The settling figure at ss_cold comes
+from the same extracted netlist, by `signoff sim signoff/biome_cascade.toml integ1_settle
+--corner ss_cold --samples 0`.
 
 | Item | Result |
 |---|---|
@@ -124,13 +125,13 @@ sim signoff/biome_cascade.toml integ1_settle --corner ss_cold,ff_hot --samples 0
 | DRC (KLayout, kit deck) | no violation |
 | LVS | match |
 | Wiring capacitance (integ1.wiring_fF) | 1,873 fF in all |
-| integ1_settle settle_ns, tt | 18.0 ns |
-| integ1_settle settle_ns, ss_cold | 22.3 ns |
-| integ1_settle settle_ns, ff_hot | 18.2 ns |
+| integ1_settle settle_ns, tt | 18.3 ns |
+| integ1_settle settle_ns, ss_cold | 22.6 ns |
 | Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
 
-With 100 fF CMFB units the block was 123.5 x 230.9 um (28,522 um2) and settled in 18.8,
-22.8 and 20.0 ns.
+With 100 fF CMFB units the block was 123.5 x 230.9 um (28,522 um2) and settled in 23.0 ns
+at ss_cold with the same comparator. With the earlier comparator the 50 fF design settled
+in 18.0, 22.3 and 18.2 ns at tt, ss_cold and ff_hot, against 18.8, 22.8 and 20.0 ns.
 
 The largest wiring loads are on y1 (about 185 fF a side), on the virtual grounds (about
 150 fF a side) and on the folding nodes (about 90 fF a side). The couplings that add to
@@ -142,4 +143,4 @@ capacitors in build/signoff/integ1/netlists/integ1.spice.
 
 Each step takes, on this machine: `make layout` 6 s, `signoff extract` 3 s, DRC 10 to
 19 s, LVS 2 to 5 s, the planted fault 7 to 13 s, and the extracted integ1_settle run of the
-sign-off 173 s with other simulations running beside it.
+sign-off about 3 minutes with other simulations running beside it.
