@@ -171,7 +171,7 @@ and none moves by more than 4 mV with the CMFB.
 With the neutralised comparator in integ1_gain and integ1_settle, `signoff sim
 signoff/biome_cascade.toml integ1_gain integ1_settle --corner tt,ss_cold,ff_hot --samples
 0` gives ota1_gain 55.72, 55.01 and 54.63 dB at tt, ss_cold and ff_hot, and
-integ1_settling 18.33 and 22.60 ns at tt and ss_cold. With the 100 fF CMFB and the same
+integ1_settling 18.33, 22.60 and 19.02 ns. With the 100 fF CMFB and the same
 comparator, ota1_gain is 55.22 dB at ss_cold and 54.40 dB at ff_hot (the figure over
 +/-0.3 V), and integ1_settling 22.96 ns at ss_cold. ota1_gain therefore misses at ff_hot
 with either CMFB once the neutralised comparator is in, and holds 0.01 dB at ss_cold with

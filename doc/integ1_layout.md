@@ -115,9 +115,9 @@ cells/mash_core.spice.
 
 Size, DRC, LVS, wiring capacitance, the settling row at tt and the planted fault come from
 `signoff run signoff/integ1.toml` on the drawing as committed, with the neutralised
-comparator in the bench, which ended in SIGNOFF PASS. The settling figure at ss_cold comes
+comparator in the bench, which ended in SIGNOFF PASS. The settling figures at ss_cold and ff_hot come
 from the same extracted netlist, by `signoff sim signoff/biome_cascade.toml integ1_settle
---corner ss_cold --samples 0`.
+--corner ss_cold,ff_hot --samples 0`.
 
 | Item | Result |
 |---|---|
@@ -127,6 +127,7 @@ from the same extracted netlist, by `signoff sim signoff/biome_cascade.toml inte
 | Wiring capacitance (integ1.wiring_fF) | 1,873 fF in all |
 | integ1_settle settle_ns, tt | 18.3 ns |
 | integ1_settle settle_ns, ss_cold | 22.6 ns |
+| integ1_settle settle_ns, ff_hot | 19.0 ns |
 | Planted fault | caught by LVS (capacitor areas of XCSP1 and XCIP1 differ) |
 
 With 100 fF CMFB units the block was 123.5 x 230.9 um (28,522 um2) and settled in 23.0 ns
