@@ -579,3 +579,14 @@ loads. One run at ss_cold took 7 to 10 s of ngspice user time, with other simula
 machine, against 32 to 38 s for comp_resolve. comp_resolve keeps its three corners. The 33 comp_offset runs
 cost about 5 CPU-minutes, where comp_resolve's 30 samples cost 15 to 19. No CI run has
 been made with the change.
+
+## comp_resolve in the modulator
+
+comp_resolve now runs both comparators in mash_core over 40 clocks, so it costs about what a
+short top_seq does. With the project's reltol of 1e-4 one run took 383 s at tt and 373 s at
+ss_cold (ngspice analysis time, `signoff sim signoff/biome_cascade.toml comp_resolve --corner
+tt,ss_cold,ff_hot --samples 0 -j 3`, with other simulations on the machine). A copy of the
+same run decks at reltol 1e-3 took 148 s and 124 s, with every held value within 0.03 mV and
+every resolve time within 0.04 ns of the 1e-4 figures, so the bench sets reltol 1e-3. Its three
+corners then cost about 7 CPU-minutes, against the 2 of the comparator-alone bench it
+replaces, and the 30 mismatch samples moved to comp_offset (above).
