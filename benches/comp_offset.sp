@@ -97,7 +97,9 @@ XSWN VREFN VREFN D 0 sw_refn
 CW D 0 15f                                                                            ; estimated wire load
 .ends decision_load
 
-.tran 0.1n 340n 0 0.5n
+* The kick and reset-capacitance figures moved by 1 to 2 fC and 27 fF with a 0.5 ns
+* maximum step, so the step is held to 0.05 ns over the whole run.
+.tran 0.05n 340n 0 0.05n
 .save v(clk) v(search) v(inp) v(inn) v(q) v(qb) v(dp) v(dn) i(VDDC) i(VMP) i(VMN) i(VMCLK)
 
 .control

@@ -5,11 +5,12 @@ common-mode charge from each input when it evaluated and gave it back when it re
 whole modulator this moved each integrator's output common mode by 90 to 250 mV at every
 phase edge, with the virtual grounds following, and it took about 10 ns to recover.
 
-The comparator now carries a switched neutraliser on each input. While the clock is high,
-each input sees a capacitor to a drive node (nx) that rises as the pair takes its charge and
-falls as the pair gives it back. In reset the neutraliser is cut off from the inputs, so it
-adds only its switches to the load that OTA1 settles. The residual kick is within 6 fC at
-every corner, and the largest charge held at any instant is 17 fC, for about 0.5 ns.
+The comparator now carries a switched neutraliser on each input. It is an NMOS dummy of the
+pair's type, reached through a transmission gate, whose channel is removed at evaluation and
+formed again at reset, so it gives back charge of the same kind as the pair takes. In reset
+the dummy is cut off from the input. The net kick per input is within 4.5 fC at the three
+locked corners and the four corner crossings, but the switches close only after the latch has
+decided, so the full kick of the pair is held for about 2 ns at each evaluation.
 
 ## Cause
 
@@ -64,72 +65,93 @@ ss_cold`, with integ1 extracted, the other blocks from their schematics and the 
 - Split tail. One tail device per side lowered the reset load from 63 to 50 fF but raised
   the offset (note "Split comparator tail raised the offset").
 
+- Capacitor and PMOS on a VDD drive, behind switches (the first cut of the neutraliser). A
+  55 fF cmim and a 13/0.6 um PMOS from each switched node to a drive that swings by VDD.
+  It met 6 fC at the locked corners, but the cmim's charge follows VDD, about 115 fC/V
+  against the pair's 17 fC/V, so the crossings at 85 C, 1.08 V (ff) and -40 C, 1.32 V (ss)
+  were left with +18 and -24 fC. Its 4/0.13 um gates also settled MP only to within 114 mV
+  of the input at ss_cold, and that error was part of the fit.
+- NMOS dummy with the switches closed at the clock edge. The neutraliser below, with its
+  switches closing as CLK rises so that the dummy's charge arrives while the pair takes its
+  own. The kick was within 2.8 fC and the largest held charge within 9.5 fC at all seven
+  corners, but the offset sigma rose to 1.74 mV and one of 30 samples did not resolve
+  (note "Comparator neutraliser switches inside the decision window").
+
 ## Fix
 
-Each input has a transmission gate (XS1P and XS1Q for INP) to a node MP, and MP carries a
-55 fF cmim and a 13/0.6 um PMOS to nx. MP and MN are shorted by XS2 in reset, so both restart
-from the input common mode and keep no decision. The phases come from CLK inside the cell:
+Each input has a transmission gate sized as sw_tg (XS1P, 4/0.3 um NMOS, and XS1Q, 8/0.25 um
+PMOS) to a node MP. MP is the gate of XCNP, a 22/1.25 um NMOS whose source and drain are the
+drive node nx. MP and MN are shorted by XS2 while the switches are open. The phases come
+from CLK inside the cell:
 
 | Signal | Rises | Falls |
 |---|---|---|
-| g1, input switches closed | with CLK | with ckd, about 1 ns after CLK at ss_cold |
-| nx, neutraliser drive | after g1, about 0.5 ns after CLK at ss_cold | with CLK |
+| g1, input switches closed | with ge, about 2.2 ns after CLK at ss_cold | with ckd, about 2.2 ns after CLK at ss_cold |
+| nx, dummy drive | with g1 | with CLK, in two steps |
 | g2, MP to MN short | after g1 has fallen | with CLK |
 
-So nx moves only while the switches are closed. The cmim gives charge in proportion to VDD
-and the PMOS in proportion to its overdrive, and their sizes were fitted so that the sum
-follows the pair from ss_cold to ff_hot. The input pair is now 40/0.65 um, for the offset
-(note "Comparator offset too large for a 5 mV input"), and the neutraliser was sized for it.
+In reset nx is at VSS and the dummy is inverted, with the input level held on MP. When nx
+rises the channel goes and its charge, Cox W L (VMP - Vt), flows out to the input, which is the
+charge that the pair drew. At reset nx falls quickly through a diode-connected NMOS to about
+one threshold, and XDRN then takes it to VSS over about 1 ns, while the pair gives its charge
+back. The switches stay closed until MP has settled to the input, so the next evaluation
+starts with no step between them.
 
-Two limits set the rest:
+The sizes were set by these findings:
 
-- Near 0.55 V both halves of each switch are close to threshold at ss_cold, so MP ends each
-  phase some tens of mV from the input. That charge is part of what the sizes were fitted to.
-- nx rises after the pair has drawn most of its charge, so up to 17 fC is held for about
-  0.5 ns at each evaluation. A drive in step with the pair held under 9 fC, but the switches'
-  mismatch then acted while the pair integrated and the offset sigma rose from 1.2 to 1.6 mV
-  (note "Comparator offset too large for a 5 mV input", section "Short bench and the
-  kickback neutraliser").
+- The dummy takes charge only while nx is below VMP - Vt, so the drive's edges set when the
+  charge moves and its swing above that level adds only overlap charge.
+- That overlap charge follows VDD. A 38/0.65 um dummy still left the kick 15 to 23 fC/V
+  steeper with supply than the pair (+7.8 fC at ff, 85 C, 1.08 V). At 22/1.25 um the
+  channel area is about the same and the overlap is 40% lower.
+- If MP is left off the input when the switches open, the next closure dumps the dummy's
+  inverted capacitance (about 250 fF) times that step. With the switches opened 1.2 ns into
+  reset, MP stayed 130 to 170 mV low and the dummy returned under half of the kick (note
+  "Comparator dummy left below the input in reset").
+- The input pair is now 32/0.8 um (25.6 um2). At 40/0.65 um, with switches of sw_tg's size,
+  the reset load was 70 to 73 fF, above the first cut.
 
 ## Results
 
-All figures are from the schematic, made with
-`signoff sim signoff/biome_cascade.toml comp_offset --corner tt,ss_cold,ff_hot --samples 0 -j 2`.
-The earlier comparator was run by the same command in a copy of the tree with the previous
-cells/comp.spice. Kicks are per input, positive when the comparator takes charge from its
+All figures are from the schematic. The locked corners were run with
+`signoff sim signoff/biome_cascade.toml comp_offset --corner tt,ss_cold,ff_hot --samples 0`
+and the crossings with `signoff sim crossings/biome_cascade_crossings.toml comp_offset
+--corner ff_hot_lv,ss_cold_hv,ss_hot_lv,ff_cold_hv --samples 0`. The crossings keep typical
+passives. The first cut was run by the same commands in a copy of the tree with its
+cells/comp.spice and the present bench, which holds the step to 0.05 ns. Each cell gives
+first cut / now. Kicks are per input and positive when the comparator takes charge from its
 source. The peak is the largest charge held at any instant within 11 ns of the edge.
 
-| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
-|---|---|---|---|---|---|---|
-| kick_eval_fc | 85.8 | -4.3 | 64.2 | -1.5 | 108.6 | -0.7 |
-| kick_reset_fc | -85.8 | 5.4 | -64.2 | 5.3 | -108.5 | 1.7 |
-| kick_eval_peak_fc | 85.9 | 13.7 | 64.2 | 16.6 | 108.7 | 11.4 |
-| kick_reset_peak_fc | 85.8 | 12.0 | 64.2 | 10.8 | 108.4 | 10.8 |
-| cin_reset_ff | 57.2 | 65.8 | 56.6 | 65.2 | 58.2 | 66.3 |
-| cin_eval_ff | 270 | 462 | 260 | 443 | 281 | 474 |
-| decide_ns | 1.012 | 1.056 | 1.497 | 1.573 | 0.783 | 0.789 |
-| resolve_ns | 1.381 | 1.420 | 2.057 | 2.123 | 1.066 | 1.225 |
-| glitch_v | 0.31 | 0.34 | 0.04 | 0.03 | 0.62 | 0.72 |
-| static_ua | 0.13 | 0.18 | 0.10 | 0.15 | 0.17 | 0.26 |
-| supply_ua | 6.90 | 12.21 | 5.14 | 9.43 | 9.51 | 16.05 |
-| comp_offset_mv | 0.11 | -0.11 | -0.06 | -0.07 | 0.12 | 0.12 |
+| Figure | tt | ss_cold | ff_hot | ff 85 C 1.08 V | ss -40 C 1.32 V | ss 85 C 1.08 V | ff -40 C 1.32 V |
+|---|---|---|---|---|---|---|---|
+| kick_eval_fc | -4.3 / -1.4 | -1.5 / 3.6 | -0.7 / -0.9 | 18.4 / 1.2 | -23.9 / -3.3 | 6.2 / 1.6 | -12.0 / -2.4 |
+| kick_reset_fc | 5.2 / 3.4 | 5.2 / -1.5 | 1.5 / 3.0 | -18.3 / 1.8 | 25.2 / 4.4 | -5.1 / 1.7 | 13.0 / 3.8 |
+| kick_eval_peak_fc | 13.7 / 52.1 | 16.6 / 44.7 | 11.4 / 56.6 | 18.4 / 68.1 | 23.9 / 35.0 | 19.3 / 61.5 | 12.0 / 41.1 |
+| kick_reset_peak_fc | 12.0 / 4.1 | 10.7 / 2.4 | 10.8 / 3.9 | 18.3 / 2.7 | 26.3 / 5.0 | 9.0 / 2.3 | 14.8 / 4.4 |
+| cin_reset_ff | 68.9 / 65.4 | 68.3 / 65.0 | 69.5 / 65.9 | 70.4 / 66.8 | 67.4 / 64.1 | 68.4 / 65.3 | 69.6 / 65.7 |
+| cin_eval_ff | 466 / 391 | 447 / 373 | 478 / 406 | 477 / 407 | 455 / 371 | 437 / 371 | 494 / 413 |
+| decide_ns | 1.06 / 1.10 | 1.58 / 1.57 | 0.79 / 0.97 | 1.06 / 1.09 | 1.02 / 1.19 | 1.65 / 1.65 | 0.71 / 0.83 |
+| resolve_ns | 1.43 / 1.47 | 2.13 / 2.14 | 1.23 / 1.23 | 1.46 / 1.49 | 1.35 / 1.53 | 2.22 / 2.23 | 0.95 / 1.07 |
+| glitch_v | 0.35 / 0.20 | 0.03 / 0.04 | 0.73 / 0.21 | 0.51 / 0.29 | 0.21 / 0.07 | 0.20 / 0.16 | 0.45 / 0.13 |
+| supply_ua | 12.2 / 15.0 | 9.4 / 11.4 | 16.0 / 20.4 | 12.9 / 16.9 | 11.8 / 13.7 | 10.6 / 13.3 | 13.9 / 17.0 |
+| static_ua | 0.19 / 0.17 | 0.15 / 0.13 | 0.27 / 0.28 | 0.26 / 0.26 | 0.15 / 0.12 | 0.23 / 0.22 | 0.15 / 0.13 |
+| clock_load_ff | 26.0 / 24.0 | 23.7 / 22.6 | 28.0 / 25.4 | 27.4 / 25.0 | 24.9 / 23.2 | 24.3 / 22.8 | 27.7 / 25.3 |
+| comp_offset_mv | 0.01 / -0.01 | 0.05 / -0.06 | 0.12 / 0.04 | -0.07 / -0.01 | -0.01 / -0.06 | 0.00 / 0.06 | 0.12 / 0.12 |
 
-glitch_v is the highest level reached by the losing raw output during a decision. Both
-comparators leave it low by the end of the phase, and the Cd2 charge follows the final level.
-The neutraliser's drive costs 4 to 7 uA of supply current at 16 MHz, and the clock pin loads
-P1D with 24 to 28 fF against 7 fF. One comp_offset run at ss_cold takes 7 to 10 s of CPU, against 3 to 6 s with the earlier
-comparator.
+The net kick now follows the pair over supply as well as process and temperature. The reset
+edge holds at most 5 fC, because nx ramps through the dummy's threshold as the pair gives its
+charge back. The evaluation edge holds the whole kick of the pair, 35 to 68 fC, for about
+2 ns, because the switches wait for the decision. The 10 fC aim for the peak is not met.
 
-The locked row comp_resolve, from
-`signoff sim signoff/biome_cascade.toml comp_resolve --corner tt,ss_cold,ff_hot --samples 0 -j 2`
-(schematic), gave 1.419, 2.118 and 1.224 ns at tt, ss_cold and ff_hot against 5.
+glitch_v is the highest level reached by the losing raw output during a decision. It is now
+at most 0.29 V, against VDD/2 of 0.54 V or more, because the switches and nx stay still until
+the latch has decided and the DP/DN inverters' NMOS is 1.5 um wide. supply_ua is the average
+over two 16 MHz clocks, and static_ua the current with the clock stopped in reset.
 
-integ1_settle with the new comparator, from
-`signoff sim signoff/biome_cascade.toml integ1_settle --corner ss_cold --samples 0 -j 1`
-(integ1 extracted), gave settle_ns = 22.964 ns against 22.755 ns before, so the row's 25 ns
-holds but the settling is slower. The reset load is 9 fF higher, which the copies above put
-at about 0.06 ns. The larger part comes with the kick itself. The 60 fF capacitors to P1D,
-which remove most of the common-mode step that the earlier comparator put on y1 at the start
-of p2, settled 0.14 ns later than the same capacitors to VSS. So that step shortened the
-settling at ss_cold, and only a reset load well below 57 fF, as the gated pair gave, would
-win the time back.
+integ1_settle, from `signoff sim signoff/biome_cascade.toml integ1_settle --corner ss_cold
+--samples 0 -j 1` (integ1 extracted, the other blocks from their schematics), gave
+settle_ns = 22.87 ns, against 22.96 ns with the first cut and 22.755 ns with the comparator
+before it. The 22.75 ns target is not met. The reset load is 3 to 4 fF lower than the first
+cut's, but the charge held at evaluation moves y1 more (kick_centre_mv 80.8 mV). With the
+switches closed at the clock edge, which held under 10 fC but failed the offset, the same
+run gave 22.69 ns.

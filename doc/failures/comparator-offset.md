@@ -136,5 +136,28 @@ ss_cold, gave a sigma of 1.614 mV and offsets from -2.88 to 3.62 mV on the same 
 side's charge arrives, and while the pair integrates that difference reads as input. The
 drive now rises about 0.5 ns after the clock, once the pair has drawn most of its charge.
 
+### Second cut of the neutraliser
+
+The second cut replaces the capacitor and PMOS with an NMOS dummy, closes the input switches
+only after the latch has decided (note "Comparator neutraliser switches inside the decision
+window"), and reshapes the input pair to 32/0.8 um (25.6 um2, 1.09 mV for the pair) for a
+lower reset load. The bench now holds its step to 0.05 ns. From
+`signoff sim signoff/biome_cascade.toml comp_offset --corner ss_cold --samples 30 -j 2`, on
+the schematic:
+
+| | Second cut |
+|---|---|
+| Samples that resolve both signs | 30 of 30 |
+| resolve_ns over the samples | 2.122 to 2.274 ns |
+| Offset mean | +0.27 mV |
+| Offset standard deviation | 1.228 mV |
+| Offset range | -1.88 to 2.60 mV |
+
+The first cut was not rerun on the 0.05 ns bench. The kit draws each sample's mismatch in
+netlist order, so a cell with other devices gets other draws for the same seeds, and the
+samples of the two cuts cannot be compared one by one. The sigma is 0.022 mV inside the
+target, and the standard error of a sigma from 30 samples is about 13%, so the margin is not
+established. Pair area remains the lever, at the cost of reset load.
+
 One comp_offset run at ss_cold takes 7 to 10 s of CPU, so the 30-sample row costs about
 4 CPU-minutes against about 20 on comp_resolve.
