@@ -154,4 +154,7 @@ settle_ns = 22.87 ns, against 22.96 ns with the first cut and 22.755 ns with the
 before it. The 22.75 ns target is not met. The reset load is 3 to 4 fF lower than the first
 cut's, but the charge held at evaluation moves y1 more (kick_centre_mv 80.8 mV). With the
 switches closed at the clock edge, which held under 10 fC but failed the offset, the same
-run gave 22.69 ns.
+run gave 22.69 ns. Closing them 0.4 ns earlier (ge from a 0.5/1.5 um inverter, which still
+kept the switch mismatch out of the trip point) gave 22.87 ns again, so the held charge is
+what costs the time, not how long it is held. At 0.5/1.2 um the switch mismatch reached the
+trip point again (0.24 mV for a 10 mV gate shift).
