@@ -9,6 +9,18 @@ XI1 INP INN Y1P Y1N V1 V1B VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
 + VBT VBP VBPC VBNC VBN VDD VSS integ1
 XC1 Y1P Y1N P1D V1 V1B DP1 DN1 VDD VSS comp
 
+* Y1 KICK CANCELLATION
+* In integ1's layout the enable of each VREFN switch runs beside the y1 output of its own
+* side (4.0 fF to Y1P, 4.4 fF to Y1N), so its fall at P2D puts about 5 fC on that side alone.
+* Each gate here rises on the same edge for the same v1 and returns that charge through its
+* capacitor, which also covers the 1 fC that the bottom plates add through their wiring.
+XKP P2D V1B KICKP VDD VSS sw_nand2
+XKN P2D V1 KICKN VDD VSS sw_nand2
+XKLP VDD VDD KICKP VDD sw_refp copies=2   ; gate load of integ1's reference switch, for the same edge time
+XKLN VDD VDD KICKN VDD sw_refp copies=2
+XCKP KICKP Y1P cap_cmim w=1.85u l=1.85u   ; 5.4 fF, sized at ff_hot where cap_cmim is 10% low
+XCKN KICKN Y1N cap_cmim w=1.93u l=1.93u   ; 5.9 fF
+
 * STAGE 2
 * E1 arrives as charge: Cs2 takes y1 and Cd2 takes comp1's raw decision in the same P1.
 XI2 Y1P Y1N DP1 DN1 V2 V2B Y2P Y2N VREFP VREFN VCM P1 P1B P1D P1DB P2 P2B P2D P2DB
