@@ -16,8 +16,6 @@ XC1 Y1P Y1N P1D V1 V1B DP1 DN1 VDD VSS comp
 * capacitor, which also covers the 1 fC that the bottom plates add through their wiring.
 XKP P2D V1B KICKP VDD VSS sw_nand2
 XKN P2D V1 KICKN VDD VSS sw_nand2
-XKLP VDD VDD KICKP VDD sw_refp copies=2   ; gate load of integ1's reference switch, for the same edge time
-XKLN VDD VDD KICKN VDD sw_refp copies=2
 XCKP KICKP Y1P cap_cmim w=1.85u l=1.85u   ; 5.4 fF, sized at ff_hot where cap_cmim is 10% low
 XCKN KICKN Y1N cap_cmim w=1.93u l=1.93u   ; 5.9 fF
 

@@ -46,11 +46,13 @@ deck, the step at 1.4 ns fell from -8.91 to -1.95 mV and y1 at comp1's edge rose
 
 integ1's layout is left as drawn. mash_core now returns the charge at the level above, with
 one NAND gate a side on P2D and the latched decision (the same function as integ1's own
-VREFP enables), loaded by a dummy VREFP switch so that it rises with the enables of integ1.
-Each gate drives Y1P or Y1N through a cap_cmim of 5.4 or 5.9 fF. The P-side capacitor returns
-the charge of the table (6.2 to 6.6 fC from 1.4 ns to P1D) and the N-side one the mirrored
-charge after v1 = +1 (6.9 fC), both at ff_hot, where cap_cmim is 10% low. At tt and ss_cold
-the cancellation therefore overshoots a kick that is already smaller.
+VREFP enables). Each gate drives Y1P or Y1N through a cap_cmim of 5.4 or 5.9 fF. The P-side
+capacitor returns the charge of the table (6.2 to 6.6 fC from 1.4 ns to P1D) and the N-side
+one the mirrored charge after v1 = +1 (6.9 fC), both at ff_hot, where cap_cmim is 10% low.
+
+A dummy VREFP switch on each gate's output, added so that the gate would rise with integ1's
+enables, made the cancellation overshoot in comp_resolve at ss_cold (1.16 mV against 0.70 mV
+uncorrected) and at tt (0.77 mV), so it was taken out again.
 
 A cleaner fix is inside integ1. enpn and ennn would be rerouted away from both outputs, or
 beside both equally, and the bottom-plate buses would be shielded from y1. The layout would
@@ -64,27 +66,41 @@ into the phase and the edge value where P1D crosses half the supply (mV).
 
 | Corner | Step | Held, before | Edge, before | Held, after | Edge, after |
 |---|---|---|---|---|---|
-| ff_hot | A | 5.86 | -1.42 (wrong decision) | 5.56 | 2.57 |
-| ff_hot | B | | | -5.50 | -8.83 |
-| tt | A | 5.56 | 0.68 | 5.56 | 3.97 |
-| tt | B | -5.50 | -5.08 | -5.50 | -8.62 |
-| ss_cold | A | 5.56 | 3.85 | 5.56 | 5.66 |
-| ss_cold | B | -5.43 | -5.74 | -5.43 | -7.66 |
+| ff_hot | A | 5.86 | -1.42 (wrong decision) | 5.56 | 2.05 |
+| ff_hot | B | | | -5.50 | -8.25 |
+| tt | A | 5.56 | 0.68 | 5.56 | 3.29 |
+| tt | B | -5.50 | -5.08 | -5.50 | -7.86 |
+| ss_cold | A | 5.56 | 3.85 | 5.56 | 5.01 |
+| ss_cold | B | -5.43 | -5.74 | -5.43 | -6.92 |
 
-The ff_hot values before the fix come from the probe deck above, since the bench stops at
-the failed step. resolve_ns after the fix is 1.102 ns at ff_hot, 1.323 ns at tt and 1.917 ns
-at ss_cold, where it was 1.911 ns before. Steps C and D are unchanged within 0.02 mV at tt and ss_cold.
+The ff_hot values before the fix come from the probe deck above (clocks 28 and 18), since the
+bench stops at the failed step. Steps C and D are unchanged within 0.02 mV at tt and ss_cold.
+
+Half the difference of the two steps' edge errors (edge less held) is the part that follows
+the previous v1, and half their sum is the part that does not.
+
+| Corner | Part with v1, before | Part with v1, after | Part without v1, after |
+|---|---|---|---|
+| ff_hot | 4.17 | 0.38 | -3.13 |
+| tt | 2.65 | -0.04 | -2.31 |
+| ss_cold | 0.70 | -0.47 | -1.02 |
+
+| Corner | resolve_ns, before | resolve_ns, after |
+|---|---|---|
+| ff_hot | failed | 1.161 |
+| tt | 1.368 | 1.336 |
+| ss_cold | 1.911 | 1.929 |
 
 ## Left open
 
 - The fix depends on the extracted coupling of integ1. If integ1 is drawn again, the two
   capacitors must be sized again from its extraction.
-- After the fix, step B's edge value lies about 3 mV beyond its held value. A v1-independent
-  part of about -3 mV at ff_hot (-2.3 mV at tt) arises at the rising edge of P1 and moves
-  both steps the same way. It is present with the eight couplings removed, so it is not from
-  this kick.
+- The part without v1 (about -3 mV at ff_hot) arises at the rising edge of P1 and moves both
+  steps the same way. It is present with the eight couplings removed, so it is not from this
+  kick, and it leaves step A 2.05 mV at the edge at ff_hot.
 - The enables also couple to the virtual grounds (ennpb to gp 0.23 fF, enpn to gn 0.13 fF,
   mirrored for v1 = +1). The +0.30 and -0.17 fC this gives after v1 = -1 stay on Ci1 and
-  shift y1 by +0.47 mV with Ci1 at 1 pF, estimated from the same probe deck. This is the likely
-  source of the shift with the previous v1 that the model's charge deck sees after Cs2's top
-  plate opens. It acts as a 0.24% change of the DAC level, and only integ1's layout can remove it.
+  shift y1 by +0.47 mV with Ci1 at 1 pF, estimated from the same probe deck. This is the
+  likely source of the shift with the previous v1 that the model's charge deck sees after
+  Cs2's top plate opens. It acts as a 0.24% change of the DAC level, and only integ1's layout
+  can remove it.
