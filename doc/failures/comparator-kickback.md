@@ -5,12 +5,14 @@ common-mode charge from each input when it evaluated and gave it back when it re
 whole modulator this moved each integrator's output common mode by 90 to 250 mV at every
 phase edge, with the virtual grounds following, and it took about 10 ns to recover.
 
-The comparator now carries a switched neutraliser on each input. It is an NMOS dummy of the
-pair's type, reached through a transmission gate, whose channel is removed at evaluation and
-formed again at reset, so it gives back charge of the same kind as the pair takes. In reset
-the dummy is cut off from the input. The net kick per input is within 4.5 fC at the three
-locked corners and the four corner crossings, but the switches close only after the latch has
-decided, so the full kick of the pair is held for about 2 ns at each evaluation.
+Two cuts of a switched neutraliser were built and neither is in the design. The second, an
+NMOS dummy of the pair's type reached through a transmission gate, brought the net kick per
+input within 4.5 fC at the three locked corners and four corner crossings. Both cuts, however,
+cost OTA1 its gain at ff_hot in integ1_gain, where comp1 sits on y1: 54.63 dB with the first
+and 54.37 dB with the second, against the locked 55 dB and 56.12 dB with the plain StrongARM
+(integ1 extracted, `signoff sim signoff/biome_cascade.toml integ1_gain --corner
+tt,ss_cold,ff_hot --samples 0`). The comparator is therefore the StrongARM of the third cut
+again, and the common-mode rows stay open (signoff/pending).
 
 ## Cause
 
@@ -77,7 +79,7 @@ ss_cold`, with integ1 extracted, the other blocks from their schematics and the 
   corners, but the offset sigma rose to 1.74 mV and one of 30 samples did not resolve
   (note "Comparator neutraliser switches inside the decision window").
 
-## Fix
+## Second cut of the neutraliser
 
 Each input has a transmission gate sized as sw_tg (XS1P, 4/0.3 um NMOS, and XS1Q, 8/0.25 um
 PMOS) to a node MP. MP is the gate of XCNP, a 22/1.25 um NMOS whose source and drain are the
@@ -158,3 +160,20 @@ run gave 22.69 ns. Closing them 0.4 ns earlier (ge from a 0.5/1.5 um inverter, w
 kept the switch mismatch out of the trip point) gave 22.87 ns again, so the held charge is
 what costs the time, not how long it is held. At 0.5/1.2 um the switch mismatch reached the
 trip point again (0.24 mV for a 10 mV gate shift).
+
+## Why neither cut is in the design
+
+integ1_gain reads OTA1's gain from the virtual-ground error held 30 ns into P1, while comp1
+evaluates. Each cut connects its neutraliser to y1 inside that phase (the first at the clock
+edge, the second after the decision), which takes a share of the differential y1 and leaves
+OTA1 restoring it through the rest of the phase. With the second cut the gain over
++/-0.3 V read 53.76, 54.15 and 54.37 dB with the error taken 20, 25 and 30 ns into P1 at
+ff_hot, so the held error was still moving when it was read, and the locked row missed. The
+plain StrongARM gave 56.88 dB at 30 ns (and 60.40 dB at 25 ns, so that reading moves too,
+the other way). These three readings come from copies of the run decks of the command above
+with the sample time changed.
+
+A neutraliser that keeps the held y1 untouched through P1, for example one that is
+connected only around the two clock edges and holds its node at the input level otherwise,
+is the next attempt. The offset rules the timing of any switch on the input (note
+"Comparator neutraliser switches inside the decision window").
