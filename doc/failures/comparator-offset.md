@@ -161,3 +161,11 @@ established. Pair area remains the lever, at the cost of reset load.
 
 One comp_offset run at ss_cold takes 7 to 10 s of CPU, so the 30-sample row costs about
 4 CPU-minutes against about 20 on comp_resolve.
+
+### The comparator in the design
+
+Neither cut of the neutraliser is in the design (note "Comparator kickback on the integrator
+common modes", section "Why neither cut is in the design"), so the cell is again the
+StrongARM with its 40/0.6 um pair, and the 30-sample row and comp_systematic_offset run it on
+comp_offset with the 0.05 ns step. Its figures on that bench are those of the CI run named in
+the README.
