@@ -9,7 +9,10 @@ F1 to F7), and the second cut of the OTA, its CMFB and bias, and the stage-2 sca
 each given to a reviewer who saw only the specification, the plan and the change (cases
 D1 to D6 and E1 onwards). The RC delays of the clock generator (cases G1 to G5) and the
 charge fix of the CMFB with its bias change (cases H1 onwards) went the same way, each
-reviewer running its own ngspice decks on the kit. Each case below was checked
+reviewer running its own ngspice decks on the kit. The specification once built was read
+again as a design review, against runs of the landed benches (cases J1 to J6), and the
+comparator's kickback neutraliser was given to a reviewer who saw only the specification, the
+plan and the change (cases K1 onwards). Each case below was checked
 against the plan, and the plan or the design was fixed where the case held. No limit was
 eased. The last column names the bench, row or test that covers the case in this
 repository, and says plainly where that part is not built yet.
@@ -328,4 +331,126 @@ repository, and says plainly where that part is not built yet.
      - The sink drain voltages in the bias comment were those of the 4 um device.
      - Cosmetic
      - Corrected with the return to 4 um.
+     - None needed.
+   * - J1
+     - Common-mode steps at every phase edge from the comparators' kickback. In top_seq the
+       output common mode of integ1 ran 0.47 to 0.66 V at tt and that of integ2 0.42 to
+       0.74 V, each step taking about 10 ns to decay, with the virtual grounds and CMC
+       following. The StrongARM input pair took 61 to 102 fC from each input at every edge.
+       No row saw it, since the common modes were read 20 ns into the phase.
+     - Eats OTA headroom, moves the comparators' input common mode
+     - Not fixed. Two cuts of a switched neutraliser in the comparator brought the net kick
+       to within 6 and then 4.5 fC a side, but each cost OTA1 its locked gain at ff_hot
+       (54.63 and 54.37 dB), so the plain StrongARM stays (doc/failures/comparator-kickback.md).
+       The SC CMFB moved to 50 fF units, which halves its hold-phase dip of y1
+       (doc/design_notes.md). top_seq now reads both integrators' output and virtual-ground
+       common modes at every time point. With buffered comparator inputs integ1's remain
+       at 16 to 40 mV, from its own DAC at the start of P2 (doc/failures/integ1-cm-excursion.md).
+     - cm1_out_quiet, cm1_vg_quiet, cm2_out_quiet and cm2_vg_quiet at every corner, at most
+       40 mV, all four in signoff/pending.
+   * - J2
+     - comp_resolve was judged off the circuit, from 5 kOhm and 20 fF a side, where in the
+       modulator comp1 decides 0.45 ns after P1 rises, on y1 at 0.68 to 0.91 of its held
+       value. Over 30 samples at ss_cold the offset sigma was 1.38 mV with a mean of
+       +0.49 mV.
+     - About 1% of comparators might not resolve 5 mV in the circuit
+     - comp_resolve runs both comparators in mash_core and steers y1 from -0.3 V and +0.3 V,
+       and y2 from -0.18 V and +0.18 V, to held values of 5.0 to 6.0 mV of each sign, printing
+       the value at the decision edge beside each. It found comp1 deciding wrongly at ff_hot
+       on +5.9 mV held after y1 = -0.3 V: integ1's VREFN switch enables couple 4 fF to the
+       y1 output of their own side in the layout, and their fall at P2D put -9 mV on y1
+       0.5 ns before comp1's clock. mash_core now returns that charge through 5.4 and 5.9 fF
+       (doc/failures/y1-kick-dac-enables.md); rerouting the enables belongs to the redrawn
+       integ1. The 30 samples and a systematic-offset row moved to the comparator's own short
+       bench, comp_offset.
+     - comp_resolve at every corner; comp_resolve_mismatch (30 samples at ss_cold) and
+       comp_systematic_offset (tt) on comp_offset.
+   * - J3
+     - OTA1 has no gain margin: 55.83 / 55.33 / 55.85 dB extracted at tt / ss_cold /
+       ff_hot, 51.1 dB at 85 C and 1.08 V, 53.64 to 56.70 dB over 8 samples at ss_cold, 5
+       of them under 55. The spread does not follow the sample's offset.
+     - Blocks ota1_gain at the hot low-supply crossings and in mismatch
+     - Not fixed in this cut. Gain boosting is the next cut of the OTA. The mismatch note
+       was corrected (doc/failures/ota1-gain-mismatch.md).
+     - ota1_gain_hot_low_supply and ota1_gain_mismatch, both in signoff/pending.
+   * - J4
+     - The model's a1 Cs2/Cf2 (1.0035 / 1.0032 / 1.0040) and top_seq's fitted stage-2 gain
+       (0.9973 / 0.9975 / 0.9962) sit on opposite sides of 1, and no row compares them.
+     - The model's leakage and SNDR can drift from the circuit unseen
+     - About 0.37 of the 0.6% is the finite OTA gains, which the deck divides out and a
+       closed-loop fit does not; the rest is a step of y1 of about 0.5 mV times the
+       previous v1 that lands after Cs2 samples. The model now takes that step from its
+       charge deck (doc/model.md, doc/failures/model-hold-step.md).
+     - stage2_gain_model at every corner: top_seq's post runs the model on top_seq's input
+       with the same corner's charge deck, at most 0.5% apart.
+   * - J5
+     - The datasheet showed three of five plots, solver/ kept seven copies of the
+       whole-modulator decks, measure/blockparams.py and measure/model.py imported each
+       other, and the crossings ran before XMN3A went back to 4 um.
+     - Misleads a reader
+     - Layout and top_seq pictures carry captions and join the datasheet; solver/ left the
+       tree (the CPU note names the commit that holds it); the block parameter names moved
+       to measure/__init__.py so the import runs one way; the crossings are rerun.
+     - test_datasheet.py; a test that blockparams does not import the model; make crossings.
+   * - J6
+     - Power rose from 0.485 to 0.836 mW at tt with the OTA resize, a Schreier figure of
+       merit of about 152 dB.
+     - No row fails
+     - The comparators' isolation and the boosters together should add at most about
+       0.06 mW. The neutraliser's drive would have added about 11 uA for both comparators at
+       tt; it is not in the design.
+     - power at tt, and the supply table of the design notes.
+   * - K1
+     - The first cut of the neutraliser gives charge in proportion to VDD, about 115 fC/V,
+       while the pair's kick moves about 17 fC/V. Net kick per input at ff, 85 C, 1.08 V
+       +23.1 / -22.6 fC and at ss, -40 C, 1.32 V -27.8 / +29.7 fC.
+     - Blocks the common-mode rows at the crossings
+     - The second cut uses an NMOS dummy of the pair's type (22/1.25 um) whose channel goes
+       as the pair's forms, within 4.5 fC at the locked corners and four crossings. Neither
+       cut is in the design (J1).
+     - comp_offset prints kick_eval_fc and kick_reset_fc; the crossings configuration runs it.
+   * - K2
+     - The first cut's 4/0.13 um input gates are 23 kOhm at 0.55 V at ss_cold, so MP was left
+       114 mV below the input when they opened, and the ss_cold balance rested on that.
+     - Costs margin
+     - Second cut: gates sized as sw_tg, MP within 8 to 15 mV of the input.
+     - comp_offset.
+   * - K3
+     - At evaluation the pair holds 13 to 16.5 fC before the first cut's drive moves, and at
+       reset the drive falls in 0.3 ns where the pair returns its charge over 1.5 ns.
+     - Costs margin
+     - Second cut: the drive falls in two steps (reset peak 2 to 5 fC), but its switches wait
+       for the decision, so the whole kick, 35 to 68 fC, is held for about 2 ns at evaluation.
+     - kick_eval_peak_fc and kick_reset_peak_fc of comp_offset.
+   * - K4
+     - The losing raw output of the first cut reaches 0.731 V at ff_hot, above VDD/2, for
+       200 ps, so a wrong-side Cd2 reference switch starts to close.
+     - Costs margin
+     - Second cut: 0.29 V at most, with the DP/DN inverters' NMOS at 1.5 um. The StrongARM in
+       the design reaches 0.63 V at ff_hot (dn2_max of comp_offset), under VDD/2 of 0.66 V.
+     - glitch_v of comp_offset.
+   * - K5
+     - The neutraliser's own mismatch adds about 0.3 mV in quadrature; the first cut's sigma
+       was 1.238 mV over 30 samples, 0.012 mV inside 1.25 mV.
+     - Costs margin
+     - Second cut: 1.228 mV with a 32/0.8 um pair. The StrongARM in the design gives the
+       figure of the CI run in the README.
+     - comp_resolve_mismatch on comp_offset, 30 samples at ss_cold.
+   * - K6
+     - comp_offset's figures moved with its 0.5 ns maximum step (reset input capacitance 42
+       against 69 fF at 0.05 ns).
+     - Cosmetic
+     - comp_offset holds its step to 0.05 ns.
+     - comp_offset.
+   * - K7
+     - Both comparators with the first cut draw 24.4 uA at tt against the supply table's
+       20 uA line, and the clock pin load grows from 7 to 28 fF.
+     - Cosmetic
+     - Not in the design (J1).
+     - top_dc's power row.
+   * - K8
+     - With the clock stopped MP and MN float at 0.30 to 0.54 V, and the first evaluation
+       after a restart kicks up to 40.9 fC.
+     - Cosmetic
+     - Not in the design (J1).
      - None needed.
