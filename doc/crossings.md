@@ -29,18 +29,18 @@ The figures below come from `make crossings`, on the schematic. A blank cell was
 
 | Row | Limit | Unit | ss_cold_hv | ss_cold_lv | ss_hot_lv | ff_hot_lv | ff_cold_hv | ss_cold_bcs | ff_hot_wcs | ss_hot_lv_capwcs | ff_hot_lv_capwcs | ss_cold_hv_resbcs | ff_cold_hv_resbcs | fs_cold_hv_resbcs | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ota1_gain | >= 55 | dB | 57.96 |  |  |  | 58.24 | 55.67 | 56.77 |  |  |  |  |  | met on the schematic |
-| integ1_settling | <= 25 | ns |  |  |  |  |  | 16.8 | 16.76 | 20.25 | 17.61 |  |  |  | met on the schematic |
-| comp_resolve | <= 5 | ns | 1.49 | 2.056 | 2.096 | 1.347 | 1.016 | 2.058 | 1.07 | 2.096 | 1.347 | 1.489 | 1.016 | 1.186 | met on the schematic |
-| integ1_pm_dm | >= 60 | deg | 75.93 | 72.01 | 77.88 | 77.36 | 74.05 | 72.49 | 76.9 | 77.9 | 77.75 | 75.93 | 74.05 | 74.57 | met on the schematic |
-| integ1_pm_cm | >= 45 | deg | 81.13 | 84.08 | 84.04 | 83.1 | 78.99 | 83.54 | 80.23 | 84.15 | 82.2 | 81.16 | 78.99 | 81.16 | met on the schematic |
-| integ2_pm_dm | >= 60 | deg | 84.55 | 87.01 | 88.74 | 86.06 | 82.97 | 87.46 | 84.91 | 89.12 | 86.35 | 84.55 | 82.97 | 83.35 | met on the schematic |
-| integ2_pm_cm | >= 45 | deg | 80.61 | 81.18 | 80.18 | 78.73 | 73.85 | 81.49 | 76.32 | 79.78 | 78.21 | 80.61 | 73.85 | 75.61 | met on the schematic |
+| ota1_gain | >= 55 | dB | 57.85 |  |  |  | 58.12 | 55.63 | 56.58 |  |  |  |  |  | met on the schematic |
+| integ1_settling | <= 25 | ns |  |  |  |  |  | 16.57 | 16.56 | 19.85 | 17.17 |  |  |  | met on the schematic |
+| comp_resolve | <= 5 | ns | 1.502 | 2.076 | 2.119 | 1.355 | 1.023 | 2.076 | 1.071 | 2.119 | 1.355 | 1.502 | 1.023 | 1.19 | met on the schematic |
+| integ1_pm_dm | >= 60 | deg | 70.44 | 66.82 | 71.79 | 72.13 | 69.03 | 67.36 | 71.81 | 71.49 | 72.13 | 70.44 | 69.03 | 69.48 | met on the schematic |
+| integ1_pm_cm | >= 45 | deg | 73.89 | 75.84 | 77.52 | 76.8 | 76.58 | 74.58 | 76.79 | 78.22 | 77.35 | 73.88 | 76.58 | 75.79 | met on the schematic |
+| integ2_pm_dm | >= 60 | deg | 80.98 | 79.79 | 83.93 | 82.69 | 79.57 | 80.75 | 81.63 | 83.68 | 82.64 | 80.98 | 79.57 | 79.95 | met on the schematic |
+| integ2_pm_cm | >= 45 | deg | 79.66 | 80.53 | 80.88 | 81.52 | 78.14 | 79.83 | 79.39 | 81.1 | 80.85 | 79.66 | 78.14 | 79.44 | met on the schematic |
 | clock_gap | >= 0.8 | ns | 1.104 | 1.521 | 1.464 | 1.224 | 1.026 | 1.456 | 1.165 | 1.464 | 1.224 | 1.047 | 0.9598 | 0.975 | met on the schematic |
 | clock_gap_max | <= 2 | ns | 1.104 | 1.521 | 1.464 | 1.225 | 1.026 | 1.456 | 1.166 | 1.464 | 1.225 | 1.047 | 0.9599 | 0.9756 | met on the schematic |
 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4289 | 0.5227 | 0.4888 | 0.4902 | 0.454 | 0.4827 | 0.5255 | 0.4888 | 0.4902 | 0.3944 | 0.4141 | 0.3856 | met on the schematic |
 | clock_p2d_lag | >= 0.3, <= 0.8 | ns | 0.4293 | 0.5227 | 0.4886 | 0.4917 | 0.4542 | 0.4827 | 0.5249 | 0.4886 | 0.4917 | 0.3947 | 0.4143 | 0.3851 | met on the schematic |
-| integ1_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 6 | 5 | 6 | 5 | 6 | 6 | met on the schematic |
-| integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | met on the schematic |
+| integ1_cmfb_settle | <= 8 | clock | 5 | 4 | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 5 | 6 | 6 | met on the schematic |
+| integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 5 | 5 | 5 | 5 | 6 | 5 | met on the schematic |
 
-The run was made at 8429670, where XMN3A of bias was 3.6 um. It went back to 4 um afterwards (doc/design_notes.md), and the crossings were not rerun.
+The run was made on the design as committed at 374771c, with the CMFB on 50 fF units and the comparator without neutraliser. The comparator row comes from comp_offset, its short bench, which holds the comparator alone with its real output loads; comp_resolve, which runs it inside the modulator, is held at the three locked corners only.
