@@ -21,7 +21,7 @@ NOT_APPLICABLE = "n/a"
 
 # integ1 is simulated from its extracted layout in every bench that instantiates it, while
 # signoff labels every row of a configuration of kind models "schematic".
-EXTRACTED_BENCHES = ("integ1_gain", "integ1_settle", "top_dc", "top_seq")
+EXTRACTED_BENCHES = ("integ1_gain", "integ1_settle", "comp_resolve", "top_dc", "top_seq")
 SOURCES = {
     "model": "rtl/mash_model.sv in Icarus, with the block parameters that the model bench measures on the "
              "transistors of the same corner or sample (integ1 extracted)",
@@ -556,7 +556,7 @@ def mismatch_section(runs, specs, figures):
 
 def crossings_section():
     return ["## Corner crossings", "",
-            "Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at nine "
+            "Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at twelve "
             "crossings of process, supply, temperature and passives beyond the corners above, and the figures are "
             "in [doc/crossings.md](crossings.md).", ""]
 
