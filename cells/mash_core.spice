@@ -11,9 +11,10 @@ XC1 Y1P Y1N P1D V1 V1B DP1 DN1 VDD VSS comp
 
 * Y1 KICK CANCELLATION
 * In integ1's layout the enable of each VREFN switch runs beside the y1 output of its own
-* side (4.0 fF to Y1P, 4.4 fF to Y1N), so its fall at P2D puts about 5 fC on that side alone.
-* Each gate here rises on the same edge for the same v1 and returns that charge through its
-* capacitor, which also covers the 1 fC that the bottom plates add through their wiring.
+* side (4.0 fF to Y1P, 4.4 fF to Y1N), so its fall at P2D puts about 5 fC on that side alone,
+* and the bottom-plate buses add about 1.7 fC. Each gate here rises on the same edge for the
+* same v1 and returns that charge through its capacitor. The network matches integ1's present
+* extraction only, and goes when integ1's layout keeps the enables away from y1.
 XKP P2D V1B KICKP VDD VSS sw_nand2
 XKN P2D V1 KICKN VDD VSS sw_nand2
 XCKP KICKP Y1P cap_cmim w=1.85u l=1.85u   ; 5.4 fF, sized at ff_hot where cap_cmim is 10% low

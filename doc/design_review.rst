@@ -11,8 +11,9 @@ D1 to D6 and E1 onwards). The RC delays of the clock generator (cases G1 to G5) 
 charge fix of the CMFB with its bias change (cases H1 onwards) went the same way, each
 reviewer running its own ngspice decks on the kit. The specification once built was read
 again as a design review, against runs of the landed benches (cases J1 to J6), and the
-comparator's kickback neutraliser was given to a reviewer who saw only the specification, the
-plan and the change (cases K1 onwards). Each case below was checked
+comparator's kickback neutraliser (cases K1 to K8) and the cancellation of the y1 kick in
+mash_core (cases L1 to L4) were each given to a reviewer who saw only the specification, the
+plan and the change. Each case below was checked
 against the plan, and the plan or the design was fixed where the case held. No limit was
 eased. The last column names the bench, row or test that covers the case in this
 repository, and says plainly where that part is not built yet.
@@ -454,3 +455,39 @@ repository, and says plainly where that part is not built yet.
      - Cosmetic
      - Not in the design (J1).
      - None needed.
+   * - L1
+     - The cancellation in mash_core follows cap_cmim while the wiring coupling it returns
+       does not, so sized at ff_hot (cap_bcs) it over-cancels elsewhere: the part of comp1's
+       edge value that follows the previous v1 goes from +0.70 to -0.47 mV at ss_cold. That
+       helps a step from the far end and hurts one from the same side: y1 held at +5.0 mV
+       after v1 = +1 reaches comp1's edge at about 3.5 mV at ss_cold and 1.5 mV at ff_hot with
+       cap_wcs (reviewer's superposition of the note's figures, not simulated).
+     - Costs margin
+     - Not fixed. comp_resolve runs only far-end steps; two same-side steps for comp1 and a
+       run at ff_hot with cap_wcs are the next additions to it.
+     - comp_resolve at every corner (far-end steps only).
+   * - L2
+     - The cancellation is tied to one extraction of integ1. With the coupling gone (integ1
+       redrawn, or mash_core run with integ1's schematic) the capacitors act alone, and a
+       same-side 5.0 mV input at ff_hot would reach comp1's edge at about -1.9 mV, a wrong
+       decision that the far-end steps would not show.
+     - Blocks a row, latent
+     - The enables and bottom-plate buses are to be routed away from y1, or shielded, when
+       integ1 is redrawn around the gain-boosted OTA, and XKP, XKN, XCKP and XCKN removed with
+       it. Every bench with mash_core runs integ1 extracted until then.
+     - comp_resolve, extracted; the mash_core comment names the dependence.
+   * - L3
+     - The note compares a kick taken over part of the enable's swing with a return taken
+       over the whole rail; the bottom plates give 1.65 fC differential, not the 1 fC that
+       the mash_core comment said.
+     - Cosmetic
+     - Comment corrected.
+     - None needed.
+   * - L4
+     - The 5.4 and 5.9 fF add 0.7% to OTA1's settling load in the modulator, which
+       integ1_settle does not carry; KICKP and KICKN have no estimated wire load; the cap_cmim
+       bottom plate faces y1.
+     - Cosmetic
+     - Not changed in this cut; the wire loads and the plate order go with the removal of
+       the network (L2).
+     - None.
