@@ -590,3 +590,15 @@ same run decks at reltol 1e-3 took 148 s and 124 s, with every held value within
 every resolve time within 0.04 ns of the 1e-4 figures, so the bench sets reltol 1e-3. Its three
 corners then cost about 7 CPU-minutes, against the 2 of the comparator-alone bench it
 replaces, and the 30 mismatch samples moved to comp_offset (above).
+
+## The run of d32c43a
+
+bash .ci/run on a clean clone with an empty HOME took 22.6 minutes on 8 cores and 132 minutes
+of user CPU (the shell's `time`, which counts every simulation and the Python steps), with the
+CMFB on 50 fF units, comp_resolve in the modulator at reltol 1e-3, the 30 comparator samples
+on comp_offset and the model in top_seq's post. The budget of 45 minutes and 180 CPU-minutes
+is met with about 48 CPU-minutes to spare, so the ci_budget item left signoff/pending. The
+machine also ran one reviewer's small decks for part of the run. The previous run, at
+7f2fcbe, took 31.4 minutes and 182 CPU-minutes, and the saving comes mostly from the 30
+comparator samples (about 4 CPU-minutes on comp_offset against 17 on the old comp_resolve)
+and comp_resolve's tolerance.
