@@ -48,7 +48,7 @@ The figures come from the runs below. Where two runs give the same figure, the l
 
 | Run | Made by | signoff's verdict |
 |---|---|---|
-| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit 7f2fcbe) | OPEN |
+| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit d32c43a) | OPEN |
 
 Each figure comes from one of these:
 
@@ -62,42 +62,50 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 
 | Parameter | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|
-| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.83 | 55.33 | 55.85 | extracted | 1 | pass |
-| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18.79 | 22.75 | 19.95 | extracted | 1 | pass |
-| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.383 | 2.056 | 1.067 | schematic | 1 | pass |
-| First integrator OTA differential loop phase margin | integ1_pm_dm | >= 60 | deg | 76.43 | 71.56 | 75.99 | schematic | 1 | pass |
-| First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 81.44 | 84.32 | 81.85 | schematic | 1 | pass |
-| Second integrator OTA differential loop phase margin | integ2_pm_dm | >= 60 | deg | 85.24 | 86.41 | 84.55 | schematic | 1 | pass |
-| Second integrator OTA common-mode loop phase margin | integ2_pm_cm | >= 45 | deg | 76.25 | 80.89 | 76.92 | schematic | 1 | pass |
-| Half-scale DC input, combined-output mean error over 320 clocks after 64, typical | dc_mean_typical | <= 2 | %FSR | 0 | n/a | n/a | extracted | 1 | pass |
-| Half-scale DC input, combined-output mean error over 320 clocks after 64 | dc_mean | <= 2 | %FSR | 0 | 0 | 0 | extracted | 1 | pass |
-| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.8359 | n/a | n/a | extracted | 1 | pass |
-| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | 0 | 0 | 0 | extracted | 1 | pass |
-| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.7 | 70.54 | 71.25 | model | 1 | pass |
+| First-stage OTA DC gain, inside the first integrator | ota1_gain | >= 55 | dB | 55.76 | 55.24 | 56.12 | extracted | 1 | pass |
+| First integrator settles to 0.1% while driving the second stage | integ1_settling | <= 25 | ns | 18 | 22.32 | 18.16 | extracted | 1 | pass |
+| Comparator resolves a 5 mV input, offsets untrimmed | comp_resolve | <= 5 | ns | 1.257 | 1.844 | 1.12 | extracted | 1 | pass |
+| First integrator OTA differential loop phase margin | integ1_pm_dm | >= 60 | deg | 71.02 | 66.36 | 71.67 | schematic | 1 | pass |
+| First integrator OTA common-mode loop phase margin | integ1_pm_cm | >= 45 | deg | 76.89 | 76.91 | 75.67 | schematic | 1 | pass |
+| Second integrator OTA differential loop phase margin | integ2_pm_dm | >= 60 | deg | 81.69 | 78.92 | 81.91 | schematic | 1 | pass |
+| Second integrator OTA common-mode loop phase margin | integ2_pm_cm | >= 45 | deg | 79.56 | 81.11 | 81.12 | schematic | 1 | pass |
+| Half-scale DC input, combined-output mean error over 320 clocks after 64, typical | dc_mean_typical | <= 2 | %FSR | 0.3125 | n/a | n/a | extracted | 1 | pass |
+| Half-scale DC input, combined-output mean error over 320 clocks after 64 | dc_mean | <= 2 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
+| Supply power at typical, 1.2 V, 27 C | power | <= 1 | mW | 0.8345 | n/a | n/a | extracted | 1 | pass |
+| Model against transistors on the half-scale DC-input mean | model_agreement | <= 1.5 | %FSR | 0.3125 | 0 | 0 | extracted | 1 | pass |
+| SNDR at -6 dBFS over 125 kHz, from the model | sndr | >= 60 | dB | 70.75 | 70.92 | 70.24 | model | 1 | pass |
 | Self-checking logic bench around the model, failed checks | logic_bench | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
 | Outputs unknown after reset in Icarus | logic_reset | <= 0 | count | 0 | n/a | n/a | rtl | 1 | pass |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | logic_setup_slack | >= 0 | ns | 24.96 | n/a | n/a | routed | 1 | pass |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | logic_hold_slack | >= 0 | ns | 0.15 | n/a | n/a | routed | 1 | pass |
 | Detailed-route violations of the logic | logic_route | <= 0 | count | 0 | n/a | n/a | routed | 1 | pass |
-| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 51.1 | 51.07 | extracted | 1 | fail, pending |
-| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.5 | 300.4 | 300.5 | extracted | 1 | pass |
-| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.6 | 400.5 | 400.9 | extracted | 1 | pass |
-| Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6209 | 0.6205 | 0.6217 | schematic | 1 | pass |
-| Stage-2 charge gain of comp1's raw decision times Vref, nominally Cd2/Ci2 = 0.25 | integ2_cd2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2482 | 0.2489 | schematic | 1 | pass |
-| Stage-2 charge gain of comp2's decision times Vref, nominally Cf2/Ci2 = 0.25 | integ2_cf2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2483 | 0.2489 | schematic | 1 | pass |
+| First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 51.39 | 51.53 | extracted | 1 | fail, pending |
+| Comparator trip point with no mismatch, typical | comp_systematic_offset | >= -0.5, <= 0.5 | mV | -0.0661 | n/a | n/a | schematic | 1 | pass |
+| integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.6 | 300.5 | 300.6 | extracted | 1 | pass |
+| integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.7 | 400.5 | 400.9 | extracted | 1 | pass |
+| Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6209 | 0.6205 | 0.6218 | schematic | 1 | pass |
+| Stage-2 charge gain of comp1's raw decision times Vref, nominally Cd2/Ci2 = 0.25 | integ2_cd2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2483 | 0.249 | schematic | 1 | pass |
+| Stage-2 charge gain of comp2's decision times Vref, nominally Cf2/Ci2 = 0.25 | integ2_cf2_gain | >= 0.2475, <= 0.2525 | ratio | 0.2486 | 0.2483 | 0.249 | schematic | 1 | pass |
 | Cs2/Cf2 from the charge gains, nominally 1/a1 = 2.5, the ratio that cancels E1 | integ2_input_ratio | >= 2.4625, <= 2.5375 | ratio | 2.498 | 2.499 | 2.498 | schematic | 1 | pass |
-| Second-stage OTA gain from the held error, lower of the figures over +/-0.06 V and +/-0.25 V of y2 | ota2_gain | >= 54 | dB | 55.8 | 55.1 | 56.37 | schematic | 1 | pass |
-| Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 6 | 5 | 5 | schematic | 1 | pass |
+| Second-stage OTA gain from the held error, lower of the figures over +/-0.06 V and +/-0.25 V of y2 | ota2_gain | >= 54 | dB | 55.84 | 55.11 | 56.49 | schematic | 1 | pass |
+| Last clock from power-up whose end finds an OTA1 output common mode more than 2 mV from its settled value, in either network | integ1_cmfb_settle | <= 8 | clock | 5 | 4 | 5 | schematic | 1 | pass |
 | Last clock from power-up whose end finds an OTA2 output common mode more than 2 mV from its settled value, in either network | integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | schematic | 1 | pass |
 | Comparator decisions that disagree with sign(y) where abs(y) > 5 mV, over 48 clocks of a slow ramp | decisions | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.333 | 1.456 | 1.184 | extracted | 1 | pass |
-| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9973 | 0.9975 | 0.9962 | extracted | 1 | pass |
+| Largest stage-2 step error against (Cs2 y1 - Cd2 v1 Vref - Cf2 v2 Vref)/Ci2 | stage2_steps | <= 2 | % of Cf2 Vref/Ci2 | 1.349 | 1.432 | 1.15 | extracted | 1 | pass |
+| Fitted stage-2 input gain a1 Cs2/Cf2, the ratio that cancels E1 (2% off costs 0.5 dB) | stage2_gain | >= 0.98, <= 1.02 | ratio | 0.9975 | 0.998 | 0.9966 | extracted | 1 | pass |
+| Gap between the model's fitted stage-2 gain on top_seq's input and the transistors', in percent of the transistors' | stage2_gain_model | <= 0.5 | % | 0.04557 | 0.08539 | 0.1863 | extracted | 1 | pass |
 | DOUT words that differ from (v1[n] + v2[n] - v2[n-1] + 3)/2 at the combiner's latency, over clocks 18 to 56 with TEST low | combined_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
 | TEST-mode DOUT words that differ from {V1, V2} of the same clock at the combined words' latency, over clocks 57 to 64 | test_words | <= 0 | count | 0 | 0 | 0 | extracted | 1 | pass |
-| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 0.5624 | 0.9703 | 2.013 | extracted | 1 | pass |
-| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.7149 | 0.6228 | 1.063 | extracted | 1 | pass |
-| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 6.392 | 6.446 | 12.7 | extracted | 1 | pass |
-| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 2.486 | 8.998 | 3.345 | extracted | 1 | pass |
+| First integrator output common mode, largest distance from its settled value from clock 8 on | cm1_startup | <= 10 | mV | 1.236 | 1.571 | 2.524 | extracted | 1 | pass |
+| Second integrator output common mode, largest distance from its settled value from clock 8 on | cm2_startup | <= 10 | mV | 0.647 | 1.082 | 1.246 | extracted | 1 | pass |
+| First integrator settled output common mode, distance from VCM | cm1_level | <= 20 | mV | 7.65 | 2.801 | 16.51 | extracted | 1 | pass |
+| Second integrator settled output common mode, distance from VCM | cm2_level | <= 20 | mV | 4.214 | 8.958 | 2.608 | extracted | 1 | pass |
+| First integrator output common mode, largest excursion from its settled level | cm1_out_quiet | <= 40 | mV | 107.9 | 76.7 | 139.4 | extracted | 1 | fail, pending |
+| First integrator virtual-ground common mode, largest excursion from its settled level | cm1_vg_quiet | <= 40 | mV | 73.49 | 55.09 | 91.53 | extracted | 1 | fail, pending |
+| Second integrator output common mode, largest excursion from its settled level | cm2_out_quiet | <= 40 | mV | 200.3 | 144.6 | 259.6 | extracted | 1 | fail, pending |
+| Second integrator virtual-ground common mode, largest excursion from its settled level | cm2_vg_quiet | <= 40 | mV | 124.6 | 98.69 | 152.9 | extracted | 1 | fail, pending |
+| Delay from P1D to comp1's raw decision on DP1 or DN1, worst judged clock | comp1_decision_delay | <= 1.72 | ns | n/a | 1.258 | n/a | extracted | 1 | pass |
+| Delay from P2D to comp2's raw decision on DP2 or DN2, worst judged clock | comp2_decision_delay | <= 1.49 | ns | n/a | 0.9278 | n/a | extracted | 1 | pass |
 | Shortest non-overlap gap between P1 and P2 | clock_gap | >= 0.8 | ns | 1.162 | 1.587 | 1.024 | schematic | 1 | pass |
 | Longest non-overlap gap between P1 and P2 | clock_gap_max | <= 2 | ns | 1.163 | 1.587 | 1.024 | schematic | 1 | pass |
 | P1D falls after P1 | clock_p1d_lag | >= 0.3, <= 0.8 | ns | 0.4525 | 0.5624 | 0.4403 | schematic | 1 | pass |
@@ -111,8 +119,8 @@ The stretch rows are printed and gate nothing.
 
 | Parameter | Row | Limit | Unit | Corner | Figure | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.07 | model | 1 | not in report |
-| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -107.9 | model | 1 | not in report |
+| SNDR at -3 dBFS, from the model, typical | sndr_m3_stretch | >= 68 | dB | tt | 73.79 | model | 1 | not in report |
+| In-band E1 leakage estimated from the TEST-mode record, typical | leakage_stretch | <= -80 | dBFS | tt | -115.9 | model | 1 | not in report |
 
 ## Mismatch
 
@@ -120,27 +128,35 @@ Each mismatch row is run with fixed seeds, and every sample must meet the row.
 
 | Parameter | Row | Corner | Samples | Limit | Unit | Least | Greatest | Met | Source | Run | Signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.16 | 71.73 | 30 of 30 | model | 1 | pass |
-| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.64 | 56.7 | 3 of 8 | extracted | 1 | fail, pending |
-| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.026 | 2.247 | 30 of 30 | schematic | 1 | pass |
+| SNDR at -6 dBFS, from the model, in each of 30 mismatch samples at 1.08 V, slow, -40 C | sndr_mismatch | ss_cold | 30 | >= 57 | dB | 70.1 | 71.88 | 30 of 30 | model | 1 | pass |
+| First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.57 | 55.56 | 3 of 8 | extracted | 1 | fail, pending |
+| Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.068 | 2.198 | 30 of 30 | schematic | 1 | pass |
 
 ## Corner crossings
 
-Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at nine crossings of process, supply, temperature and passives beyond the corners above, and the figures are in [doc/crossings.md](crossings.md).
+Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at twelve crossings of process, supply, temperature and passives beyond the corners above, and the figures are in [doc/crossings.md](crossings.md).
 
 ## Plots
 
 ![Output spectrum of the model at -6 dBFS](model_spectrum_tt.png)
 
-Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.68 dB. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
+Output spectrum of the model at -6 dBFS, tt, 65536 clocks under a four-term Blackman-Harris window, SNDR 70.76 dB. Block parameters from bash .ci/run on a clean clone (commit d32c43a). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against input level](model_sndr_level.png)
 
-SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
+SNDR of the model against input level, -60 to 0 dBFS in steps of 3 dB, tt and ss_cold, one 65536-clock record a point. Block parameters from bash .ci/run on a clean clone (commit d32c43a). Drawn by doc/model_plots.py.
 
 ![SNDR of the model against the stage-2 charge ratios](model_sndr_ratio.png)
 
-SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from bash .ci/run on a clean clone (commit 4740320). Drawn by doc/model_plots.py.
+SNDR of the model at -6 dBFS, tt, against the error of a1 Cs2/Cf2 from 1 (-5% to +5%, cs2_gain scaled), which leaks first-order shaped E1, and against an error of cd2_gain alone. Each point is one 65536-clock record at noise seed 1, so points scatter by a few tenths of a dB. Block parameters from bash .ci/run on a clean clone (commit d32c43a). Drawn by doc/model_plots.py.
+
+![integ1 as drawn](integ1_layout.png)
+
+integ1 as drawn by layout/integ1.py, from build/gds/integ1.gds: active, poly, Metal1 to Metal5, TopMetal1, MIM and n-well, with the pin labels. Drawn by layout/plot_layout.py.
+
+![Integrator outputs over a slow input ramp at tt](top_seq_tt.png)
+
+Differential outputs of both integrators in top_seq at tt, integ1 extracted, over the slow input ramp, with the judged clocks 17 to 64 shaded and TEST high for the last eight. Run: bash .ci/run on a clean clone (commit d32c43a). Drawn by doc/make_plots.py.
 
 ## Open items
 
@@ -148,9 +164,12 @@ The items below are not met yet and stand in [signoff/pending](../signoff/pendin
 
 | Item | Reason |
 |---|---|
-| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 51 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (51.10 and 51.07 dB with integ1 extracted), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
-| biome_cascade:spec:ota1_gain_mismatch | 5 of 8 fixed-seed samples at ss_cold miss, 53.64, 54.35, 54.78, 54.80 and 54.93 dB against 55 (the gain over +/-0.1 V follows the sample's OTA1 offset, which walks y1 off centre), with integ1 extracted; the nominal ss_cold gain of 55.33 dB leaves OTA1 0.3 dB for mismatch, and no design change aimed at this row has been made yet (doc/failures/ota1-gain-mismatch.md). The model's 30 samples at ss_cold all give 70.0 dB or more |
-| ci_budget | bash .ci/run on a clean clone took 31.4 minutes on 8 cores, within the 45, and 182 CPU-minutes against 180 with the model (doc/cpu_budget.md); a 2-core machine would need about 91 minutes of CI's 120. top_dc takes 55 CPU-minutes with its post steps (1,031 CPU-seconds at ss_cold against its own 1,200), the model's 33 runs 38, integ1_gain 20 and comp_resolve 17, after four rounds of cuts recorded in doc/cpu_budget.md (the solver settings of top_dc and top_seq; the merged-finger netlist with integ1_gain's tolerance and integ1_settle's hold; top_seq's tolerance and comp_resolve's step; the model's hold), each kept only where its figures held; top_dc at reltol 3e-3 stopped at ss_cold in CI and was undone |
+| biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 51.4 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (51.39 and 51.53 dB with integ1 extracted and the CMFB on 50 fF units), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
+| biome_cascade:spec:ota1_gain_mismatch | 5 of 8 fixed-seed samples at ss_cold under 55 dB, 53.57 to 55.56 dB over the eight, with integ1 extracted and the CMFB on 50 fF units; the nominal ss_cold gain of 55.24 dB leaves OTA1 a quarter of a dB for mismatch, and the spread does not follow the sample's offset (doc/failures/ota1-gain-mismatch.md); no design change aimed at this row has been made yet, and gain boosting is the next cut of the OTA. The model's 30 samples at ss_cold give 70.10 dB or more |
+| biome_cascade:spec:cm1_out_quiet | integ1 output common mode leaves its settled level by 107.9 / 76.7 / 139.4 mV at tt / ss_cold / ff_hot (top_seq, integ1 extracted) against 40; the StrongARM input pair takes 64 to 109 fC from each input at every edge; two cuts of a switched neutraliser brought the net kick within 4.5 fC a side but each cost OTA1 its locked gain at ff_hot (54.63 and 54.37 dB), so the comparator stays as it was (doc/failures/comparator-kickback.md); with the comparator inputs buffered integ1 still leaves its settled levels by 16 to 40 mV, from its own DAC at the start of P2 (doc/failures/integ1-cm-excursion.md) |
+| biome_cascade:spec:cm1_vg_quiet | integ1 virtual-ground common mode leaves its settled level by 73.5 / 55.1 / 91.5 mV at tt / ss_cold / ff_hot against 40, for the reasons of cm1_out_quiet |
+| biome_cascade:spec:cm2_out_quiet | integ2 output common mode leaves its settled level by 200.3 / 144.6 / 259.6 mV at tt / ss_cold / ff_hot against 40, from comp2's kickback (with buffered inputs 9 to 14 mV), for the reasons of cm1_out_quiet |
+| biome_cascade:spec:cm2_vg_quiet | integ2 virtual-ground common mode leaves its settled level by 124.6 / 98.7 / 152.9 mV at tt / ss_cold / ff_hot against 40, from comp2's kickback (with buffered inputs 10 to 14 mV), for the reasons of cm1_out_quiet |
 
 ## Figures not measured
 
