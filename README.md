@@ -120,8 +120,9 @@ sign-off. These are open:
 - ota1_gain_mismatch: 5 of 8 samples at ss_cold under 55 dB (53.57 to 55.56 over the
   eight), with about 0.25 dB of nominal margin at ss_cold (doc/failures/ota1-gain-mismatch.md).
 
-CI took 22.6 minutes on 8 cores and about 133 CPU-minutes, within its 45 minutes and 180
-CPU-minutes (doc/cpu_budget.md).
+CI took 22.6 minutes on 8 cores and 132 CPU-minutes with other work on the machine, and
+14.7 minutes and 81 CPU-minutes in a second clean-clone run at 1d411f6 on a quiet one, with
+the same figures, within its 45 minutes and 180 CPU-minutes (doc/cpu_budget.md).
 
 Every locked row is met at the three corners. The SNDR at -6 dBFS is 70.2 to 70.9 dB from
 the model against 60, the OTA1 gain 55.2 to 56.1 dB against 55, settling 22.3 ns at ss_cold

@@ -598,7 +598,10 @@ of user CPU (the shell's `time`, which counts every simulation and the Python st
 CMFB on 50 fF units, comp_resolve in the modulator at reltol 1e-3, the 30 comparator samples
 on comp_offset and the model in top_seq's post. The budget of 45 minutes and 180 CPU-minutes
 is met with about 48 CPU-minutes to spare, so the ci_budget item left signoff/pending. The
-machine also ran one reviewer's small decks for part of the run. The previous run, at
+machine also ran one reviewer's small decks and leftover simulations for part of the run. A
+second clean-clone run at 1d411f6, whose commits since d32c43a touched only documents, the
+datasheet script and comments, took 14.7 minutes and 81 CPU-minutes on a quiet machine and
+wrote the same values.csv. The previous run, at
 7f2fcbe, took 31.4 minutes and 182 CPU-minutes, and the saving comes mostly from the 30
 comparator samples (about 4 CPU-minutes on comp_offset against 17 on the old comp_resolve)
 and comp_resolve's tolerance.
