@@ -30,6 +30,26 @@ def read_status(path, names):
     return status
 
 
+def read_document(path, names):
+    """Values and verdicts of an earlier doc/crossings.md, for a run whose folder is gone."""
+    values, status = {}, {}
+    header = None
+    for line in Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
+        if cells[:3] == ["Row", "Limit", "Unit"]:
+            header = cells
+            continue
+        if header is None or len(cells) != len(header) or cells[0] not in names.values():
+            continue
+        for corner, cell in zip(header[3:-1], cells[3:-1]):
+            if cell:
+                values[(cells[0], corner)] = (float(cell), "schematic")
+        status[cells[0]] = cells[-1]
+    if header is None:
+        raise ValueError(f"{path} holds no results table")
+    return values, status
+
+
 def passives(corner):
     kinds = {corner.get(part, "typ") for part in PASSIVES}
     if len(kinds) == 1:
@@ -86,6 +106,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/crossings.md from a crossing run's values.csv and table.md.")
     parser.add_argument("--config", default="crossings/biome_cascade_crossings.toml")
     parser.add_argument("--spec", default="build/signoff/biome_cascade_crossings/spec", help="the run's spec folder")
+    parser.add_argument("--from-doc", type=Path, help="take the first run's figures from this earlier document, not from --spec")
     parser.add_argument("--command", required=True, help="the command that made the run, as the document names it")
     parser.add_argument("--rerun", nargs=2, action="append", default=[], metavar=("SPEC", "COMMAND"),
                         help="a later run's spec folder and command, whose rows replace the first run's")
@@ -93,15 +114,21 @@ def main(argv=None):
     parser.add_argument("--note", default="", help="a sentence on the design that the run saw, printed after the table")
     args = parser.parse_args(argv)
 
-    spec = Path(args.spec)
-    for name in ("values.csv", "table.md"):
-        if not (spec / name).is_file():
-            print(f"crossings_table: no {spec / name}", file=sys.stderr)
-            return 1
     config = read_config(args.config)
     names = {row.get("about") or row["name"]: row["name"] for row in config["spec"]}
-    values = read_values(spec / "values.csv")
-    status = read_status(spec / "table.md", names)
+    if args.from_doc:
+        if not args.from_doc.is_file():
+            print(f"crossings_table: no {args.from_doc}", file=sys.stderr)
+            return 1
+        values, status = read_document(args.from_doc, names)
+    else:
+        spec = Path(args.spec)
+        for name in ("values.csv", "table.md"):
+            if not (spec / name).is_file():
+                print(f"crossings_table: no {spec / name}", file=sys.stderr)
+                return 1
+        values = read_values(spec / "values.csv")
+        status = read_status(spec / "table.md", names)
     reruns = []
     for folder, command in args.rerun:
         folder = Path(folder)
@@ -117,7 +144,8 @@ def main(argv=None):
         reruns.append((rows, command))
     text = document(config, args.config, values, status, args.command)
     for rows, command in reruns:
-        text += f"\nThe rows {', '.join(rows)} come from a later run, `{command}`.\n"
+        subject = f"The row {rows[0]} comes" if len(rows) == 1 else f"The rows {', '.join(rows)} come"
+        text += f"\n{subject} from a later run, `{command}`.\n"
     if args.note:
         text += f"\n{args.note}\n"
     Path(args.out).write_text(text)

@@ -14,6 +14,8 @@ CONFIG = ROOT / "signoff" / "biome_cascade.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 OUT = ROOT / "doc" / "datasheet.md"
+CROSSINGS_DOC = ROOT / "doc" / "crossings.md"
+CROSSINGS_CONFIG = ROOT / "crossings" / "biome_cascade_crossings.toml"
 
 COLUMNS = ("row", "where", "value", "unit")
 NOT_MEASURED = "not measured"
@@ -21,7 +23,7 @@ NOT_APPLICABLE = "n/a"
 
 # integ1 is simulated from its extracted layout in every bench that instantiates it, while
 # signoff labels every row of a configuration of kind models "schematic".
-EXTRACTED_BENCHES = ("integ1_gain", "integ1_settle", "comp_resolve", "top_dc", "top_seq")
+EXTRACTED_BENCHES = ("integ1_gain", "integ1_settle", "integ1_top_step", "comp_resolve", "top_dc", "top_seq")
 SOURCES = {
     "model": "rtl/mash_model.sv in Icarus, with the block parameters that the model bench measures on the "
              "transistors of the same corner or sample (integ1 extracted)",
@@ -554,6 +556,50 @@ def mismatch_section(runs, specs, figures):
     return lines + [""]
 
 
+def unmet_section(specs, figures, crossings_doc=CROSSINGS_DOC, crossings_config=CROSSINGS_CONFIG):
+    """Every row missed at a locked corner, in words, with its figures at the crossings where they were run."""
+    lines = ["## Rows not met", ""]
+    missed = []
+    for spec in specs:
+        if spec.get("stretch") or "samples" in spec:
+            continue
+        at = []
+        for corner in row_corners(spec, figures.corners):
+            entries = [entry for key, entry in figures.table.items()
+                       if key[0] == spec["name"] and key[1] == corner and key[2] is None]
+            if entries:
+                value = worst(spec, [entry[0] for entry in entries])
+                if not meets(spec, value):
+                    at.append(f"{value:.4g} {spec.get('unit', '')} at {corner}".replace("  ", " "))
+        if at:
+            missed.append((spec, at))
+    if not missed:
+        return lines + ["Every row is met at the corners above, apart from the mismatch samples.", ""]
+    crossing_values, crossing_corners = {}, {}
+    try:
+        from doc import crossings_table
+        config = crossings_table.read_config(crossings_config)
+        crossing_corners = {corner["name"]: corner for corner in config["corner"]}
+        names = {row.get("about") or row["name"]: row["name"] for row in config["spec"]}
+        crossing_values, _ = crossings_table.read_document(crossings_doc, names)
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        figures.problems.append(f"the crossings cannot be read ({type(error).__name__}: {error})")
+    lines += ["These rows miss their limit at the corners named. Each stands in signoff/pending with its reason.", ""]
+    for spec, at in missed:
+        text = f"- {spec.get('about', spec['name'])} ({spec['name']}, {limit_text(spec)} {spec.get('unit', '')}): " \
+               f"{', '.join(at)}."
+        crossed = [(corner, value) for (row, corner), (value, _) in crossing_values.items() if row == spec["name"]]
+        if crossed:
+            low, high = min(value for _, value in crossed), max(value for _, value in crossed)
+            places = sorted({f"{crossing_corners[corner]['temp']:g} C and {crossing_corners[corner]['vdd']:g} V"
+                             for corner, _ in crossed if corner in crossing_corners})
+            text += f" At the crossings ({', '.join(corner for corner, _ in sorted(crossed))}; " \
+                    f"{'; '.join(places)}) it gives {low:.4g} to {high:.4g} {spec.get('unit', '')} on the schematic " \
+                    "([doc/crossings.md](crossings.md))."
+        lines.append(text.replace("  ", " "))
+    return lines + [""]
+
+
 def crossings_section():
     return ["## Corner crossings", "",
             "Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at twelve "
@@ -614,6 +660,7 @@ def build(runs, corners, specs, pending, pending_problems, ports, plot_folder):
     lines += figures_section(runs, specs, figures)
     lines += stretch_section(runs, specs, figures)
     lines += mismatch_section(runs, specs, figures)
+    lines += unmet_section(specs, figures)
     lines += crossings_section()
     lines += plots_section(plot_folder, figures)
     lines += pending_section(pending)

@@ -13,7 +13,8 @@ reviewer running its own ngspice decks on the kit. The specification once built 
 again as a design review, against runs of the landed benches (cases J1 to J6), and the
 comparator's kickback neutraliser (cases K1 to K8) and the cancellation of the y1 kick in
 mash_core (cases L1 to L4) were each given to a reviewer who saw only the specification, the
-plan and the change. Each case below was checked
+plan and the change, as was a return of comp1's reset kick that was not kept (case M1, its
+findings in the failure note that M1 names). Each case below was checked
 against the plan, and the plan or the design was fixed where the case held. No limit was
 eased. The last column names the bench, row or test that covers the case in this
 repository, and says plainly where that part is not built yet.
@@ -491,3 +492,9 @@ repository, and says plainly where that part is not built yet.
      - Not changed in this cut; the wire loads and the plate order go with the removal of
        the network (L2).
      - None.
+   * - M1
+     - Steps to the top of y1's range settle in 31.65 ns at ff_hot, since the low NMOS
+       cascode lacks headroom hot.
+     - Blocks a row
+     - None kept. Three attempts missed or cost ota1_gain (doc/failures/integ1-top-step.md).
+     - integ1_settling_top, pending.

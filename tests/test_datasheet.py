@@ -236,3 +236,32 @@ def test_status_of_a_row_without_figures(tmp_path):
     assert table_row(text, "ota1_gain_hot")[4:] == ["n/a", NOT_MEASURED, NOT_MEASURED, "extracted", "none",
                                                     "fail, pending (1)"]
     assert table_row(text, "comp_resolve")[9] == "not in report"
+
+
+def test_unmet_rows_named_in_words_with_crossings(tmp_path):
+    from doc.datasheet import Figures, unmet_section
+    specs = [{"name": "settle_top", "figure": "b.settle_ns", "max": 25, "unit": "ns", "about": "Settles on the top step"},
+             {"name": "gain", "figure": "b.gain_db", "min": 55, "unit": "dB", "about": "Gain"}]
+    figures = Figures(corners=["tt", "ff_hot"], runs=[])
+    figures.table = {("settle_top", "tt", None, ()): (20.4, "ns", 1), ("settle_top", "ff_hot", None, ()): (26.5, "ns", 1),
+                     ("gain", "tt", None, ()): (56.0, "dB", 1), ("gain", "ff_hot", None, ()): (56.1, "dB", 1)}
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "ss_hot_lv"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\n\n'
+                      '[[spec]]\nname = "settle_top"\nfigure = "b.settle_ns"\nmax = 25\nabout = "Settles on the top step"\n')
+    doc = tmp_path / "crossings.md"
+    doc.write_text("| Row | Limit | Unit | ss_hot_lv | Status |\n|---|---|---|---|---|\n"
+                   "| settle_top | <= 25 | ns | 30.2 | missed on the schematic |\n")
+    text = "\n".join(unmet_section(specs, figures, doc, config))
+    assert "Settles on the top step (settle_top, <= 25 ns): 26.5 ns at ff_hot." in text
+    assert "ss_hot_lv; 85 C and 1.08 V) it gives 30.2 to 30.2 ns on the schematic" in text
+    assert "Gain" not in text
+    assert figures.problems == []
+
+
+def test_unmet_section_reports_unreadable_crossings(tmp_path):
+    from doc.datasheet import Figures, unmet_section
+    specs = [{"name": "settle_top", "figure": "b.settle_ns", "max": 25, "unit": "ns"}]
+    figures = Figures(corners=["ff_hot"], runs=[])
+    figures.table = {("settle_top", "ff_hot", None, ()): (26.5, "ns", 1)}
+    unmet_section(specs, figures, tmp_path / "gone.md", tmp_path / "gone.toml")
+    assert figures.problems and "crossings cannot be read" in figures.problems[0]

@@ -31,6 +31,7 @@ The figures below come from `make crossings`, on the schematic. A blank cell was
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ota1_gain | >= 55 | dB | 57.85 |  |  |  | 58.12 | 55.63 | 56.58 |  |  |  |  |  | met on the schematic |
 | integ1_settling | <= 25 | ns |  |  |  |  |  | 16.57 | 16.56 | 19.85 | 17.17 |  |  |  | met on the schematic |
+| integ1_settling_top | <= 25 | ns |  |  | 37.84 | 34.81 |  |  |  | 37.04 | 33.8 |  |  |  | missed on the schematic |
 | comp_resolve | <= 5 | ns | 1.502 | 2.076 | 2.119 | 1.355 | 1.023 | 2.076 | 1.071 | 2.119 | 1.355 | 1.502 | 1.023 | 1.19 | met on the schematic |
 | integ1_pm_dm | >= 60 | deg | 70.44 | 66.82 | 71.79 | 72.13 | 69.03 | 67.36 | 71.81 | 71.49 | 72.13 | 70.44 | 69.03 | 69.48 | met on the schematic |
 | integ1_pm_cm | >= 45 | deg | 73.89 | 75.84 | 77.52 | 76.8 | 76.58 | 74.58 | 76.79 | 78.22 | 77.35 | 73.88 | 76.58 | 75.79 | met on the schematic |
@@ -43,4 +44,6 @@ The figures below come from `make crossings`, on the schematic. A blank cell was
 | integ1_cmfb_settle | <= 8 | clock | 5 | 4 | 5 | 5 | 6 | 4 | 5 | 5 | 5 | 5 | 6 | 6 | met on the schematic |
 | integ2_cmfb_settle | <= 8 | clock | 5 | 5 | 5 | 5 | 6 | 5 | 5 | 5 | 5 | 5 | 6 | 5 | met on the schematic |
 
-The run was made on the design as committed at 374771c, with the CMFB on 50 fF units and the comparator without neutraliser. The comparator row comes from comp_offset, its short bench, which holds the comparator alone with its real output loads; comp_resolve, which runs it inside the modulator, is held at the three locked corners only.
+The row integ1_settling_top comes from a later run, `signoff sim crossings/biome_cascade_crossings.toml integ1_top_step --corner ss_hot_lv,ff_hot_lv,ss_hot_lv_capwcs,ff_hot_lv_capwcs --samples 0`.
+
+The run was made on the design as committed at 374771c, with the CMFB on 50 fF units and the comparator without neutraliser. The comparator row comes from comp_offset, its short bench, which holds the comparator alone with its real output loads; comp_resolve, which runs it inside the modulator, is held at the three locked corners only. The row integ1_settling_top was run on the design as committed at 6dfcd16, whose cells differ from those of 374771c in comments only.
