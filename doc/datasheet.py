@@ -565,12 +565,13 @@ def unmet_section(specs, figures, crossings_doc=CROSSINGS_DOC, crossings_config=
             continue
         at = []
         for corner in row_corners(spec, figures.corners):
-            entries = [entry for key, entry in figures.table.items()
+            entries = [(key[3], entry) for key, entry in figures.table.items()
                        if key[0] == spec["name"] and key[1] == corner and key[2] is None]
             if entries:
-                value = worst(spec, [entry[0] for entry in entries])
-                if not meets(spec, value):
-                    at.append(f"{value:.4g} {spec.get('unit', '')} at {corner}".replace("  ", " "))
+                settings, entry = min(entries, key=lambda item: margin(spec, item[1][0]))
+                if not meets(spec, entry[0]):
+                    shown = f" with {conditions_text(dict(settings))}" if settings else ""
+                    at.append(f"{entry[0]:.4g} {spec.get('unit', '')} at {corner}{shown}".replace("  ", " "))
         if at:
             missed.append((spec, at))
     if not missed:

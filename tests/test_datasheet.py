@@ -265,3 +265,13 @@ def test_unmet_section_reports_unreadable_crossings(tmp_path):
     figures.table = {("settle_top", "ff_hot", None, ()): (26.5, "ns", 1)}
     unmet_section(specs, figures, tmp_path / "gone.md", tmp_path / "gone.toml")
     assert figures.problems and "crossings cannot be read" in figures.problems[0]
+
+
+def test_unmet_row_names_its_settings(tmp_path):
+    from doc.datasheet import Figures, unmet_section
+    specs = [{"name": "gain_hot", "figure": "b.gain_db", "min": 55, "unit": "dB", "about": "Gain hot",
+              "at": {"temp": 85, "vdd": 1.08}}]
+    figures = Figures(corners=["ss_cold"], runs=[])
+    figures.table = {("gain_hot", "ss_cold", None, (("temp", "85"), ("vdd", "1.08"))): (51.39, "dB", 1)}
+    text = "\n".join(unmet_section(specs, figures, tmp_path / "gone.md", tmp_path / "gone.toml"))
+    assert "51.39 dB at ss_cold with 85 C, 1.08 V." in text

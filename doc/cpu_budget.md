@@ -605,3 +605,12 @@ wrote the same values.csv. The previous run, at
 7f2fcbe, took 31.4 minutes and 182 CPU-minutes, and the saving comes mostly from the 30
 comparator samples (about 4 CPU-minutes on comp_offset against 17 on the old comp_resolve)
 and comp_resolve's tolerance.
+
+## The run of f52a770
+
+bash .ci/run on a clean clone with an empty HOME took 18.3 minutes on 8 cores (from its start
+to the exit of the shell), with nothing else running on the machine. The run times that
+.ci/bench_times.py prints add up to 6,124 s for signoff/biome_cascade.toml and 126 s for
+signoff/integ1.toml, about 104 minutes; the shell's user time was not taken, so the Python
+steps outside the runs are not in that figure. integ1_top_step, new in this run, took 202 to
+204 CPU-seconds at each corner.

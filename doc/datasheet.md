@@ -48,7 +48,7 @@ The figures come from the runs below. Where two runs give the same figure, the l
 
 | Run | Made by | signoff's verdict |
 |---|---|---|
-| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit d32c43a) | OPEN |
+| 1 | bash .ci/run on a clean clone of main with an empty HOME (commit f52a770) | OPEN |
 
 Each figure comes from one of these:
 
@@ -81,6 +81,7 @@ A cell reads "not measured" where the row applies and no run gave its figure, an
 | Detailed-route violations of the logic | logic_route | <= 0 | count | 0 | n/a | n/a | routed | 1 | pass |
 | First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V | ota1_gain_hot_low_supply | >= 55 | dB | n/a | 51.39 | 51.53 | extracted | 1 | fail, pending |
 | Comparator trip point with no mismatch, typical | comp_systematic_offset | >= -0.5, <= 0.5 | mV | -0.0661 | n/a | n/a | schematic | 1 | pass |
+| First integrator settles to 0.1% on a 0.38 V step to the top of y1's range, in the modulator running at 16 MHz | integ1_settling_top | <= 25 | ns | 19.53 | 22.03 | 31.65 | extracted | 1 | fail, pending |
 | integ1_settle step from y1 = -0.3 V, -6 dBFS input against v1 = -1, nominally 300 mV | integ1_step_edge | >= 291, <= 309 | mV | 300.6 | 300.5 | 300.6 | extracted | 1 | pass |
 | integ1_settle step from y1 = -0.2 V, full-scale input against v1 = -1, nominally 400 mV | integ1_step_centre | >= 388, <= 412 | mV | 400.7 | 400.5 | 400.9 | extracted | 1 | pass |
 | Stage-2 charge gain of y1, nominally Cs2/Ci2 = 0.625 | integ2_cs2_gain | >= 0.61875, <= 0.63125 | ratio | 0.6209 | 0.6205 | 0.6218 | schematic | 1 | pass |
@@ -132,6 +133,17 @@ Each mismatch row is run with fixed seeds, and every sample must meet the row.
 | First-stage OTA gain in each of 8 fixed-seed mismatch samples | ota1_gain_mismatch | ss_cold | 8 | >= 55 | dB | 53.57 | 55.56 | 3 of 8 | extracted | 1 | fail, pending |
 | Comparator resolves a 5 mV input after a decision of the other sign, in each of 30 fixed-seed mismatch samples | comp_resolve_mismatch | ss_cold | 30 | <= 5 | ns | 2.068 | 2.198 | 30 of 30 | schematic | 1 | pass |
 
+## Rows not met
+
+These rows miss their limit at the corners named. Each stands in signoff/pending with its reason.
+
+- First-stage OTA gain, lower of the +/-0.1 V and +/-0.3 V figures, at 85 C and 1.08 V (ota1_gain_hot_low_supply, >= 55 dB): 51.39 dB at ss_cold with 85 C, 1.08 V, 51.53 dB at ff_hot with 85 C, 1.08 V.
+- First integrator settles to 0.1% on a 0.38 V step to the top of y1's range, in the modulator running at 16 MHz (integ1_settling_top, <= 25 ns): 31.65 ns at ff_hot. At the crossings (ff_hot_lv, ff_hot_lv_capwcs, ss_hot_lv, ss_hot_lv_capwcs; 85 C and 1.08 V) it gives 33.8 to 37.84 ns on the schematic ([doc/crossings.md](crossings.md)).
+- First integrator output common mode, largest excursion from its settled level (cm1_out_quiet, <= 40 mV): 107.9 mV at tt, 76.7 mV at ss_cold, 139.4 mV at ff_hot.
+- First integrator virtual-ground common mode, largest excursion from its settled level (cm1_vg_quiet, <= 40 mV): 73.49 mV at tt, 55.09 mV at ss_cold, 91.53 mV at ff_hot.
+- Second integrator output common mode, largest excursion from its settled level (cm2_out_quiet, <= 40 mV): 200.3 mV at tt, 144.6 mV at ss_cold, 259.6 mV at ff_hot.
+- Second integrator virtual-ground common mode, largest excursion from its settled level (cm2_vg_quiet, <= 40 mV): 124.6 mV at tt, 98.69 mV at ss_cold, 152.9 mV at ff_hot.
+
 ## Corner crossings
 
 Each block's shortest bench was also run outside CI by `make crossings`, on the schematic, at twelve crossings of process, supply, temperature and passives beyond the corners above, and the figures are in [doc/crossings.md](crossings.md).
@@ -166,6 +178,7 @@ The items below are not met yet and stand in [signoff/pending](../signoff/pendin
 |---|---|
 | biome_cascade:spec:ota1_gain_hot_low_supply | OTA1 gives about 51.4 dB over +/-0.3 V at ss and ff with 85 C and 1.08 V (51.39 and 51.53 dB with integ1 extracted and the CMFB on 50 fF units), against 55, after three recorded attempts (doc/failures/ota-hot-headroom.md, and the row's out_of_reach); the model at those gains still gives about 70 dB SNDR; the locked corners are met |
 | biome_cascade:spec:ota1_gain_mismatch | 5 of 8 fixed-seed samples at ss_cold under 55 dB, 53.57 to 55.56 dB over the eight, with integ1 extracted and the CMFB on 50 fF units; the nominal ss_cold gain of 55.24 dB leaves OTA1 a quarter of a dB for mismatch, and the spread does not follow the sample's offset (doc/failures/ota1-gain-mismatch.md); no design change aimed at this row has been made yet, and gain boosting is the next cut of the OTA. The model's 30 samples at ss_cold give 70.10 dB or more |
+| biome_cascade:spec:integ1_settling_top | integ1 misses 25 ns on the 0.38 V step to the top of y1's range at ff_hot: 31.65 ns (19.53 at tt, 22.03 at ss_cold), integ1 extracted, and 33.8 to 37.8 ns at the four crossings at 85 C and 1.08 V on the schematic; the low side's NMOS cascode has 0.13 V against the 0.19 V it needs hot, so the common mode that comp1's reset kick lifts reaches y1 as it recovers; three recorded attempts (doc/failures/integ1-top-step.md, and the row's out_of_reach) either cost ota1_gain or stayed over 25 ns; the closest, a return of comp1's kick, gave 26.53 ns at ff_hot and took ota1_gain at ff_hot to 54.51 dB |
 | biome_cascade:spec:cm1_out_quiet | integ1 output common mode leaves its settled level by 107.9 / 76.7 / 139.4 mV at tt / ss_cold / ff_hot (top_seq, integ1 extracted) against 40; the StrongARM input pair takes 64 to 109 fC from each input at every edge; two cuts of a switched neutraliser brought the net kick within 4.5 fC a side but each cost OTA1 its locked gain at ff_hot (54.63 and 54.37 dB), so the comparator stays as it was (doc/failures/comparator-kickback.md); with the comparator inputs buffered integ1 still leaves its settled levels by 16 to 40 mV, from its own DAC at the start of P2 (doc/failures/integ1-cm-excursion.md) |
 | biome_cascade:spec:cm1_vg_quiet | integ1 virtual-ground common mode leaves its settled level by 73.5 / 55.1 / 91.5 mV at tt / ss_cold / ff_hot against 40, for the reasons of cm1_out_quiet |
 | biome_cascade:spec:cm2_out_quiet | integ2 output common mode leaves its settled level by 200.3 / 144.6 / 259.6 mV at tt / ss_cold / ff_hot against 40, from comp2's kickback (with buffered inputs 9 to 14 mV), for the reasons of cm1_out_quiet |
