@@ -30,8 +30,9 @@ def read_status(path, names):
     return status
 
 
-def read_document(path, names):
-    """Values and verdicts of an earlier doc/crossings.md, for a run whose folder is gone."""
+def read_document(path, rows):
+    """Values and verdicts of the named rows in an earlier doc/crossings.md, for a run whose folder is gone."""
+    rows = set(rows)
     values, status = {}, {}
     header = None
     for line in Path(path).read_text().splitlines():
@@ -39,7 +40,7 @@ def read_document(path, names):
         if cells[:3] == ["Row", "Limit", "Unit"]:
             header = cells
             continue
-        if header is None or len(cells) != len(header) or cells[0] not in names.values():
+        if header is None or len(cells) != len(header) or cells[0] not in rows:
             continue
         for corner, cell in zip(header[3:-1], cells[3:-1]):
             if cell:
@@ -120,7 +121,7 @@ def main(argv=None):
         if not args.from_doc.is_file():
             print(f"crossings_table: no {args.from_doc}", file=sys.stderr)
             return 1
-        values, status = read_document(args.from_doc, names)
+        values, status = read_document(args.from_doc, names.values())
     else:
         spec = Path(args.spec)
         for name in ("values.csv", "table.md"):

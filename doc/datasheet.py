@@ -581,8 +581,7 @@ def unmet_section(specs, figures, crossings_doc=CROSSINGS_DOC, crossings_config=
         from doc import crossings_table
         config = crossings_table.read_config(crossings_config)
         crossing_corners = {corner["name"]: corner for corner in config["corner"]}
-        names = {row.get("about") or row["name"]: row["name"] for row in config["spec"]}
-        crossing_values, _ = crossings_table.read_document(crossings_doc, names)
+        crossing_values, _ = crossings_table.read_document(crossings_doc, [row["name"] for row in config["spec"]])
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         figures.problems.append(f"the crossings cannot be read ({type(error).__name__}: {error})")
     lines += ["These rows miss their limit at the corners named. Each stands in signoff/pending with its reason.", ""]

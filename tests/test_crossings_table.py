@@ -2,7 +2,7 @@ import pytest
 
 from doc import crossings_table
 
-NAMES = {"First integrator settles": "integ1_settling", "Shortest gap": "clock_gap"}
+ROWS = ["integ1_settling", "clock_gap"]
 DOC = """# Block benches at the corner crossings
 
 ## Results
@@ -18,7 +18,7 @@ DOC = """# Block benches at the corner crossings
 def test_earlier_document_gives_values_and_verdicts(tmp_path):
     path = tmp_path / "crossings.md"
     path.write_text(DOC)
-    values, status = crossings_table.read_document(path, NAMES)
+    values, status = crossings_table.read_document(path, ROWS)
     assert values == {
         ("integ1_settling", "ss_hot_lv"): (19.85, "schematic"),
         ("clock_gap", "ss_hot_lv"): (1.464, "schematic"),
@@ -31,7 +31,7 @@ def test_document_without_table_fails(tmp_path):
     path = tmp_path / "crossings.md"
     path.write_text("# Block benches at the corner crossings\n\nNo run yet.\n")
     with pytest.raises(ValueError):
-        crossings_table.read_document(path, NAMES)
+        crossings_table.read_document(path, ROWS)
 
 
 def test_missing_document_fails(tmp_path):
