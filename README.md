@@ -117,8 +117,9 @@ sign-off. These are open:
   (doc/failures/integ1-cm-excursion.md).
 - integ1_settling_top: integ1 misses 25 ns on steps that end near the top of y1's range. The
   0.38 V step that a 0.45 V DC input makes at every clock with v1 = -1 settles in 31.65 ns at
-  ff_hot (19.53 ns at tt, 22.03 ns at ss_cold), and in 33.8 to 37.8 ns at the four crossings
-  at 85 C and 1.08 V on the schematic (doc/crossings.md). There the low output leaves OTA1's
+  ff_hot (19.53 ns at tt, 22.03 ns at ss_cold), integ1 extracted, in the run named above, and
+  in 33.8 to 37.8 ns at the four crossings at 85 C and 1.08 V on the schematic
+  (doc/crossings.md). There the low output leaves OTA1's
   NMOS cascode short of headroom, and the output common mode that comp1's reset kick lifts
   reaches y1 as it recovers. Three recorded attempts either missed or cost OTA1's gain
   (doc/failures/integ1-top-step.md), and the row lists them as out of reach.
@@ -135,8 +136,8 @@ running, and its simulation runs add up to about 104 minutes, within its 45 minu
 Every locked row is met at the three corners. The SNDR at -6 dBFS is 70.2 to 70.9 dB from
 the model against 60, the OTA1 gain 55.2 to 56.1 dB against 55, settling 22.3 ns at ss_cold
 against 25 on integ1_settle's steps, and the power 0.835 mW at tt against 1.0 mW. On steps
-that end near the top of y1's range integ1 misses the 25 ns, with 31.65 ns at ff_hot and
-33.8 to 37.8 ns at 85 C and 1.08 V (schematic). Each comparator resolves 5 mV
+that end near the top of y1's range integ1 misses the 25 ns, with 31.65 ns at ff_hot
+(extracted) and 33.8 to 37.8 ns at 85 C and 1.08 V (schematic). Each comparator resolves 5 mV
 within 1.84 ns in its circuit. At half-scale DC the mean of the combined output is within
 one 0.3125% step of the record at every corner, and so is the model's. The model's stage-2
 gain, the ratio that cancels E1, is within 0.19% of the one fitted on the transistors. The stage-2 steps are within

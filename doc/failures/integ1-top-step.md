@@ -6,8 +6,10 @@ full scale moves y1 from near zero to near the top of its range at every clock w
 v1 = -1. integ1_top_step times that step (0.38 V, from about -0.006 to +0.375 V, for a
 0.45 V differential input) in the modulator running at 16 MHz, with P2 of the first such
 clock from clock 24 held for 219 ns so that the final value can be read 100 ns into P2. It
-gives 19.53, 22.03 and 31.65 ns at tt, ss_cold and ff_hot with integ1 extracted, and 33.8
-to 37.8 ns at the four crossings at 85 C and 1.08 V on the schematic, against 25 ns.
+gives 19.53, 22.03 and 31.65 ns at tt, ss_cold and ff_hot with integ1 extracted (`signoff
+sim signoff/biome_cascade.toml integ1_top_step --corner tt,ss_cold,ff_hot --samples 0`, and
+the same in CI), and 33.8 to 37.8 ns at the four crossings at 85 C and 1.08 V on the
+schematic (the run that doc/crossings.md names), against 25 ns.
 
 ## Cause
 
